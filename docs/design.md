@@ -1,0 +1,98 @@
+# HEAL circuit design
+
+## 1. Signal path
+
+HEAL halves a reference charge on two equal capacitors C1 and C2 (Cu = 3 pF)
+and adds the halves that belong to 1-bits onto C3 (6 pF), which sits in
+OTA1's feedback between X and OUT1. A second pass repeats the ten bits with
+C1 and C2 exchanged, so the first-order capacitor mismatch of the two
+passes cancels. O2 then moves C3's charge onto C1 in parallel with C2, so
+that OUT1 - X = Q/(C1 + C2) and C3 drops out. A ping-pong flip-around
+track-and-hold around OTA2 takes OUT1 and drives OUT.
+
+Vcm = 0.3 V is the common level of every OTA input and of every top plate.
+Vr = 0.8 V, so Vout = Vcm + 0.5 V * sum(b_i 2^-i) and 1 LSB = 0.488 mV.
+
+## 2. Sharing on the top plates
+
+The share is made on the top plates, with both bottom plates held at Vcm.
+The holder's top floats at Vcm - s (s is its signal, at most 0.25 V after
+the first share), the emptied partner's top is released from Vcm, and a
+small NMOS join connects the two tops. Opening the join freezes the two
+halves. The channel charge that the join takes when it closes is handed
+back, half to each side, when it opens, so the join needs no dummy.
+Every top-plate node stays between 0.05 V and 0.3 V, where a small NMOS
+switch conducts well even at ss, 1.08 V and -20 C. Every bottom plate is
+driven at all times (Vcm, Vr, or OUT1 in O2), so no large transmission gate
+ever opens on a node whose charge counts.
+
+The charges that still count are listed below; each one is the same in
+every slot, but reaches C3 only through 1-bits.
+
+| event | node | remedy |
+|---|---|---|
+| emptied partner's top leaves Vcm before the share | its top plate | half-size dummy on the top plate, switched in antiphase |
+| mismatch of the join's split (C1 against C2, parasitics) | both tops | small join, symmetric drawing |
+| 0-bit: T's top leaves Vcm before it meets X | T's top plate | the same dummy |
+| reset residue of the emptied partner | its top plate | reset of at least 7 tau in 45 ns |
+
+## 3. Bit slot
+
+A slot is two phases, four half-phases. T is the capacitor that transfers,
+E the emptied partner of the share, H the other one.
+
+| quarter | b = 1 | b = 0 |
+|---|---|---|
+| 1 | E's top from X to Vcm (reset) | same |
+| 2 | E's top leaves Vcm, join closes; join opens at the end | same |
+| 3 | T's top to X | T's top to Vcm (empties T) |
+| 4 | transfer settles | T's top leaves Vcm for X: delivers C*Vos1 only |
+
+Pass 1 transfers C2 in odd slots and C1 in even slots; pass 2 the reverse.
+In slot 1 the partner E is the capacitor that was emptied in the reference
+phase, and T = E; from slot 2 on E is the previous T, and T is the holder.
+In slot 1 the reference capacitor's bottom moves from Vr to Vcm in quarter
+2, after its top was frozen at the end of the reference phase.
+
+## 4. Phases of one conversion
+
+| phase | name | what happens |
+|---|---|---|
+| 0 | RE | C1 bottom at Vr, top at Vcm; C2 empty; C3 shorted, OTA1 a follower |
+| 1-20 | pass 1 | ten bit slots |
+| 21 | SE | C2 bottom at Vr, top at Vcm; C1 reset; C3 keeps its charge |
+| 22-41 | pass 2 | ten bit slots, C1 and C2 exchanged |
+| 42 | O1 | C1 and C2 emptied; the free hold capacitor starts tracking OUT1 |
+| 43 | O2 | C1 and C2 between X and OUT1 (first half), C3 bottom to Vcm (second half) |
+| 44 | O2 | settles; the tracking capacitor's top opens at the end |
+| 45 | swap | no core switch moves; the fresh hold capacitor replaces the old one |
+| 46-49 | idle | OTA1 a follower, C1 and C2 empty |
+
+After the first `start`, conversions repeat every 50 phases (200 kS/s) on
+the last code loaded, so the held output is refreshed every 5 us. `start`
+loads `code` into a buffer; the buffer is latched at each RE.
+
+`model/sequence.py` gives the closed switches of every half-phase and is
+the reference for `rtl/heal_seq.sv`.
+
+## 5. Enables
+
+The sequencer drives en[21:0] in this order. Every enable is active high
+and is registered on the rising or the falling edge of the phase clock.
+
+| bit | name | switch |
+|---|---|---|
+| 0 | rst | X to OUT1 |
+| 1, 2 | t1v, t2v | C1, C2 top to Vcm |
+| 3, 4 | t1x, t2x | C1, C2 top to X |
+| 5 | tj | C1 top to C2 top |
+| 6, 7 | b1r, b2r | C1, C2 bottom to Vr |
+| 8, 9 | b1v, b2v | C1, C2 bottom to Vcm |
+| 10, 11 | b1o, b2o | C1, C2 bottom to OUT1 |
+| 12, 13 | b3o, b3v | C3 bottom to OUT1, to Vcm |
+| 14-17 | hav, hax, hai, hao | Cha top to Vcm, top to X2, bottom to IN, bottom to OUT |
+| 18-21 | hbv, hbx, hbi, hbo | Chb likewise |
+
+Each switch has its own driver (`heal_drv`): an enable that falls opens the
+switch at once, an enable that rises closes it after a delay of 1 to 5 ns,
+so at any edge every switch opens before any switch closes.
