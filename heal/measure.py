@@ -37,11 +37,17 @@ class Conversion:
     excursion: float        # OUT beyond both old and new value at the swap
 
 
+def _plain(name):
+    """v(out) -> out, as wrdata may print either."""
+    name = name.lower()
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
 def read_table(path):
     """Columns of a wrdata file by name; fails on a missing or garbled file."""
     try:
         with open(path) as handle:
-            names = handle.readline().split()
+            names = [_plain(name) for name in handle.readline().split()]
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error

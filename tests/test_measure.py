@@ -104,3 +104,13 @@ def test_missing_or_garbled_file_fails(tmp_path):
     short.write_text(" ".join(n for n in names if n != "valid") + "\n1 2 3\n")
     with pytest.raises(MeasureError):
         read_table(short)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_delta_takes_the_largest_change(order):
+    from heal.mismatch_post import delta_worst
+    equal = {0: 0.0, 512: 0.1, 1023: 0.0, 896: -0.2}
+    skewed = {0: 0.0, 512: 0.1 + order * 0.3, 1023: 0.0, 896: -0.2 - order * 0.05}
+    assert delta_worst(equal, skewed) == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        delta_worst(equal, {0: 0.0, 1023: 0.0})
