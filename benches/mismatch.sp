@@ -9,7 +9,8 @@ HEAL conversion with C2 equal to C1 and 0.5 % below it
 .include "$ROOT/cells/heal_th.spice"
 .include "$ROOT/cells/heal_dac.spice"
 .include "$ROOT/benches/rig.inc"
-.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"]
+.model seq d_cosim(simulation="ivlng" delay=0.1n
++                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18
 
 * --- ratio trim -----------------------------------------------------------------

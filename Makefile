@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile : HEAL build, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/heal.toml
+CORNER  ?= tt
+BUILD   := build
+RTL     := rtl/heal_seq.sv
+
+.PHONY: all rtl logic test convert plot worst-code signoff runtime clean
+
+all: rtl
+
+# --- logic -------------------------------------------------------------------
+rtl: $(BUILD)/rtl/heal_seq_cosim.vvp
+
+$(BUILD)/rtl/heal_seq_cosim.vvp: benches/heal_seq_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ benches/heal_seq_cosim.sv $(RTL)
+
+# Self-checking bench against model/sequence.py; prints failures and
+# unknown_outputs.  LOGIC_DIR holds the vectors and the compiled bench.
+LOGIC_DIR ?= $(BUILD)/logic
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	@$(PYTHON) -m tests.rtl.make_vectors --out $(LOGIC_DIR)/heal_seq.vec
+	@iverilog -g2012 -o $(LOGIC_DIR)/tb_heal_seq.vvp tests/rtl/tb_heal_seq.sv $(RTL)
+	@vvp -n $(LOGIC_DIR)/tb_heal_seq.vvp +vectors=$(LOGIC_DIR)/heal_seq.vec
+
+# --- tests -------------------------------------------------------------------
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+# --- main job: five codes at typical ------------------------------------------
+convert: rtl
+	signoff sim $(CONFIG) convert --corner $(CORNER)
+	$(PYTHON) -m heal.plot $(BUILD)/signoff/heal.sim.convert/spec/convert/$(CORNER)/convert.txt \
+	    $(BUILD)/convert_$(CORNER).png
+
+worst-code:
+	$(PYTHON) -m model.worst_code
+
+# --- sign-off ------------------------------------------------------------------
+signoff: rtl
+	signoff run $(CONFIG)
+
+# Slowest whole-circuit transient: slow corner with one mismatch sample.
+runtime: rtl
+	/usr/bin/time -f "convert ss_1v08_m20 one sample: %e s wall, %U s user" \
+	    signoff sim $(CONFIG) convert --corner ss_1v08_m20 --samples 1
+
+clean:
+	rm -rf $(BUILD)
