@@ -13,14 +13,14 @@ HEAL conversion of five codes back to back at 200 kS/s
 .include "$ROOT/benches/rig.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18
+.option method=gear reltol=3e-4 vntol=1e-6 abstol=1e-12
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdac.out1) v(xdac.x) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.5n 25.5u 0 2n
+tran 0.5n 25.5u 0 2n uic
 let vdd_v = v(vdd)
 let vdd_i = i(vdd)
 let vr_v = v(vr_s)

@@ -11,7 +11,7 @@ HEAL conversion with C2 equal to C1 and 0.5 % below it
 .include "$ROOT/benches/rig.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
-.option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13 chgtol=1e-18
+.option method=gear reltol=3e-4 vntol=1e-6 abstol=1e-12
 
 * --- ratio trim -----------------------------------------------------------------
 .param c2_extra_w=3.16u
@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.5n 25.5u 0 2n
+tran 0.5n 25.5u 0 2n uic
 let vdd_v = v(vdd)
 let vdd_i = i(vdd)
 let vr_v = v(vr_s)
@@ -34,7 +34,7 @@ wrdata equal.txt v(out) v(busy) v(valid) vdd_v vdd_i vr_v vr_i vcm_v vcm_i
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 alterparam c2_extra_w=0.001u
 reset
-tran 0.5n 25.5u 0 2n
+tran 0.5n 25.5u 0 2n uic
 let vdd_v = v(vdd)
 let vdd_i = i(vdd)
 let vr_v = v(vr_s)

@@ -1,0 +1,68 @@
+* ============================================================================
+* heal_ota.spice : two-stage Miller OTA, PMOS folded-cascode input
+* ============================================================================
+* Stage 1 is a PMOS-input folded cascode with a self-biased PMOS cascode
+* mirror; stage 2 is an NMOS common source with a PMOS current-source load.
+* Bias: the bench pulls 10 uA out of ib (about 345 uA from vdd at tt, 1.2 V).
+* OTA2 may run from 7 uA (about 237 uA) with more phase margin.
+
+.subckt heal_ota inp inn out ib vdd vss
+
+* --- bias ---------------------------------------------------------------------
+* The NMOS bias string runs 24 uA so that t and u (1/gm about 2.5 kohm)
+* recover fast from the kick they take when the input pair slews.
+xmb   ib  ib  vdd vdd  sg13_lv_pmos w=20u  l=1u   ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u   ; 10 uA in, unit 5u
+xmbn  t   ib  vdd vdd  sg13_lv_pmos w=48u  l=1u   ng=8  as=10.92p ad=9.12p  ps=63.64u  pd=51.04u   ; 24 uA string
+xr2   t   u   vss      rppd         w=0.5u l=12u                                                    ; 6 kohm, 0.15 V
+xmdn  u   u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink gate diode
+* The load gate pg must not sit on ib: the 240u load would make ib a node
+* of some 20 ns, and its Cgd to out then leaves a slow tail in every step.
+xm7n  n7  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; 24 uA for pg
+xm7c  pg  t   n7  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; holds n7 at sink Vds
+xm7d  pg  pg  vdd vdd  sg13_lv_pmos w=24u  l=0.5u ng=4  as=6.36p  ad=4.56p  ps=38.12u  pd=25.52u   ; load gate diode
+
+* --- input pair ---------------------------------------------------------------
+* Each half sits in its own n-well tied to ts: no body effect, and the tail
+* keeps 0.34 V at ss, 1.08 V with the inputs at 0.3 V.
+xmt   ts  ib  vdd vdd  sg13_lv_pmos w=60u  l=1u   ng=12 as=12.9p  ad=11.4p  ps=75.16u  pd=64.56u   ; tail 30 uA
+xm1   fr  inp ts  ts   sg13_lv_pmos w=120u l=1u   ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u  ; weak inversion, gm/Id 22
+xm2   fl  inn ts  ts   sg13_lv_pmos w=120u l=1u   ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u  ; weak inversion, gm/Id 22
+
+* --- fold sinks and NMOS cascodes ---------------------------------------------
+* NMOS intrinsic gain is only 25..30 here, so this side sets stage-1 gain.
+xm3   fl  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink 24 uA
+xm4   fr  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink 24 uA
+xm5   nd  t   fl  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; weak inversion, low Vdsat
+xm6c  o1  t   fr  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; weak inversion, low Vdsat
+
+* --- PMOS cascode mirror -------------------------------------------------------
+* Self-biased: r1 sets the cascode gate pb 0.1 V below the mirror gate pa.
+* r1b lowers the diode-side cascode drain toward the o1 level, which halves
+* the systematic offset at ff, 105 C.
+xm8   sl  pa  vdd vdd  sg13_lv_pmos w=6u   l=0.5u ng=1  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u   ; large Vsg, room for xm10
+xm9   sr  pa  vdd vdd  sg13_lv_pmos w=6u   l=0.5u ng=1  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u   ; large Vsg, room for xm11
+xm10  pa  pb  sl  vdd  sg13_lv_pmos w=32u  l=0.5u ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; cascode, weak inversion
+xm11  o1  pb  sr  vdd  sg13_lv_pmos w=32u  l=0.5u ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; cascode, weak inversion
+xr1   pa  pb  vss      rppd         w=0.5u l=24u                                                    ; 12 kohm
+xr1b  pb  nd  vss      rppd         w=0.5u l=25u                                                    ; 13 kohm
+
+* --- second stage -------------------------------------------------------------
+* o1 = Vgs of xm6 must clear both NMOS below it at ff, 105 C, while xm6 stays
+* saturated at out = 0.25 V: the reason for l=1u and 40u.
+xm7   out pg  vdd vdd  sg13_lv_pmos w=240u l=0.5u ng=48 as=47.1p  ad=45.6p  ps=268.84u pd=258.24u  ; 240 uA, Vdsat 0.14
+xm6   out o1  vss vss  sg13_lv_nmos w=40u  l=1u   ng=8  as=9.1p   ad=7.6p   ps=53.64u  pd=43.04u   ; gm 2.3 mS at tt
+
+* --- Miller compensation -------------------------------------------------------
+xrz   o1  cz  vss      rppd         w=1u   l=14u                                                    ; 3.7 kohm, LHP zero
+xcc   cz  out          cap_cmim     w=31.62u l=31.62u                                               ; 1.5 pF
+
+* --- estimated wiring ----------------------------------------------------------
+cwout out vss 20f
+cwo1  o1  vss 10f
+cwts  ts  vss 10f
+cwfl  fl  vss 5f
+cwfr  fr  vss 5f
+cwpg  pg  vss 10f
+cwib  ib  vss 10f
+
+.ends heal_ota

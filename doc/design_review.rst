@@ -1,0 +1,135 @@
+.. ==========================================================================
+.. design_review.rst : review findings on the HEAL plan and their status
+.. ==========================================================================
+
+==================
+HEAL design review
+==================
+
+1. First review
+===============
+
+The plan was reviewed before design work by working concrete cases through
+it and recomputing its budgets. The table below gives each finding, its fix
+and the bench, test or run that covers it now. Status words: *shown* (the
+named run was made and holds), *open* (the run exists and misses, listed in
+``signoff/pending``), *later* (the part that shows it is not built yet,
+listed in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - R1
+     - One pass leaves 1.7 / 2.6 LSB INL/DNL at C2 = 0.995 C1.
+     - high
+     - Second pass with C1 and C2 exchanged (44 phases).
+     - ``tests/test_model.py::test_one_pass_fails_and_two_pass_cancel_mismatch``
+       (shown, model); ``mismatch`` bench, transistors, typical (see README).
+   * - R2
+     - The paper's switch table adds OTA offset once per 1-bit.
+     - high
+     - Every slot meets X; a 0-bit meets it with an emptied capacitor.
+     - ``tests/test_model.py::test_offset_is_code_independent`` (shown, model);
+       the slot table in ``model/sequence.py`` and ``rtl/heal_seq.sv``
+       (logic bench, shown).
+   * - R3
+     - Charge left when a share freezes reaches C3 only through 1-bits.
+     - high
+     - Share moved to the top plates with every bottom plate driven (section
+       2 of ``docs/design.md``); antiphase dummy on the Vcm top switches.
+     - ``inject`` bench (first cut, see README); per-corner injection into
+       the model: later.
+   * - R4
+     - A transmission gate measures 110 kohm at 0.54 V at ss, 1.08 V, -20 C.
+     - high
+     - Mid-rail gates (O2, C3 bottom, track-and-hold) sized at that point;
+       the share no longer needs one.
+     - ``switch`` bench at ss_1v08_m20 (see README).
+   * - R5
+     - A 200 ns slot cannot hold share, empty, transfer and reset at 1-2 tau.
+     - medium
+     - Half-phase slot table: reset, share, transfer or empty, settle.
+     - Logic bench checks every half-phase against ``model/sequence.py``
+       (shown); settling residues in the model: later.
+   * - R6
+     - The hold capacitor could sample while OTA1 leaves O2.
+     - medium
+     - Tracking capacitor freezes at the end of phase 44; no core enable
+       moves in phase 45.
+     - Logic bench (shown); ``convert`` waveforms at the freeze.
+   * - R7
+     - O2 is OTA1's worst configuration (46 deg on a transfer-sized OTA).
+     - high
+     - OTA1 sized on O2 with the tracking capacitor; O2 lasts two phases.
+     - ``stability`` bench, ``pm_dac_deg`` (see README).
+   * - R8
+     - The raw offset is 12 Vos1, not 10 Vos1.
+     - low
+     - Offset budget of 4 mV systematic plus 4 sigma.
+     - ``tests/test_model.py::test_offset_is_code_independent`` (12 Vos1,
+       shown); ``convert`` prints ``raw_offset_lsb``.
+   * - R9
+     - Noise at 105 C with bcs capacitors exceeds 240 uV at Cu = 2 pF.
+     - medium
+     - Cu = 3 pF, C3 = 6 pF, hold capacitors 3 pF.
+     - ``noise`` row of the model: later.
+   * - R10
+     - A flip-around hold drops OUT to Vcm while it tracks.
+     - high
+     - Ping-pong hold capacitors around OTA2.
+     - ``convert`` prints ``swap_excursion_mv`` (see README).
+   * - R11
+     - CI time is not shown to fit.
+     - medium
+     - Measure the slowest run first; budget 8 CPU-minutes a run.
+     - Measured run times in the README.
+
+2. Second review
+================
+
+Three more cases were found by reading the plan after the first circuit
+was planned. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - S1
+     - With the share on the bottom plates, the emptied partner's
+       bottom-to-Vcm gate and the wide join move the shared charge before
+       the tops freeze; tens of fC against a 0.045 fC budget.
+     - high
+     - The share is made on the top plates through a small NMOS join
+       (tops at 0.05-0.3 V), so no wide gate touches a node whose charge
+       counts. The join hands back what it took, half to each side; the
+       emptied partner's Vcm switch carries an antiphase half-size dummy.
+     - ``inject`` bench: ``tv_left_fc`` and ``join_left_fc``; ``convert``
+       at typical.
+   * - S2
+     - The held output droops when ``start`` is not pulsed again
+       (1 LSB after 50 us at ff_1v32_105).
+     - medium
+     - ``heal_seq`` converts the loaded code again every 50 phases;
+       ``start`` only loads a new code.
+     - Logic bench: conversions repeat without a start (shown).
+   * - S3
+     - Injection and gain budgets that each hold still sum to 0.83 LSB DNL
+       at 511/512.
+     - high
+     - Charge model confirms 0.25 (share, 0.045 fC), 0.41 (top event,
+       0.075 fC) and 0.16 LSB (70 dB). The sum over both passes is
+       budgeted to 0.5 LSB: share residue 0.02 fC, top-event difference
+       0.03 fC, gain 76 dB.
+     - ``tests/test_model.py::test_share_charge_acts_through_one_bits``;
+       the tightened budgets are open until measured at every corner.
