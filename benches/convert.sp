@@ -13,7 +13,7 @@ HEAL conversion of five codes back to back at 200 kS/s
 .include "$ROOT/benches/rig.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
-.option method=gear reltol=3e-4 vntol=1e-6 abstol=1e-12
+.option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 .control
 set wr_singlescale

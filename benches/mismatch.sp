@@ -11,7 +11,7 @@ HEAL conversion with C2 equal to C1 and 0.5 % below it
 .include "$ROOT/benches/rig.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
-.option method=gear reltol=3e-4 vntol=1e-6 abstol=1e-12
+.option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
 
 * --- ratio trim -----------------------------------------------------------------
 .param c2_extra_w=3.16u

@@ -107,7 +107,12 @@ def conversions(table, count):
         final = mean_over(time, out, start + FINAL_WINDOW[0], start + FINAL_WINDOW[1])
         window = (time >= start) & (time <= start + FINAL_WINDOW[1])
         outside = np.nonzero(np.abs(out[window] - final) > SETTLE_BAND * LSB)[0]
-        settled = time[window][outside[-1] + 1] if len(outside) else start
+        if not len(outside):
+            settled = start
+        elif outside[-1] + 1 < np.count_nonzero(window):
+            settled = time[window][outside[-1] + 1]
+        else:
+            settled = start + FINAL_WINDOW[1]           # still moving at the end
         rise = valid_rises[(valid_rises > start) & (valid_rises < start + CONVERSION)]
         if len(rise) != 1:
             raise MeasureError(f"no single swap in the conversion at {start:.3e} s")

@@ -114,3 +114,11 @@ def test_mismatch_delta_takes_the_largest_change(order):
     assert delta_worst(equal, skewed) == pytest.approx(0.3)
     with pytest.raises(MeasureError):
         delta_worst(equal, {0: 0.0, 1023: 0.0})
+
+
+def test_output_still_moving_counts_as_not_settled():
+    table = synthetic({})
+    late = table["time"] > T0 + 4 * 5e-6 + 4.8e-6
+    table["out"][late] += (table["time"][late] - table["time"][late][0]) * 2e4    # 20 mV/us drift
+    values, _, _ = figures(table)
+    assert values["t_conv_us"] == pytest.approx(4.99, abs=1e-6)

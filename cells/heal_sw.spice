@@ -1,0 +1,84 @@
+* =============================================================================
+* heal_sw.spice : DAC core switches with their drivers
+* =============================================================================
+* C3's top is x and is wired outside this cell. Resistances below are at
+* small Vds, ss, 1.08 V, -20 C.
+
+.subckt heal_sw c1t c1b c2t c2b c3b x out vr vcm
++ rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v vdd vss
+
+* --- drivers -----------------------------------------------------------------
+xdrst  rst  g_rst  gb_rst  vdd vss heal_drv
+xdt1v  t1v  g_t1v  gb_t1v  vdd vss heal_drv
+xdt2v  t2v  g_t2v  gb_t2v  vdd vss heal_drv
+xdt1x  t1x  g_t1x  gb_t1x  vdd vss heal_drv
+xdt2x  t2x  g_t2x  gb_t2x  vdd vss heal_drv
+xdtj   tj   g_tj   gb_tj   vdd vss heal_drv
+xdb1r  b1r  g_b1r  gb_b1r  vdd vss heal_drv
+xdb2r  b2r  g_b2r  gb_b2r  vdd vss heal_drv
+xdb1v  b1v  g_b1v  gb_b1v  vdd vss heal_drv
+xdb2v  b2v  g_b2v  gb_b2v  vdd vss heal_drv
+xdb1o  b1o  g_b1o  gb_b1o  vdd vss heal_drv
+xdb2o  b2o  g_b2o  gb_b2o  vdd vss heal_drv
+xdb3o  b3o  g_b3o  gb_b3o  vdd vss heal_drv
+xdb3v  b3v  g_b3v  gb_b3v  vdd vss heal_drv
+
+* --- reset: x to out ---------------------------------------------------------
+* 680 ohm at 0.3 V
+xmrst  x    g_rst  out  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u
+
+* --- tops to vcm, with antiphase dummies -------------------------------------
+* 1.4 kohm at 0.3 V. The dummy is half the switch with both ends on the
+* plate, so it takes back the half of the channel that the switch leaves on
+* the floating top when it opens. gb trails g, so the dummy turns on only
+* once the switch is off.
+xmt1v  c1t  g_t1v  vcm  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+xmd1v  c1t  gb_t1v c1t  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+xmt2v  c2t  g_t2v  vcm  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+xmd2v  c2t  gb_t2v c2t  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+
+* --- tops to x ---------------------------------------------------------------
+* 300 ohm at 0.3 V. Each close and open leaves about half its channel
+* charge on x, the same in every slot, so it is kept narrow.
+xmt1x  x    g_t1x  c1t  vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u
+xmt2x  x    g_t2x  c2t  vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u
+
+* --- join: C1 top to C2 top --------------------------------------------------
+* 1.4 kohm at 0.3 V; one finger, so both plates see the same junction
+xmtj   c1t  g_tj   c2t  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+
+* --- bottoms to vr -----------------------------------------------------------
+* 790 ohm at 0.8 V
+xnb1r  c1b  g_b1r  vr   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+xpb1r  c1b  gb_b1r vr   vdd  sg13_lv_pmos w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u
+xnb2r  c2b  g_b2r  vr   vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+xpb2r  c2b  gb_b2r vr   vdd  sg13_lv_pmos w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u
+
+* --- bottoms to vcm ----------------------------------------------------------
+* 92 ohm at 0.3 V, in series with t?x during a transfer
+xmb1v  c1b  g_b1v  vcm  vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p  ad=4.56p  ps=38.12u  pd=25.52u
+xmb2v  c2b  g_b2v  vcm  vss  sg13_lv_nmos w=24u   l=0.13u ng=4  as=6.36p  ad=4.56p  ps=38.12u  pd=25.52u
+* 300 ohm at 0.3 V
+xmb3v  c3b  g_b3v  vcm  vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u
+
+* --- bottoms to out ----------------------------------------------------------
+* Sized at their worst point near 0.58 V: 770 ohm for C1 and C2, 450 ohm
+* for C3 (530 and 300 ohm at 0.54 V). Wide fingers matter at ss because
+* a narrow NMOS has a higher threshold.
+xnb1o  c1b  g_b1o  out  vss  sg13_lv_nmos w=72u   l=0.13u ng=8  as=16.38p ad=13.68p ps=93.64u  pd=75.04u
+xpb1o  c1b  gb_b1o out  vdd  sg13_lv_pmos w=72u   l=0.13u ng=8  as=16.38p ad=13.68p ps=93.64u  pd=75.04u
+xnb2o  c2b  g_b2o  out  vss  sg13_lv_nmos w=72u   l=0.13u ng=8  as=16.38p ad=13.68p ps=93.64u  pd=75.04u
+xpb2o  c2b  gb_b2o out  vdd  sg13_lv_pmos w=72u   l=0.13u ng=8  as=16.38p ad=13.68p ps=93.64u  pd=75.04u
+xnb3o  c3b  g_b3o  out  vss  sg13_lv_nmos w=120u  l=0.13u ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u
+xpb3o  c3b  gb_b3o out  vdd  sg13_lv_pmos w=120u  l=0.13u ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u
+
+* --- estimated wiring --------------------------------------------------------
+cwx    x    vss  15f
+cwout  out  vss  20f
+cw1t   c1t  vss  5f
+cw2t   c2t  vss  5f
+cw1b   c1b  vss  10f
+cw2b   c2b  vss  10f
+cw3b   c3b  vss  15f
+
+.ends heal_sw
