@@ -1,10 +1,9 @@
-HEAL conversion with C2 equal to C1 and 0.5 % below it
+HEAL conversion with C2 equal to C1 and 0.5 % below it, side by side
 * ============================================================================
 * mismatch.sp : the five-code conversion at two C2/C1 ratios
 * ============================================================================
-* 15 fF cap_cmim units across C1 and across C2 make C2 = C1 in the first
-* run; the second run shrinks the one across C2 to nothing, so that
-* C2 = 0.995 * C1.
+* Two DACs run from one sequencer: the first with C2 = C1, the second
+* with C2 = 0.995 * C1 (a 15 fF cap_cmim across C1 only).
 
 .include "$ROOT/cells/heal_th.spice"
 .include "$ROOT/cells/heal_dac.spice"
@@ -13,15 +12,34 @@ HEAL conversion with C2 equal to C1 and 0.5 % below it
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
 .option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
 
+* --- second DAC, C2 = 0.995 C1 -------------------------------------------------
+* Same enables, its own references, so that the two DACs do not load
+* each other's Vr and Vcm.  ngspice's reset would drop the co-simulation,
+* so both ratios run side by side in one transient.
+vvr2   vr2_s   0  {vr}
+rvr2   vr2_s   vr2 100
+vvcm2  vcm2_s  0  {vcm}
+rvcm2  vcm2_s  vcm2 100
+iib21  ib21    0  10u
+cib21  ib21    0  1p
+iib22  ib22    0  10u
+cib22  ib22    0  1p
+xdac2  out2 vr2 vcm2 ib21 ib22
++      rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v
++      hav hax hai hao hbv hbx hbi hbo
++      vdd 0  heal_dac
+cload2 out2 0  150f
+
 * --- ratio trim -----------------------------------------------------------------
-.param c2_extra_w=3.16u
-xc1x   xdac.c1t xdac.c1b  cap_cmim w=3.16u l=3.16u
-xc2x   xdac.c2t xdac.c2b  cap_cmim w={c2_extra_w} l=3.16u
+* 15 fF across C1 of both DACs and across C2 of the first only.
+xc1x   xdac.c1t  xdac.c1b   cap_cmim w=3.16u l=3.16u
+xc2x   xdac.c2t  xdac.c2b   cap_cmim w=3.16u l=3.16u
+xc1x2  xdac2.c1t xdac2.c1b  cap_cmim w=3.16u l=3.16u
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm)
+save v(out) v(out2) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 tran 0.5n 25.5u 0 2n uic
 let vdd_v = v(vdd)
@@ -30,18 +48,7 @@ let vr_v = v(vr_s)
 let vr_i = i(vvr)
 let vcm_v = v(vcm_s)
 let vcm_i = i(vvcm)
-wrdata equal.txt v(out) v(busy) v(valid) vdd_v vdd_i vr_v vr_i vcm_v vcm_i
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-alterparam c2_extra_w=0.001u
-reset
-tran 0.5n 25.5u 0 2n uic
-let vdd_v = v(vdd)
-let vdd_i = i(vdd)
-let vr_v = v(vr_s)
-let vr_i = i(vvr)
-let vcm_v = v(vcm_s)
-let vcm_i = i(vvcm)
-wrdata skewed.txt v(out) v(busy) v(valid) vdd_v vdd_i vr_v vr_i vcm_v vcm_i
+wrdata mismatch.txt v(out) v(out2) v(busy) v(valid) vdd_v vdd_i vr_v vr_i vcm_v vcm_i
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end

@@ -1,9 +1,9 @@
 # ---------------------------------------------------------------------------
 # mismatch_post.py : change of the code errors with C2 = 0.995 C1
 # ---------------------------------------------------------------------------
-"""Reads equal.txt and skewed.txt from $SIGNOFF_DIR and prints
-delta_worst_lsb, the largest change of any acceptance code's
-endpoint-corrected error between the two runs."""
+"""Reads mismatch.txt from $SIGNOFF_DIR (out: C2 = C1, out2: C2 = 0.995 C1)
+and prints delta_worst_lsb, the largest change of any acceptance code's
+endpoint-corrected error between the two DACs."""
 
 import os
 import sys
@@ -20,8 +20,11 @@ def delta_worst(errors_equal, errors_skewed):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        equal = figures(read_table(os.path.join(folder, "equal.txt")))
-        skewed = figures(read_table(os.path.join(folder, "skewed.txt")))
+        table = read_table(os.path.join(folder, "mismatch.txt"))
+        if "out2" not in table:
+            raise MeasureError("mismatch.txt has no column out2")
+        equal = figures(table)
+        skewed = figures(dict(table, out=table["out2"]))
         delta = delta_worst(equal[2], skewed[2])
     except MeasureError as error:
         print(f"mismatch_post: {error}", file=sys.stderr)
