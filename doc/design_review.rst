@@ -30,7 +30,8 @@ listed in ``signoff/pending``).
      - high
      - Second pass with C1 and C2 exchanged (44 phases).
      - ``tests/test_model.py::test_one_pass_fails_and_two_pass_cancel_mismatch``
-       (shown, model); ``mismatch`` bench, transistors, typical (see README).
+       (shown, model); ``mismatch`` bench on the schematic at typical,
+       0.003 LSB against 0.25 (shown).
    * - R2
      - The paper's switch table adds OTA offset once per 1-bit.
      - high
@@ -43,14 +44,16 @@ listed in ``signoff/pending``).
      - high
      - Share moved to the top plates with every bottom plate driven (section
        2 of ``docs/design.md``); antiphase dummy on the Vcm top switches.
-     - ``inject`` bench (first cut, see README); per-corner injection into
-       the model: later.
+     - Project rows ``share_residue`` and ``top_event_difference`` from the
+       ``inject`` bench at every corner (shown on the schematic); the
+       measured charges feeding the model: later.
    * - R4
      - A transmission gate measures 110 kohm at 0.54 V at ss, 1.08 V, -20 C.
      - high
      - Mid-rail gates (O2, C3 bottom, track-and-hold) sized at that point;
        the share no longer needs one.
-     - ``switch`` bench at ss_1v08_m20 (see README).
+     - ``switch`` bench at ss_1v08_m20: O2 gate tau 1.6 ns, C3 gate
+       1.8 ns (shown, schematic).
    * - R5
      - A 200 ns slot cannot hold share, empty, transfer and reset at 1-2 tau.
      - medium
@@ -62,12 +65,15 @@ listed in ``signoff/pending``).
      - medium
      - Tracking capacitor freezes at the end of phase 44; no core enable
        moves in phase 45.
-     - Logic bench (shown); ``convert`` waveforms at the freeze.
+     - Logic bench checks the rule through ``model/sequence.py`` (shown);
+       the ``convert`` waveforms at the freeze were not examined on their
+       own.
    * - R7
      - O2 is OTA1's worst configuration (46 deg on a transfer-sized OTA).
      - high
      - OTA1 sized on O2 with the tracking capacitor; O2 lasts two phases.
-     - ``stability`` bench, ``pm_dac_deg`` (see README).
+     - ``stability`` bench, ``pm_dac_deg`` 67.6 deg at ff_1v32_105, the
+       least corner (shown, with transistor stand-ins for the switches).
    * - R8
      - The raw offset is 12 Vos1, not 10 Vos1.
      - low
@@ -83,12 +89,15 @@ listed in ``signoff/pending``).
      - A flip-around hold drops OUT to Vcm while it tracks.
      - high
      - Ping-pong hold capacitors around OTA2.
-     - ``convert`` prints ``swap_excursion_mv`` (see README).
+     - ``convert`` prints ``swap_excursion_mv``: 13 to 24 mV over the
+       corners for a few ns (measured, no limit; OUT never returns to Vcm).
    * - R11
      - CI time is not shown to fit.
      - medium
      - Measure the slowest run first; budget 8 CPU-minutes a run.
-     - Measured run times in the README.
+     - Measured in the README: 12.6 CPU-minutes for the slowest run and
+       35 minutes for CI, both over budget (open, ``runtime`` in
+       ``signoff/pending``).
 
 2. Second review
 ================
@@ -114,8 +123,9 @@ was planned. Each was checked with the shortest run that shows it.
        (tops at 0.05-0.3 V), so no wide gate touches a node whose charge
        counts. The join hands back what it took, half to each side; the
        emptied partner's Vcm switch carries an antiphase half-size dummy.
-     - ``inject`` bench: ``tv_left_fc`` and ``join_left_fc``; ``convert``
-       at typical.
+     - Project rows ``share_residue`` (at most 0.0102 fC over the corners)
+       and ``top_event_difference`` (0.0100 fC); ``convert`` within 1 LSB at
+       every corner (fixed, shown on the schematic).
    * - S2
      - The held output droops when ``start`` is not pulsed again
        (1 LSB after 50 us at ff_1v32_105).
@@ -132,4 +142,5 @@ was planned. Each was checked with the shortest run that shows it.
        budgeted to 0.5 LSB: share residue 0.02 fC, top-event difference
        0.03 fC, gain 76 dB.
      - ``tests/test_model.py::test_share_charge_acts_through_one_bits``;
-       the tightened budgets are open until measured at every corner.
+       both charges meet the tightened budgets, but OTA1 gives 71.1 dB at
+       ff_1v32_105 (still open, ``dnl_budget`` in ``signoff/pending``).

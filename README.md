@@ -37,7 +37,64 @@ Vcm ---+--S--+  C1, C2 (3 pF)  |                 |
 
 ## 2. Results
 
-RESULTS
+Every figure below comes from the schematic (hand-written SPICE with
+junction areas and estimated wire loads; no layout exists yet), simulated
+with ngspice 45 and the kit's PSP models. The transistor rows come from one
+whole `signoff run signoff/heal.toml` on a fresh clone of commit df1d5e0
+(the CI run); `switch` and the two `inject` rows were run with `signoff
+sim` on the same cells. The limits are the specification's.
+
+| row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
+|---|---|---|---|---|---|---|
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.31 | 0.31 | 0.62 | <= 1.0 | met, schematic |
+| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.29-0.36 | 0.25-0.28 | 0.61-0.74 | <= 1.0 | met, schematic |
+| conversion_time | `convert.t_conv_us` (us) | 4.82 | 4.82 | 4.81 | <= 5.0 | met, schematic |
+| power | `convert.power_mw` (mW), 200 kS/s | 0.82 | - | - | <= 1.2 | met, schematic |
+| raw_offset | `convert.raw_offset_lsb` (LSB) | -52 | -30 | -82 | reported | schematic |
+| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.78 | -0.54 | -2.9 | reported | schematic |
+| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.003 | - | - | <= 0.25 | met, schematic |
+| pm_dac_ota | `stability.pm_dac_deg` (deg) | 73.7 | 78.6 | 67.6 | >= 60 | met, schematic with transistor switch stand-ins |
+| pm_hold_ota | `stability.pm_hold_deg` (deg) | 87.5 | 91.1 | 79.9 | >= 60 | met, same |
+| logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
+| share_residue (project row) | `inject.tv_left_fc` (fC) | 0.0008 | 0.0098 | 0.0102 | <= 0.02 | met, schematic |
+| top_event_difference (project row) | `inject.top_event_diff_fc` (fC) | 0.0003 | 0.0093 | 0.0100 | <= 0.03 | met, schematic |
+| inl, dnl, noise, sfdr, model_agreement | model | - | - | - | | not built (pending) |
+| flow_violations, setup_slack, hold_slack | OpenROAD flow | - | - | - | | not built (pending) |
+
+The acceptance codes are 0, 512, 511, 1023 and 896. Code 896 is the worst
+code of the charge model at the plan's budgets (`make worst-code`), a
+provisional choice until the model takes measured block figures. At
+ff_1v32_105 the step from 511 to 512 is wrong by 1.08 LSB (errors -0.62
+and +0.46 LSB), which the DNL row of the model will have to answer.
+
+Further figures of the same runs, with no row of their own:
+
+| figure | tt | ss_1v08_m20 | ff_1v32_105 | source |
+|---|---|---|---|---|
+| largest OUT excursion beyond old and new value at a swap (mV) | 17.8 | 13.5 | 23.8 | `convert` |
+| share loop tau (ns) | 1.12 | 2.32 | 0.87 | `switch` |
+| transfer tau, t?x + b?v with 3 pF (ns) | 0.59 | 1.17 | 0.47 | `switch` |
+| O2 switch tau at 0.54 V (ns) | 0.14 | 1.58 | 0.06 | `switch` |
+| reset tau (ns) | 1.95 | 4.08 | 1.50 | `switch` |
+| break-before-make gap (ns) | 1.55 | 2.10 | 1.47 | `switch` |
+
+## 2.1 Run time
+
+The slowest whole-circuit transient, `convert` at ss_1v08_m20 with one
+mismatch sample, took 758 s (12.6 minutes) of one core, against the
+plan's budget of 8 CPU-minutes; the typical run took 732 s. Eight runs
+shared the eight cores. Each run takes about 65,000 time points, and each
+point evaluates about 420 PSP devices, of which 350 sit in the 22 switch
+drivers, so the drivers dominate; a driver with fewer devices is the next
+step. The two-DAC `mismatch` run took 25 minutes. The whole CI run (`.ci/run` on a fresh clone, empty HOME, 8 cores) took
+2101 s (35 minutes), over its 30-minute aim; both are listed as
+`runtime` in `signoff/pending`.
+
+## 2.2 Design review
+
+The findings of the plan's reviews, their fixes and the runs that show
+them are in [doc/design_review.rst](doc/design_review.rst). Design failures
+met on the way are in [docs/notes/](docs/notes/).
 
 ## 3. Set-up
 
