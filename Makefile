@@ -33,10 +33,11 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # --- main job: five codes at typical ------------------------------------------
+CONVERT_RUN = $(BUILD)/signoff/heal.sim.convert/spec/convert/$(CORNER)
 convert: rtl
-	signoff sim $(CONFIG) convert --corner $(CORNER)
-	$(PYTHON) -m heal.plot $(BUILD)/signoff/heal.sim.convert/spec/convert/$(CORNER)/convert.txt \
-	    $(BUILD)/convert_$(CORNER).png
+	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
+	SIGNOFF_DIR=$(CONVERT_RUN) $(PYTHON) -m heal.convert_post
+	$(PYTHON) -m heal.plot $(CONVERT_RUN)/convert.txt $(BUILD)/convert_$(CORNER).png
 
 worst-code:
 	$(PYTHON) -m model.worst_code

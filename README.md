@@ -61,7 +61,11 @@ sim` on the same cells. The limits are the specification's.
 | inl, dnl, noise, sfdr, model_agreement | model | - | - | - | | not built (pending) |
 | flow_violations, setup_slack, hold_slack | OpenROAD flow | - | - | - | | not built (pending) |
 
-The acceptance codes are 0, 512, 511, 1023 and 896. Code 896 is the worst
+![OUT and OUT1 against time, five codes at typical](docs/figures/convert_tt.png)
+
+The plot shows the typical `convert` run of the CI run above (schematic);
+`make convert` makes it again in `build/`. The acceptance codes are 0, 512,
+511, 1023 and 896. Code 896 is the worst
 code of the charge model at the plan's budgets (`make worst-code`), a
 provisional choice until the model takes measured block figures. At
 ff_1v32_105 the step from 511 to 512 is wrong by 1.08 LSB (errors -0.62
