@@ -10,6 +10,13 @@ passes cancels. O2 then moves C3's charge onto C1 in parallel with C2, so
 that OUT1 - X = Q/(C1 + C2) and C3 drops out. A ping-pong flip-around
 track-and-hold around OTA2 takes OUT1 and drives OUT.
 
+The scheme is that of *A switched-capacitor cyclic D/A converter
+converting from the MSB, insensitive to the capacitance ratio* (published
+in Japanese; sections "proposed circuit" and "operating principle"): RE,
+four phases a bit pair, SE with C1 and C2 exchanged, O1 and O2. HEAL adds a
+transfer in every bit slot (a 0-bit transfers an emptied capacitor), so
+that OTA1's offset is the same for every code.
+
 Vcm = 0.3 V is the common level of every OTA input and of every top plate.
 Vr = 0.8 V, so Vout = Vcm + 0.5 V * sum(b_i 2^-i) and 1 LSB = 0.488 mV.
 
