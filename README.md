@@ -40,9 +40,10 @@ Vcm ---+--S--+  C1, C2 (3 pF)  |                 |
 Every figure below comes from the schematic (hand-written SPICE with
 junction areas and estimated wire loads; no layout exists yet), simulated
 with ngspice 45 and the kit's PSP models. The transistor rows come from one
-whole `signoff run signoff/heal.toml` on a fresh clone of commit df1d5e0
-(the CI run); `switch` and the two `inject` rows were run with `signoff
-sim` on the same cells. The limits are the specification's.
+whole `.ci/run` on a fresh clone of commit 20e5ebb (the CI run, which
+includes the two `inject` rows); the `switch` figures come from `signoff
+sim` on the same cells. The earlier CI run of df1d5e0 gave the same
+transistor figures to the last digit. The limits are the specification's.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
@@ -91,7 +92,7 @@ shared the eight cores. Each run takes about 65,000 time points, and each
 point evaluates about 420 PSP devices, of which 350 sit in the 22 switch
 drivers, so the drivers dominate; a driver with fewer devices is the next
 step. The two-DAC `mismatch` run took 25 minutes. The whole CI run (`.ci/run` on a fresh clone, empty HOME, 8 cores) took
-2101 s (35 minutes), over its 30-minute aim; both are listed as
+2181 s (36 minutes), over its 30-minute aim; both are listed as
 `runtime` in `signoff/pending`.
 
 ## 2.2 Design review
