@@ -96,7 +96,7 @@ listed in ``signoff/pending``).
      - medium
      - Measure the slowest run first; budget 8 CPU-minutes a run.
      - Measured in the README: 12.6 CPU-minutes for the slowest run and
-       36 minutes for CI, both over budget (open, ``runtime`` in
+       36 to 41 minutes for CI, both over budget (open, ``runtime`` in
        ``signoff/pending``).
 
 2. Second review

@@ -86,14 +86,16 @@ Further figures of the same runs, with no row of their own:
 ## 2.1 Run time
 
 The slowest whole-circuit transient, `convert` at ss_1v08_m20 with one
-mismatch sample, took 758 s (12.6 minutes) of one core, against the
-plan's budget of 8 CPU-minutes; the typical run took 732 s. Eight runs
-shared the eight cores. Each run takes about 65,000 time points, and each
-point evaluates about 420 PSP devices, of which 350 sit in the 22 switch
-drivers, so the drivers dominate; a driver with fewer devices is the next
-step. The two-DAC `mismatch` run took 25 minutes. The whole CI run (`.ci/run` on a fresh clone, empty HOME, 8 cores) took
-2181 s (36 minutes), over its 30-minute aim; both are listed as
-`runtime` in `signoff/pending`.
+mismatch sample, took 758 s (12.6 minutes) on one ngspice thread in the CI
+run of df1d5e0, against the plan's budget of 8 CPU-minutes; the typical
+run took 732 s. Eight runs shared the eight cores. Each run takes about
+65,000 time points, and each point evaluates about 420 PSP devices, of
+which 350 sit in the 22 switch drivers, so the drivers dominate; a driver
+with fewer devices is the next step. The two-DAC `mismatch` run took 25
+minutes and is the last to finish. The whole CI run (`.ci/run` on a fresh
+clone, empty HOME, 8 cores) took 2181 s (36 minutes) for commit 20e5ebb
+and 2488 s (41 minutes) for 6cad090, over its 30-minute aim. Both are
+listed as `runtime` in `signoff/pending`.
 
 ## 2.2 Design review
 
