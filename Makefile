@@ -8,7 +8,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/heal_seq.sv
 
-.PHONY: all rtl logic test convert plot worst-code signoff runtime clean
+.PHONY: all rtl logic test convert worst-code signoff runtime clean
 
 all: rtl
 

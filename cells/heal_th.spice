@@ -24,9 +24,10 @@ xcha   ta ba  cap_cmim w=44.72u l=44.72u
 xchb   tb bb  cap_cmim w=44.72u l=44.72u
 
 * --- Cha switches -------------------------------------------------------------
-* Top switches sit at Vcm (0.3 V): small NMOS; X2's are minimum width,
-* since their charge lands on X2 while OTA2 is open during the swap.  The Vcm switch freezes the
-* sample, so it carries a half-size dummy switched in antiphase.
+* Top switches sit at Vcm (0.3 V): small NMOS.  X2's are minimum width,
+* since their charge lands on X2 while OTA2 is open during the swap.  The
+* Vcm switch freezes the sample, so it carries a half-size dummy switched
+* in antiphase.
 xnav  ta gav vcm vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdav  ta gavb ta vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnax  ta gax x2 vss         sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
