@@ -10,7 +10,7 @@ RTL     := rtl/heal_seq.sv
 
 .PHONY: all rtl logic test convert worst-code signoff runtime clean
 
-all: rtl
+all: rtl layout
 
 # --- logic -------------------------------------------------------------------
 rtl: $(BUILD)/rtl/heal_seq_cosim.vvp
@@ -27,6 +27,20 @@ logic:
 	@$(PYTHON) -m tests.rtl.make_vectors --out $(LOGIC_DIR)/heal_seq.vec
 	@iverilog -g2012 -o $(LOGIC_DIR)/tb_heal_seq.vvp tests/rtl/tb_heal_seq.sv $(RTL)
 	@vvp -n $(LOGIC_DIR)/tb_heal_seq.vvp +vectors=$(LOGIC_DIR)/heal_seq.vec
+
+# --- layout ------------------------------------------------------------------
+# The drawn capacitor trio from the kit's PCells; needs the klayout module.
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png
+
+layout: $(BUILD)/gds/heal_caps.gds
+
+$(BUILD)/gds/heal_caps.gds: layout/heal_caps.py
+	$(PYTHON_EXE) layout/heal_caps.py
+
+# Picture of the layout for the documentation (committed).
+layout-png: $(BUILD)/gds/heal_caps.gds
+	$(PYTHON_EXE) layout/heal_caps_png.py $< doc/figures/heal_caps_layout.png
 
 # --- tests -------------------------------------------------------------------
 test: rtl

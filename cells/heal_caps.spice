@@ -4,7 +4,9 @@
 * Sixteen 750 fF cap_cmim units (22.36 um square, 1.5 fF/um^2):
 * C1 = 4, C2 = 4, C3 = 8 units, so Cu = 3 pF and C3 = 6 pF.
 * Each unit is its own instance so that each draws its own mismatch.
-* Plus = top plate (Metal3 side), minus = bottom plate.
+* Plus = top plate (TopMetal1), minus = bottom plate (Metal5).
+* Drawn in layout/heal_caps.py: a common-centroid 4 x 4 array in a ring of
+* twenty dummies with both plates on vss; the wiring comes from extraction.
 
 .subckt heal_caps c1t c1b c2t c2b c3t c3b vss
 
@@ -29,15 +31,5 @@ xc3e  c3t c3b  cap_cmim w=22.36u l=22.36u
 xc3f  c3t c3b  cap_cmim w=22.36u l=22.36u
 xc3g  c3t c3b  cap_cmim w=22.36u l=22.36u
 xc3h  c3t c3b  cap_cmim w=22.36u l=22.36u
-
-* --- estimated wiring and plate parasitics -----------------------------------
-* The bottom plate (Metal5) sees the substrate through the whole stack,
-* about 1 % of the plate; the tops only through their feed wires.
-cw1b  c1b vss  30f
-cw2b  c2b vss  30f
-cw3b  c3b vss  60f
-cw1t  c1t vss  10f
-cw2t  c2t vss  10f
-cw3t  c3t vss  15f
 
 .ends heal_caps
