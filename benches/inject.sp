@@ -8,6 +8,8 @@ charge injection of the heal_sw top-plate switches
 * 0-bit are each taken against a copy in which the switch under test does
 * not move; the t1v step is taken across the edge, with nothing else moving.
 
+.include "$ROOT/benches/core_sw.inc"
+
 .param tp = 240n
 
 * --- fixture: heal_sw with its plates, x holder and out feed -----------------
@@ -16,7 +18,7 @@ charge injection of the heal_sw top-plate switches
 .subckt inj_fix c1t c2t xh vcm0 rst t1v t2v t1x t2x tj b1r b2r b1v b2v
 + b1o b2o b3o b3v vdd
 xsw    c1t c1b c2t c2b c3b x out vr vcm rst t1v t2v t1x t2x tj b1r b2r b1v b2v
-+      b1o b2o b3o b3v vdd 0 heal_sw
++      b1o b2o b3o b3v vdd 0 core_sw
 vq1    c1t  c1p  0
 vq2    c2t  c2p  0
 xc1    c1p  c1b  cap_cmim w=44.72u l=44.72u

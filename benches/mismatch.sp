@@ -8,6 +8,7 @@ HEAL conversion with C2 equal to C1 and 0.5 % below it, side by side
 .include "$ROOT/cells/heal_th.spice"
 .include "$ROOT/cells/heal_dac.spice"
 .include "$ROOT/benches/rig.inc"
+.include "$ROOT/benches/codes_mismatch.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
 .option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
@@ -20,11 +21,13 @@ vvr2   vr2_s   0  {vr}
 rvr2   vr2_s   vr2 100
 vvcm2  vcm2_s  0  {vcm}
 rvcm2  vcm2_s  vcm2 100
+vvcmh2 vcmh2_s 0  {vcm}
+rvcmh2 vcmh2_s vcmh2 100
 iib21  ib21    0  10u
 cib21  ib21    0  1p
 iib22  ib22    0  10u
 cib22  ib22    0  1p
-xdac2  out2 vr2 vcm2 ib21 ib22
+xdac2  out2 vr2 vcm2 vcmh2 ib21 ib22
 +      rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v
 +      hav hax hai hao hbv hbx hbi hbo
 +      vdd 0  heal_dac
@@ -41,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(out2) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.5n 25.5u 0 2n uic
+tran 0.5n 30.15u 0 2n uic
 let vdd_v = v(vdd)
 let vdd_i = i(vdd)
 let vr_v = v(vr_s)

@@ -1,8 +1,9 @@
 * ============================================================================
-* rig.inc : conversion test rig, five codes at 200 kS/s
+* rig.inc : conversion test rig at 200 kS/s
 * ============================================================================
 * Shared by convert.sp and mismatch.sp.  The including deck supplies the
-* cells, the `seq` d_cosim model and the analysis.
+* cells, the code and start sources (codes_*.inc), the `seq` d_cosim
+* model and the analysis.
 
 * --- supplies and references ------------------------------------------------
 vdd    vdd     0  {vdd}
@@ -10,47 +11,20 @@ vvr    vr_s    0  {vr}
 rvr    vr_s    vr 100
 vvcm   vcm_s   0  {vcm}
 rvcm   vcm_s   vcm 100
+vvcmh  vcmh_s  0  {vcm}
+rvcmh  vcmh_s  vcmh 100
 iib1   ib1     0  10u
 cib1   ib1     0  1p
 iib2   ib2     0  10u
 cib2   ib2     0  1p
 
-* --- clock, reset, start --------------------------------------------------------
+* --- clock and reset ------------------------------------------------------------
 * Rising edges at 50 ns + n * 100 ns.  The first start is seen at 250 ns,
-* so the first conversion starts at 350 ns; later starts load the next
-* code halfway through a conversion.
+* so the first conversion starts at 350 ns.
 vclk   clk_s   0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk   clk_s   clk_a 100
 vrstn  rstn_s  0  pwl(0 0 120n 0 121n {vdd})
 rrstn  rstn_s  rstn_a 100
-vstart start_s 0  pwl(0 0 200n 0 201n {vdd} 300n {vdd} 301n 0
-+                    2800n 0 2801n {vdd} 2900n {vdd} 2901n 0
-+                    7800n 0 7801n {vdd} 7900n {vdd} 7901n 0
-+                    12800n 0 12801n {vdd} 12900n {vdd} 12901n 0
-+                    17800n 0 17801n {vdd} 17900n {vdd} 17901n 0)
-rstart start_s start_a 100
-
-* --- code: 0, 512, 511, 1023, 896 ---------------------------------------------
-vcode0 code0 0 pwl(0 0 7700n 0 7701n {vdd} 17700n {vdd} 17701n 0)
-vcode1 code1 0 pwl(0 0 7700n 0 7701n {vdd} 17700n {vdd} 17701n 0)
-vcode2 code2 0 pwl(0 0 7700n 0 7701n {vdd} 17700n {vdd} 17701n 0)
-vcode3 code3 0 pwl(0 0 7700n 0 7701n {vdd} 17700n {vdd} 17701n 0)
-vcode4 code4 0 pwl(0 0 7700n 0 7701n {vdd} 17700n {vdd} 17701n 0)
-vcode5 code5 0 pwl(0 0 7700n 0 7701n {vdd} 17700n {vdd} 17701n 0)
-vcode6 code6 0 pwl(0 0 7700n 0 7701n {vdd} 17700n {vdd} 17701n 0)
-vcode7 code7 0 pwl(0 0 7700n 0 7701n {vdd})
-vcode8 code8 0 pwl(0 0 7700n 0 7701n {vdd})
-vcode9 code9 0 pwl(0 0 2700n 0 2701n {vdd} 7700n {vdd} 7701n 0 12700n 0 12701n {vdd})
-rcode0 code0 code0_a 100
-rcode1 code1 code1_a 100
-rcode2 code2 code2_a 100
-rcode3 code3 code3_a 100
-rcode4 code4 code4_a 100
-rcode5 code5 code5_a 100
-rcode6 code6 code6_a 100
-rcode7 code7 code7_a 100
-rcode8 code8 code8_a 100
-rcode9 code9 code9_a 100
 
 * --- sequencer (Icarus) -----------------------------------------------------------
 * d_cosim reads each port list most significant bit first:
@@ -72,7 +46,7 @@ aout [d_rst d_t1v d_t2v d_t1x d_t2x d_tj d_b1r d_b2r d_b1v d_b2v d_b1o d_b2o d_b
 +                         t_rise=0.2n t_fall=0.2n input_load=1f)
 
 * --- DAC and its load --------------------------------------------------------------
-xdac   out vr vcm ib1 ib2
+xdac   out vr vcm vcmh ib1 ib2
 +      rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v
 +      hav hax hai hao hbv hbx hbi hbo
 +      vdd 0  heal_dac

@@ -7,145 +7,160 @@ heal stability: loop gain of OTA1 and OTA2 in each feedback configuration
 * return ratio T = (Tv*Ti - 1)/(Tv + Ti + 2), exact for a bilateral loop.
 * The probes are measurement elements of this bench, not of the IP.
 *
-* Configurations (loads as in the DAC, switches as sg13_lv stand-ins):
-*   1 re    OTA1 follower, rst switch X to OUT1, C3 shorted
-*   2 tr    transfer: C3 in feedback, a 3 pF capacitor from X to Vcm
-*   3 sh    share-hold: C3 alone in feedback
-*   4 o2    C1 || C2 in feedback, C3 to Vcm, tracking capacitor on OUT1
-*   5 hold  OTA2 flip-around hold, out at 0.3 V
-*   6 swap  OTA2 right after a swap to full scale, out at 0.8 V
-* Configurations 2..4 run twice, with OUT1 at 0.3 V and at 0.8 V; each
-* prints its least margin. A 100 Mohm path from X to a level source stands
-* for the charge that reset and the passes left on X; it sets the DC point
-* only (below 1 kHz) and is part of the bench.
-*
-* Stand-ins are sized at ss, 1.08 V, -20 C, node at mid range. They carry
-* en/enb pins tied on, so each may be replaced by the real switch cell.
-* Wide stand-ins must stay multi-finger: as one 240u finger (the kit models
-* its gate resistance) the C3 switch cost 50 degrees at ss, OUT1 at 0.8 V.
+* OTA1 sits in a copy of heal_dac's core (heal_caps, heal_sw, heal_th as
+* OUT1's load, the same wire loads) whose switch gates are tied by DC:
+*   1 re    rst closed, C3 shorted, OTA1 a follower
+*   2 tr    transfer: C3 in feedback, C2 from X to Vcm
+*   3 sh    share: C3 alone in feedback, the tops joined and floating
+*   4 o1    C3 alone in feedback, Cha tracking OUT1
+*   5 o2a   first half of O2: C3 and C1 || C2 in feedback, Cha tracking
+*   6 o2b   O2: C1 || C2 in feedback, C3 from X to Vcm, Cha tracking
+* OTA2 with heal_th's devices and wire loads:
+*   7 hold    Cha from X2 to OUT, Chb's top at Vcm, its bottom floating
+*   8 parked  as hold, with Chb's bottom on OUT and its top floating
+* Each runs twice, with its output at 0.3 V and at 0.8 V, and prints its
+* least margin. A 100 Mohm path from X to a level source stands for the
+* charge that reset and the passes left on X; it sets the DC point only
+* (below 1 kHz) and is part of the bench.
+
+.include "$ROOT/cells/heal_th.spice"
 
 vdd    vdd   0  {vdd}
 vvss   vss   0  0
 .param lvl = 0
 
-* --- switch stand-ins ----------------------------------------------------------
-.subckt stb_tg a b en enb vdd vss w=10u ng=2
-xn  a en  b vss  sg13_lv_nmos w={w} l=0.13u ng={ng}
-+   as='w/ng*(0.68u+(ng-2)/2*0.38u)' ad='w/ng*0.19u*ng'
-+   ps='2*(w/ng*(1+ng/2)+0.68u+(ng-2)/2*0.38u)' pd='(w/ng+0.38u)*ng'
-xp  a enb b vdd  sg13_lv_pmos w={w} l=0.13u ng={ng}
-+   as='w/ng*(0.68u+(ng-2)/2*0.38u)' ad='w/ng*0.19u*ng'
-+   ps='2*(w/ng*(1+ng/2)+0.68u+(ng-2)/2*0.38u)' pd='(w/ng+0.38u)*ng'
-.ends stb_tg
+* --- OTA1 in the core -----------------------------------------------------------
+* Gate levels: 1 closes a switch. gb is the driver's complement.
+.subckt stb_core p x vdd vss rst=0 t1v=0 t2v=0 t1x=0 t2x=0 tj=0 b1r=0 b2r=0
++ b1v=0 b2v=0 b1o=0 b2o=0 b3o=0 b3v=0 hav=0 hax=0 hai=0 hao=0 hbv=0 hbx=0 hbi=0 hbo=0
+vcms   vcms  0    {vcm}
+rcm    vcms  vcm  100
+vcmhs  vcmhs 0    {vcm}
+rcmh   vcmhs vcmh 100
+vrs    vrs   0    {vr}
+rr     vrs   vr   100
+ib1    ib1   0    10u
+cib1   ib1   0    1p
+ib2    ib2   0    10u
+cib2   ib2   0    1p
+xota1  vcm   p    out1 ib1 vdd vss  heal_ota
+xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
+xsw    c1t c1b c2t c2b c3b x out1 vr vcm
++      g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj
++      g_b1r gb_b1r g_b2r gb_b2r g_b1v g_b2v
++      g_b1o gb_b1o g_b2o gb_b2o g_b3o gb_b3o g_b3v vdd vss  heal_sw
+xth    out1 out vcm vcmh ib2 ehav ehax ehai ehao ehbv ehbx ehbi ehbo vdd vss  heal_th
+cload  out   0    150f
+cwout1 out1  vss  40f
+cwx    x     vss  15f
+rdc    x     lv   100Meg
+vlv    out1  lv   {lvl}
+vgrst  g_rst  0 {rst*vdd}
+vgt1v  g_t1v  0 {t1v*vdd}
+vbt1v  gb_t1v 0 {(1-t1v)*vdd}
+vgt2v  g_t2v  0 {t2v*vdd}
+vbt2v  gb_t2v 0 {(1-t2v)*vdd}
+vgt1x  g_t1x  0 {t1x*vdd}
+vgt2x  g_t2x  0 {t2x*vdd}
+vgtj   g_tj   0 {tj*vdd}
+vgb1r  g_b1r  0 {b1r*vdd}
+vbb1r  gb_b1r 0 {(1-b1r)*vdd}
+vgb2r  g_b2r  0 {b2r*vdd}
+vbb2r  gb_b2r 0 {(1-b2r)*vdd}
+vgb1v  g_b1v  0 {b1v*vdd}
+vgb2v  g_b2v  0 {b2v*vdd}
+vgb1o  g_b1o  0 {b1o*vdd}
+vbb1o  gb_b1o 0 {(1-b1o)*vdd}
+vgb2o  g_b2o  0 {b2o*vdd}
+vbb2o  gb_b2o 0 {(1-b2o)*vdd}
+vgb3o  g_b3o  0 {b3o*vdd}
+vbb3o  gb_b3o 0 {(1-b3o)*vdd}
+vgb3v  g_b3v  0 {b3v*vdd}
+vehav  ehav   0 {hav*vdd}
+vehax  ehax   0 {hax*vdd}
+vehai  ehai   0 {hai*vdd}
+vehao  ehao   0 {hao*vdd}
+vehbv  ehbv   0 {hbv*vdd}
+vehbx  ehbx   0 {hbx*vdd}
+vehbi  ehbi   0 {hbi*vdd}
+vehbo  ehbo   0 {hbo*vdd}
+.ends stb_core
 
-.subckt stb_sn a b en vss w=1u ng=2
-xn  a en  b vss  sg13_lv_nmos w={w} l=0.13u ng={ng}
-+   as='w/ng*(0.68u+(ng-2)/2*0.38u)' ad='w/ng*0.19u*ng'
-+   ps='2*(w/ng*(1+ng/2)+0.68u+(ng-2)/2*0.38u)' pd='(w/ng+0.38u)*ng'
-.ends stb_sn
+vprb1  p1 x1 dc 0 ac 0
+iprb1  0  p1 dc 0 ac 0
+xk1    p1 x1 vdd vss stb_core rst=1 b3o=1 t1v=1 b1r=1 t2v=1 b2v=1 hax=1 hao=1 hbv=1
+vprb2  p2 x2 dc 0 ac 0
+iprb2  0  p2 dc 0 ac 0
+xk2    p2 x2 vdd vss stb_core b3o=1 t2x=1 b2v=1 b1v=1 hax=1 hao=1 hbv=1
+vprb3  p3 x3 dc 0 ac 0
+iprb3  0  p3 dc 0 ac 0
+xk3    p3 x3 vdd vss stb_core b3o=1 tj=1 b1v=1 b2v=1 hax=1 hao=1 hbv=1
+vprb4  p4 x4 dc 0 ac 0
+iprb4  0  p4 dc 0 ac 0
+xk4    p4 x4 vdd vss stb_core b3o=1 t1v=1 t2v=1 b1v=1 b2v=1 hav=1 hai=1 hbx=1 hbo=1
+vprb5  p5 x5 dc 0 ac 0
+iprb5  0  p5 dc 0 ac 0
+xk5    p5 x5 vdd vss stb_core t1x=1 t2x=1 b1o=1 b2o=1 b3o=1 hav=1 hai=1 hbx=1 hbo=1
+vprb6  p6 x6 dc 0 ac 0
+iprb6  0  p6 dc 0 ac 0
+xk6    p6 x6 vdd vss stb_core t1x=1 t2x=1 b1o=1 b2o=1 b3v=1 hav=1 hai=1 hbx=1 hbo=1
 
-* --- 1 re: OTA1 follower -------------------------------------------------------
-vcm1   vcm1s 0      {vcm}
-rcm1   vcm1s vcm1   100
-ib1    ib1   0      10u
-cib1   ib1   0      1p
-x1     vcm1  p1     o1   ib1  vdd vss  heal_ota
-vprb1  p1    x1     dc 0 ac 0
-iprb1  0     p1     dc 0 ac 0
-xrst1  x1    o1     vdd  vss            stb_sn w=3.2u ng=2       ; rst, 1 kohm
-xc31   x1    c3b1   cap_cmim w=63.25u l=63.25u                   ; C3 6 pF
-xb3o1  c3b1  o1     vdd  vss  vdd vss   stb_tg w=240u ng=48      ; b3o, 500 ohm
-cx1    x1    0      0.3p
-cl1    o1    0      0.5p
+* --- OTA2 in the hold stage ------------------------------------------------------
+* heal_th's devices, gates tied by DC. Cha holds OUT; Chb's top sits at
+* Vcm with its bottom floating, or (park = 1) floats with its bottom on OUT,
+* as the fresh capacitor before the swap and the old one after it.
+.subckt stb_hold p x vdd vss park=0
+vcms   vcms  0    {vcm}
+rcm    vcms  vcm  100
+vcmhs  vcmhs 0    {vcm}
+rcmh   vcmhs vcmh 100
+ib     ib    0    10u
+cib    ib    0    1p
+xota   vcmh  p    out ib vdd vss  heal_ota
+rdc    x     lv   100Meg
+vlv    out   lv   {lvl}
+cload  out   0    150f
+xcha   ta ba  cap_cmim w=44.72u l=44.72u
+xchb   tb bb  cap_cmim w=44.72u l=44.72u
+vgon   on    0    {vdd}
+vgoff  off   0    0
+vgp    gp    0    {park*vdd}
+vgpb   gpb   0    {(1-park)*vdd}
+* Cha in feedback
+xnax  ta on  x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnao  ba on  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpao  ba off out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xnai  ba off vcm vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xpai  ba on  vcm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* Chb reset or parked on OUT
+xnbv  tb gpb vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnbx  tb off x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbo  bb gp  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpbo  bb gpb out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xnbi  bb off vcm vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xpbi  bb on  vcm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+* heal_th's wire loads
+cwx2   x   vss  20f
+cwout  out vss  40f
+cwta   ta  vss  10f
+cwtb   tb  vss  10f
+cwba   ba  vss  25f
+cwbb   bb  vss  25f
+.ends stb_hold
 
-* --- 2 tr: transfer ------------------------------------------------------------
-vcm2   vcm2s 0      {vcm}
-rcm2   vcm2s vcm2   100
-ib2    ib2   0      10u
-cib2   ib2   0      1p
-x2     vcm2  p2     o2   ib2  vdd vss  heal_ota
-vprb2  p2    x2     dc 0 ac 0
-iprb2  0     p2     dc 0 ac 0
-rdc2   x2    l2     100Meg
-vl2    o2    l2     {lvl}
-xc32   x2    c3b2   cap_cmim w=63.25u l=63.25u                   ; C3 6 pF
-xb3o2  c3b2  o2     vdd  vss  vdd vss   stb_tg w=240u ng=48      ; b3o, 500 ohm
-xtx2   x2    ct2    vdd  vss            stb_sn w=10u ng=2        ; t1x, 300 ohm
-xct2   ct2   vcm2   cap_cmim w=44.72u l=44.72u                   ; T 3 pF
-cx2    x2    0      0.3p
-cl2    o2    0      0.5p
-
-* --- 3 sh: share-hold ----------------------------------------------------------
-vcm3   vcm3s 0      {vcm}
-rcm3   vcm3s vcm3   100
-ib3    ib3   0      10u
-cib3   ib3   0      1p
-x3     vcm3  p3     o3   ib3  vdd vss  heal_ota
-vprb3  p3    x3     dc 0 ac 0
-iprb3  0     p3     dc 0 ac 0
-rdc3   x3    l3     100Meg
-vl3    o3    l3     {lvl}
-xc33   x3    c3b3   cap_cmim w=63.25u l=63.25u                   ; C3 6 pF
-xb3o3  c3b3  o3     vdd  vss  vdd vss   stb_tg w=240u ng=48      ; b3o, 500 ohm
-cx3    x3    0      0.3p
-cl3    o3    0      0.5p
-
-* --- 4 o2: C1 || C2 in feedback, tracking capacitor on OUT1 ------------------
-vcm4   vcm4s 0      {vcm}
-rcm4   vcm4s vcm4   100
-ib4    ib4   0      10u
-cib4   ib4   0      1p
-x4     vcm4  p4     o4   ib4  vdd vss  heal_ota
-vprb4  p4    x4     dc 0 ac 0
-iprb4  0     p4     dc 0 ac 0
-rdc4   x4    l4     100Meg
-vl4    o4    l4     {lvl}
-xc14   x4    c1b4   cap_cmim w=44.72u l=44.72u                   ; C1 3 pF
-xb1o4  c1b4  o4     vdd  vss  vdd vss   stb_tg w=150u ng=30      ; b1o, 800 ohm
-xc24   x4    c2b4   cap_cmim w=44.72u l=44.72u                   ; C2 3 pF
-xb2o4  c2b4  o4     vdd  vss  vdd vss   stb_tg w=150u ng=30      ; b2o, 800 ohm
-xc34   x4    vcm4   cap_cmim w=63.25u l=63.25u                   ; C3 6 pF
-cx4    x4    0      0.3p
-xtr4   o4    th4    vdd  vss  vdd vss   stb_tg w=30u ng=6        ; hai, 4 kohm
-xch4   th4   vcm4   cap_cmim w=44.72u l=44.72u                   ; Cha 3 pF
-cl4    o4    0      0.5p
-
-* --- 5 hold: OTA2 flip-around, out at 0.3 V ----------------------------------
-vcm5   vcm5s 0      {vcm}
-rcm5   vcm5s vcm5   100
-ib5    ib5   0      10u
-cib5   ib5   0      1p
-x5     vcm5  p5     o5   ib5  vdd vss  heal_ota
-vprb5  p5    x5     dc 0 ac 0
-iprb5  0     p5     dc 0 ac 0
-rdc5   x5    l5     100Meg
-vl5    o5    l5     0
-xho5   o5    hb5    vdd  vss  vdd vss   stb_tg w=120u ng=24      ; hao, 1 kohm
-xch5   x5    hb5    cap_cmim w=44.72u l=44.72u                   ; Cha 3 pF
-cx5    x5    0      0.1p
-cl5    o5    0      0.35p                                        ; 150 fF load, 0.2 pF junctions
-
-* --- 6 swap: OTA2, out at 0.8 V --------------------------------------------
-vcm6   vcm6s 0      {vcm}
-rcm6   vcm6s vcm6   100
-ib6    ib6   0      10u
-cib6   ib6   0      1p
-x6     vcm6  p6     o6   ib6  vdd vss  heal_ota
-vprb6  p6    x6     dc 0 ac 0
-iprb6  0     p6     dc 0 ac 0
-rdc6   x6    l6     100Meg
-vl6    o6    l6     0.5
-xho6   o6    hb6    vdd  vss  vdd vss   stb_tg w=120u ng=24      ; hbo, 1 kohm
-xch6   x6    hb6    cap_cmim w=44.72u l=44.72u                   ; Chb 3 pF
-cx6    x6    0      0.1p
-cl6    o6    0      0.35p
+vprb7  p7 x7 dc 0 ac 0
+iprb7  0  p7 dc 0 ac 0
+xk7    p7 x7 vdd vss stb_hold
+vprb8  p8 x8 dc 0 ac 0
+iprb8  0  p8 dc 0 ac 0
+xk8    p8 x8 vdd vss stb_hold park=1
 
 .control
 set units=degrees
 * --- results plot: pmK stays 1000 until measured, okK 0 on a missing crossover
 setplot new
 set rp = $curplot
-foreach k 1 2 3 4 5 6
+foreach k 1 2 3 4 5 6 7 8
   let pm$k = 1000
   let fc$k = 0
   let ok$k = 1
@@ -156,18 +171,18 @@ foreach lv 0 0.5
   alterparam lvl = $lv
   reset
   op
-  foreach k 1 2 3 4 5 6
+  foreach k 1 2 3 4 5 6 7 8
     alter @vprb{$k}[acmag] = 1
     alter @iprb{$k}[acmag] = 0
   end
   ac dec 40 100k 10g
   set vplot = $curplot
-  foreach k 1 2 3 4 5 6
+  foreach k 1 2 3 4 5 6 7 8
     alter @vprb{$k}[acmag] = 0
     alter @iprb{$k}[acmag] = 1
   end
   ac dec 40 100k 10g
-  foreach k 1 2 3 4 5 6
+  foreach k 1 2 3 4 5 6 7 8
     let tv = -{$vplot}.v(x$k) / {$vplot}.v(p$k)
     let iy = i(vprb$k)
     let ti = iy / (1 - iy)
@@ -194,8 +209,8 @@ end
 
 * --- figures -------------------------------------------------------------------
 setplot $rp
-set names = ( re tr sh o2 th_hold th_swap )
-foreach k 1 2 3 4 5 6
+set names = ( re tr sh o1 o2a o2b th_hold th_parked )
+foreach k 1 2 3 4 5 6 7 8
   let okk = ok$k & (pm$k lt 1000)
   let pmk = pm$k
   let fck = fc$k
@@ -207,9 +222,9 @@ foreach k 1 2 3 4 5 6
     let ok$k = 0
   end
 end
-if ok1 & ok2 & ok3 & ok4
+if ok1 & ok2 & ok3 & ok4 & ok5 & ok6
   let pmdac = pm1
-  foreach k 2 3 4
+  foreach k 2 3 4 5 6
     if pm$k < pmdac
       let pmdac = pm$k
     end
@@ -218,10 +233,10 @@ if ok1 & ok2 & ok3 & ok4
 else
   echo "stability: pm_dac_deg not printed, a configuration has no crossover"
 end
-if ok5 & ok6
-  let pmth = pm5
-  if pm6 < pmth
-    let pmth = pm6
+if ok7 & ok8
+  let pmth = pm7
+  if pm8 < pmth
+    let pmth = pm8
   end
   echo "pm_hold_deg = $&pmth"
 else

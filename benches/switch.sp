@@ -6,6 +6,8 @@ switch resistance, time constants and break-before-make of heal_sw
 * Instance d toggles all fourteen drivers at one edge for the
 * break-before-make gap and the driver energy.
 
+.include "$ROOT/benches/core_sw.inc"
+
 .param tp = 80n
 
 * --- supplies and references -------------------------------------------------
@@ -46,7 +48,7 @@ rer_b3o  en_b3o  e_b3o  100
 rer_b3v  en_b3v  e_b3v  100
 xr      r_c1t r_c1b r_c2t r_c2b r_c3b r_x r_out r_vr r_vcm
 +       e_rst e_t1v e_t2v e_t1x e_t2x e_tj e_b1r e_b2r e_b1v e_b2v
-+       e_b1o e_b2o e_b3o e_b3v vdd 0 heal_sw
++       e_b1o e_b2o e_b3o e_b3v vdd 0 core_sw
 rrcm    vcm0    r_vcm   100
 rrr     vr0     r_vr    100
 vf_c1t  f_c1t   0       {vcm}
@@ -88,7 +90,7 @@ req6    eq0     eq_b2o  100
 req7    eq0     eq_b3v  100
 xd      d1t d1b d2t d2b d3b dx dout vr vcm
 +       ep_rst eq_t1v ep_t2v eq_t1x ep_t2x eq_tj ep_b1r eq_b2r eq_b1v ep_b2v
-+       ep_b1o eq_b2o ep_b3o eq_b3v vddd 0 heal_sw
++       ep_b1o eq_b2o ep_b3o eq_b3v vddd 0 core_sw
 vddd    vddd    0       {vdd}
 
 * plates held at vcm so that the operating point has no floating node

@@ -1,51 +1,50 @@
 * =============================================================================
-* heal_sw.spice : DAC core switches with their drivers
+* heal_sw.spice : DAC core switches
 * =============================================================================
-* C3's top is x and is wired outside this cell. Resistances below are at
-* small Vds, ss, 1.08 V, -20 C.
+* C3's top is x and is wired outside this cell. Each switch takes its gate
+* (g_*) and, where it has a PMOS half or a dummy, the inverted gate (gb_*)
+* from its own heal_drv. Resistances below are at small Vds, ss, 1.08 V,
+* -20 C.
 
 .subckt heal_sw c1t c1b c2t c2b c3b x out vr vcm
-+ rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v vdd vss
-
-* --- drivers -----------------------------------------------------------------
-xdrst  rst  g_rst  gb_rst  vdd vss heal_drv
-xdt1v  t1v  g_t1v  gb_t1v  vdd vss heal_drv
-xdt2v  t2v  g_t2v  gb_t2v  vdd vss heal_drv
-xdt1x  t1x  g_t1x  gb_t1x  vdd vss heal_drv
-xdt2x  t2x  g_t2x  gb_t2x  vdd vss heal_drv
-xdtj   tj   g_tj   gb_tj   vdd vss heal_drv
-xdb1r  b1r  g_b1r  gb_b1r  vdd vss heal_drv
-xdb2r  b2r  g_b2r  gb_b2r  vdd vss heal_drv
-xdb1v  b1v  g_b1v  gb_b1v  vdd vss heal_drv
-xdb2v  b2v  g_b2v  gb_b2v  vdd vss heal_drv
-xdb1o  b1o  g_b1o  gb_b1o  vdd vss heal_drv
-xdb2o  b2o  g_b2o  gb_b2o  vdd vss heal_drv
-xdb3o  b3o  g_b3o  gb_b3o  vdd vss heal_drv
-xdb3v  b3v  g_b3v  gb_b3v  vdd vss heal_drv
++ g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj
++ g_b1r gb_b1r g_b2r gb_b2r g_b1v g_b2v
++ g_b1o gb_b1o g_b2o gb_b2o g_b3o gb_b3o g_b3v vdd vss
 
 * --- reset: x to out ---------------------------------------------------------
 * 680 ohm at 0.3 V
 xmrst  x    g_rst  out  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u
 
+* Every off switch on a top plate leaks into the holder, whose top sits
+* down to 0.05 V with 0.3 V on the far side: at ff, 105 C a 0.13 um NMOS
+* passes about 0.07 fC per um of width in the 150 ns that the first holder
+* floats. Longer channels leak more here (the halo raises the short
+* device's threshold), so the top switches are narrow and t?x is stacked.
+
 * --- tops to vcm, with antiphase dummies -------------------------------------
-* 1.4 kohm at 0.3 V. The dummy is half the switch with both ends on the
-* plate, so it takes back the half of the channel that the switch leaves on
-* the floating top when it opens. gb trails g, so the dummy turns on only
-* once the switch is off.
-xmt1v  c1t  g_t1v  vcm  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-xmd1v  c1t  gb_t1v c1t  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
-xmt2v  c2t  g_t2v  vcm  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
-xmd2v  c2t  gb_t2v c2t  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
+* 1.8 kohm at 0.3 V, reset in 7 tau within 38 ns. The dummy is half the
+* switch with both ends on the plate, so it takes back the half of the
+* channel that the switch leaves on the floating top when it opens. gb
+* trails g, so the dummy turns on only once the switch is off.
+xmt1v  c1t  g_t1v  vcm  vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u
+xmd1v  c1t  gb_t1v c1t  vss  sg13_lv_nmos w=0.75u l=0.13u ng=1  as=0.255p ad=0.255p ps=2.18u   pd=2.18u
+xmt2v  c2t  g_t2v  vcm  vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u
+xmd2v  c2t  gb_t2v c2t  vss  sg13_lv_nmos w=0.75u l=0.13u ng=1  as=0.255p ad=0.255p ps=2.18u   pd=2.18u
 
 * --- tops to x ---------------------------------------------------------------
-* 300 ohm at 0.3 V. Each close and open leaves about half its channel
-* charge on x, the same in every slot, so it is kept narrow.
-xmt1x  x    g_t1x  c1t  vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u
-xmt2x  x    g_t2x  c2t  vss  sg13_lv_nmos w=8u    l=0.13u ng=2  as=2.72p  ad=1.52p  ps=17.36u  pd=8.76u
+* Two 4 um devices in series, 1.2 kohm at 0.3 V: the transfer still
+* settles in 10 tau within 40 ns at ss, and the stack cuts the leak of the
+* largest switch on the plate by 2.7. Each close and open leaves charge on
+* x, the same in every slot.
+xmt1x  x    g_t1x  m1x  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u
+xmt1y  m1x  g_t1x  c1t  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u
+xmt2x  x    g_t2x  m2x  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u
+xmt2y  m2x  g_t2x  c2t  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u
 
 * --- join: C1 top to C2 top --------------------------------------------------
-* 1.4 kohm at 0.3 V; one finger, so both plates see the same junction
-xmtj   c1t  g_tj   c2t  vss  sg13_lv_nmos w=2u    l=0.13u ng=1  as=0.68p  ad=0.68p  ps=4.68u   pd=4.68u
+* 1.8 kohm at 0.3 V, share tau 3.1 ns at ss; one finger, so both plates
+* see the same junction
+xmtj   c1t  g_tj   c2t  vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u
 
 * --- bottoms to vr -----------------------------------------------------------
 * 790 ohm at 0.8 V

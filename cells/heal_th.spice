@@ -3,20 +3,20 @@
 * ============================================================================
 * One hold capacitor sits in OTA2's feedback (top to X2, bottom to OUT)
 * while the other samples IN against Vcm; a swap exchanges them, so OUT
-* never returns to Vcm between conversions.
+* never returns to Vcm between conversions.  The fresh capacitor's top
+* freezes first and its bottom then moves to OUT, inside the old one's
+* loop; the swap itself moves only the two 1 um X2 switches.
+*
+* The sample is taken against the core's own Vcm, the level that OTA1
+* refers OUT1 to, so a slow Vcm error at the freeze cancels. OUT is then
+* referred to vcmh, a Vcm feed of the hold stage alone: the core's charge
+* dumps never reach OTA2's input, and no hold-stage switch draws current
+* from vcmh.
 
-.subckt heal_th in out vcm ib hav hax hai hao hbv hbx hbi hbo vdd vss
-
-* --- quiet Vcm -------------------------------------------------------------------
-* The core dumps charge into Vcm every half-phase; OUT would follow those
-* spikes through OTA2's input.  OTA2 takes Vcm through a 50 kohm, 2 pF
-* low-pass (100 ns), which carries no DC current.  The sampling tops stay
-* on Vcm itself: a tracking capacitor's bottom step would kick the filter.
-xrf    vcm vcmq vss  rppd w=0.5u l=100u
-xcf    vcmq vss  cap_cmim w=36.5u l=36.5u
+.subckt heal_th in out vcm vcmh ib hav hax hai hao hbv hbx hbi hbo vdd vss
 
 * --- OTA2 ---------------------------------------------------------------------
-xota   vcmq x2 out ib vdd vss  heal_ota
+xota   vcmh x2 out ib vdd vss  heal_ota
 
 * --- hold capacitors, 3 pF each -----------------------------------------------
 * The value drops out of a flip-around stage; 3 pF keeps kT/C within budget.
@@ -24,20 +24,25 @@ xcha   ta ba  cap_cmim w=44.72u l=44.72u
 xchb   tb bb  cap_cmim w=44.72u l=44.72u
 
 * --- Cha switches -------------------------------------------------------------
-* Top switches sit at Vcm (0.3 V): small NMOS.  X2's are minimum width,
-* since their charge lands on X2 while OTA2 is open during the swap.  The
-* Vcm switch freezes the sample, so it carries a half-size dummy switched
-* in antiphase.
+* Top switches sit at Vcm (0.3 V): small NMOS.  X2's are minimum width:
+* the old one's opening charge stays on X2 at every swap.  The Vcm switch
+* freezes the sample, so it carries a half-size dummy switched in
+* antiphase.
 xnav  ta gav vcm vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdav  ta gavb ta vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnax  ta gax x2 vss         sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Bottom gates see 0.3..0.8 V: transmission gates, wide for mid-rail at ss.
-* IN: about 2.7 kohm at 0.54 V, ss, -20 C; 3 pF tracks in ~8 ns.
-xnai  ba gai in vss         sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-xpai  ba gaib in vdd        sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+* IN: about 5.4 kohm at 0.54 V, ss, -20 C; 3 pF tracks in 16 ns, and at ff
+* the 1.4 kohm keeps the 3 pF off OTA1's output near its crossover.  It opens
+* on a floating bottom that later meets OUT, so a half-size dummy gate in
+* antiphase takes back its channel charge.
+xnai  ba gai in vss         sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xpai  ba gaib in vdd        sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xdnai ba gaib ba vss        sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xdpai ba gai ba vdd         sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * OUT: in series with 3 pF only against X2's 40 fF, so 14 kohm at ss
-* still puts its pole above 250 MHz.  Kept small: its gate edges kick the
-* 150 fF on OUT during the swap.
+* still puts its pole above 250 MHz.  Kept small: it closes and opens
+* inside OTA2's closed loop, and both edges kick the 150 fF on OUT.
 xnao  ba gao out vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpao  ba gaob out vdd       sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
@@ -45,8 +50,10 @@ xpao  ba gaob out vdd       sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=
 xnbv  tb gbv vcm vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdbv  tb gbvb tb vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnbx  tb gbx x2 vss         sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnbi  bb gbi in vss         sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-xpbi  bb gbib in vdd        sg13_lv_pmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
+xnbi  bb gbi in vss         sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xpbi  bb gbib in vdd        sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+xdnbi bb gbib bb vss        sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xdpbi bb gbi bb vdd         sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xnbo  bb gbo out vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpbo  bb gbob out vdd       sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 

@@ -14,15 +14,20 @@ def main():
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.3"))
     try:
         table = read_table(os.path.join(folder, "convert.txt"))
-        values, runs, errors = figures(table, vcm=vcm)
+        values, runs, _ = figures(table, vcm=vcm, history=True)
     except MeasureError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
 
-    print("conversion  code  out_V        error_LSB  t_conv_us")
+    zero = next(run.final for run in runs if run.code == 0)
+    full = next(run.final for run in runs if run.code == 1023)
+    step = (full - zero) / 1023
+    print("conversion  code  fresh  out_V        error_LSB  t_conv_us  ripple_LSB")
     for index, run in enumerate(runs, 1):
-        print(f"  {index:<9d} {run.code:<5d} {run.final:.6f}   {errors[run.code]:+8.3f}  "
-              f"{run.t_conv * 1e6:8.3f}")
+        error = (run.final - zero - step * run.code) / step
+        print(f"  {index:<9d} {run.code:<5d} {'yes' if run.fresh else 'no':<6s} {run.final:.6f}"
+              f"   {error:+8.3f}  {run.t_conv * 1e6:8.3f}{'' if run.settled else ' (unsettled)'}"
+              f"  {run.ripple / LSB:8.3f}")
     print(f"  ideal LSB {LSB * 1e3:.4f} mV")
     for name, value in values.items():
         print(f"{name} = {value:.6g}")

@@ -16,12 +16,15 @@ BITS = 10
 SPAN = 0.5                                  # Vr - Vcm
 LSB = SPAN / 2 ** BITS
 CONVERSION = 5e-6                           # 50 phases at 10 MHz
+PHASE = 100e-9
+VALID_GAP = 2 * PHASE                       # valid low from the freeze to the swap's end
 SETTLE_BAND = 0.5                           # LSB, for the conversion time
-FINAL_WINDOW = (4.90e-6, 4.99e-6)           # after the conversion's start
-SWAP_PHASE = 100e-9                         # valid rises at the end of the swap
+FINAL_WINDOW = (100e-9, 10e-9)              # before the next freeze
+GLITCH_AFTER = 50e-9                        # past valid, for the swap glitch
 
 REQUIRED = ("time", "out", "busy", "valid", "vdd_v", "vdd_i", "vr_v", "vr_i",
             "vcm_v", "vcm_i") + tuple(f"code{bit}" for bit in range(BITS))
+SUPPLIES = ("vdd", "vr", "vcm", "vcmh")
 
 
 class MeasureError(Exception):
@@ -30,11 +33,16 @@ class MeasureError(Exception):
 
 @dataclass
 class Conversion:
-    start: float            # busy rising edge
+    start: float            # busy rising edge, the reference phase
     code: int
-    final: float            # held OUT at the end of its 50 phases
-    t_conv: float           # start to OUT within 0.5 LSB for good
-    excursion: float        # OUT beyond both old and new value at the swap
+    fresh: bool             # the conversion before it had another code
+    swap: float             # valid falls: the tracking capacitor freezes
+    valid: float            # valid rises: OUT holds the new value
+    end: float              # valid falls in the next conversion
+    final: float            # held OUT just before `end`
+    t_conv: float           # start to OUT within 0.5 LSB of final until `end`
+    settled: bool           # False: OUT was outside the band at `end`
+    ripple: float           # largest |OUT - final| from valid to `end`
 
 
 def _plain(name):
@@ -93,38 +101,84 @@ def decode_code(table, t):
                for bit in range(BITS))
 
 
+def swap_times(table):
+    """(valid fall, valid rise) of every conversion.
+
+    valid is low for VALID_GAP around each swap; before the first one it
+    is low from reset, so its fall is taken VALID_GAP before its rise.
+    """
+    rises = edges(table["time"], table["valid"], rising=True)
+    falls = edges(table["time"], table["valid"], rising=False)
+    pairs = []
+    for rise in rises:
+        fall = falls[(falls < rise) & (falls > rise - 2 * VALID_GAP)]
+        if len(fall) > 1 or (len(fall) and abs(rise - fall[0] - VALID_GAP) > 5e-9):
+            raise MeasureError(f"valid is not low for {VALID_GAP * 1e9:.0f} ns before "
+                               f"its rise at {rise:.3e} s")
+        pairs.append((rise - VALID_GAP, rise))
+    return pairs
+
+
 def conversions(table, count):
-    """The first `count` complete conversions of the run."""
+    """The first `count` conversions that the run holds until the next swap."""
     time, out = table["time"], table["out"]
     starts = edges(time, table["busy"], rising=True)
-    valid_rises = edges(time, table["valid"], rising=True)
-    starts = starts[starts + FINAL_WINDOW[1] <= time[-1]]
-    if len(starts) < count:
-        raise MeasureError(f"{len(starts)} complete conversions, {count} wanted")
+    swaps = swap_times(table)
+    if len(starts) < count + 1 or len(swaps) < count + 1:
+        raise MeasureError(f"{min(len(starts), len(swaps)) - 1} complete conversions, "
+                           f"{count} wanted")
 
     result = []
-    for start in starts[:count]:
-        final = mean_over(time, out, start + FINAL_WINDOW[0], start + FINAL_WINDOW[1])
-        window = (time >= start) & (time <= start + FINAL_WINDOW[1])
-        outside = np.nonzero(np.abs(out[window] - final) > SETTLE_BAND * LSB)[0]
-        if not len(outside):
-            settled = start
-        elif outside[-1] + 1 < np.count_nonzero(window):
-            settled = time[window][outside[-1] + 1]
-        else:
-            settled = start + FINAL_WINDOW[1]           # still moving at the end
-        rise = valid_rises[(valid_rises > start) & (valid_rises < start + CONVERSION)]
-        if len(rise) != 1:
+    previous = None
+    for index, start in enumerate(starts[:count]):
+        own = [pair for pair in swaps if start < pair[0] < start + CONVERSION]
+        if len(own) != 1:
             raise MeasureError(f"no single swap in the conversion at {start:.3e} s")
-        swap_from = rise[0] - SWAP_PHASE
-        old = mean_over(time, out, swap_from - 60e-9, swap_from - 10e-9)
-        swap = (time >= swap_from) & (time <= rise[0] + 100e-9)
-        high, low = max(old, final), min(old, final)
-        beyond = np.maximum(out[swap] - high, low - out[swap])
-        result.append(Conversion(start=float(start), code=decode_code(table, start + 20e-9),
-                                 final=final, t_conv=float(settled - start),
-                                 excursion=float(max(0.0, np.max(beyond)))))
+        swap, valid = own[0]
+        later = [pair[0] for pair in swaps if pair[0] > valid]
+        if not later or later[0] > swap + 1.5 * CONVERSION:
+            raise MeasureError(f"no next swap after the conversion at {start:.3e} s")
+        end = later[0]
+        final = mean_over(time, out, end - FINAL_WINDOW[0], end - FINAL_WINDOW[1])
+
+        window = (time >= start) & (time < end)
+        outside = np.abs(out[window] - final) > SETTLE_BAND * LSB
+        inside = np.nonzero(~outside)[0]
+        settled = bool(len(inside)) and not outside[-1]
+        if not np.any(outside):
+            t_settle = start
+        elif settled:
+            t_settle = time[window][np.nonzero(outside)[0][-1] + 1]
+        else:
+            t_settle = end                              # still outside at the window's end
+
+        holding = (time >= valid) & (time < end)
+        if np.count_nonzero(holding) < 2:
+            raise MeasureError(f"no held samples after the conversion at {start:.3e} s")
+        ripple = float(np.max(np.abs(out[holding] - final)))
+
+        code = decode_code(table, start + 20e-9)
+        result.append(Conversion(start=float(start), code=code, fresh=code != previous,
+                                 swap=float(swap), valid=float(valid), end=float(end),
+                                 final=final, t_conv=float(t_settle - start),
+                                 settled=settled, ripple=ripple))
+        previous = code
     return result
+
+
+def swap_glitch(table, old, new):
+    """Peak (V) and area (V s) of OUT beyond both old.final and new.final.
+
+    The window runs from valid's fall at new's swap to GLITCH_AFTER past
+    its rise.
+    """
+    time, out = table["time"], table["out"]
+    pick = (time >= new.swap) & (time <= new.valid + GLITCH_AFTER)
+    if np.count_nonzero(pick) < 2:
+        raise MeasureError(f"no samples at the swap at {new.swap:.3e} s")
+    high, low = max(old.final, new.final), min(old.final, new.final)
+    beyond = np.maximum(0.0, np.maximum(out[pick] - high, low - out[pick]))
+    return float(np.max(beyond)), float(np.trapezoid(beyond, time[pick]))
 
 
 def ideal_fraction(code):
@@ -144,28 +198,58 @@ def endpoint_errors(finals):
 
 
 def supply_power(table, t_from, t_to):
-    """Mean power delivered by VDD, Vr and Vcm together."""
+    """Mean power delivered by VDD, Vr, Vcm and, where present, the hold Vcm."""
     time = table["time"]
-    power = -(table["vdd_v"] * table["vdd_i"] + table["vr_v"] * table["vr_i"]
-              + table["vcm_v"] * table["vcm_i"])
-    return mean_over(time, power, t_from, t_to)
+    power = sum(table[f"{name}_v"] * table[f"{name}_i"] for name in SUPPLIES
+                if f"{name}_v" in table and f"{name}_i" in table)
+    return mean_over(time, -power, t_from, t_to)
 
 
-def figures(table, count=5, vcm=0.3):
-    """All figures of the conversion bench, as a dict of name: number."""
+def figures(table, count=None, vcm=0.3, history=False):
+    """Figures of the conversion bench, as a dict of name: number.
+
+    Every conversion but the last is measured; the last one's swap closes
+    the window of the one before it.  Errors are endpoint-corrected against
+    the first fresh conversions of codes 0 and 1023.
+    """
+    if count is None:
+        count = len(edges(table["time"], table["valid"], rising=True)) - 1
     runs = conversions(table, count)
-    finals = {}
+    firsts = {}
     for run in runs:
-        if run.code in finals and abs(finals[run.code] - run.final) > 0.25 * LSB:
-            raise MeasureError(f"code {run.code} converted twice with different results")
-        finals[run.code] = run.final
-    errors = endpoint_errors(finals)
-    zero, full = finals[0], finals[2 ** BITS - 1]
-    return {
-        "err_max_lsb": max(abs(err) for err in errors.values()),
+        if run.fresh:
+            firsts.setdefault(run.code, run.final)
+    errors = endpoint_errors(firsts)
+    zero, full = firsts[0], firsts[2 ** BITS - 1]
+    step = (full - zero) / (2 ** BITS - 1)
+    run_errors = [(run.final - zero - step * run.code) / step for run in runs]
+
+    glitches = [swap_glitch(table, old, new) for old, new in zip(runs, runs[1:])]
+    if not glitches:
+        raise MeasureError("no swap between two measured conversions")
+    values = {
+        "err_max_lsb": max(abs(err) for err in run_errors),
         "t_conv_us": max(run.t_conv for run in runs) * 1e6,
+        "unsettled": sum(not run.settled for run in runs),
         "power_mw": supply_power(table, runs[0].start, runs[0].start + count * CONVERSION) * 1e3,
         "raw_offset_lsb": (zero - vcm) / LSB,
         "raw_gain_lsb": ((full - zero) - SPAN * (2 ** BITS - 1) / 2 ** BITS) / LSB,
-        "swap_excursion_mv": max(run.excursion for run in runs[1:]) * 1e3,
-    }, runs, errors
+        "hold_ripple_lsb": max(run.ripple for run in runs) / LSB,
+        "swap_glitch_mv": max(peak for peak, _ in glitches) * 1e3,
+        "swap_glitch_area_mvns": max(area for _, area in glitches) * 1e12,
+    }
+    if history:
+        values["history_lsb"] = history_lsb(runs, step)
+    return values, runs, errors
+
+
+def history_lsb(runs, step):
+    """Spread of one code's result over its fresh conversions, in LSB."""
+    finals = {}
+    for run in runs:
+        if run.fresh:
+            finals.setdefault(run.code, []).append(run.final)
+    spreads = [max(values) - min(values) for values in finals.values() if len(values) > 1]
+    if not spreads:
+        raise MeasureError("no code converted fresh twice, so no history")
+    return max(spreads) / step

@@ -35,9 +35,10 @@ RE1, BASE1 = 0, 1           # pass 1 reference phase, first slot phase
 RE2, BASE2 = 21, 22         # pass 2 (C1 and C2 exchanged)
 O1 = 42
 O2 = (43, 44)
-SWAP = 45
-BUSY_PHASES = 46            # phases 0..45 belong to the conversion
-VALID_PHASE = 46            # OUT holds the new value from here on
+FREEZE = 45                 # tracking top frozen; its bottom moves to OUT halfway
+SWAP = 46                   # the fresh hold capacitor takes over OUT
+BUSY_PHASES = 47            # phases 0..46 belong to the conversion
+VALID_PHASE = 47            # OUT holds the new value from here on
 
 IDLE_CORE = frozenset({"rst", "t1v", "t2v", "b1v", "b2v", "b3o"})
 
@@ -102,23 +103,30 @@ def _core(phase, half, code):
         return {"t1v", "t2v", "b1v", "b2v", "b3o"}
     if phase == O2[0] and half == 0:
         return {"t1x", "t2x", "b1o", "b2o", "b3o"}
-    if phase in O2 or phase == SWAP:
+    if phase in O2 or phase == FREEZE:
         return {"t1x", "t2x", "b1o", "b2o", "b3v"}
     return set(IDLE_CORE)
 
 
 def _hold(phase, half, sel):
-    """Track-and-hold switches; sel = 0 while Cha holds OUT."""
+    """Track-and-hold switches; sel = 0 while Cha holds OUT.
+
+    The tracking capacitor's top freezes first, and its bottom then moves
+    from IN to OUT with the top still floating, inside the old capacitor's
+    closed loop. At the swap only the two X2 switches move.
+    """
     old, new = ("a", "b") if sel == 0 else ("b", "a")
     holding = {f"h{old}x", f"h{old}o"}
     if phase < O1:
         return holding | {f"h{new}v"}
-    if phase < SWAP:
+    if phase < FREEZE:
         return holding | {f"h{new}v", f"h{new}i"}       # track OUT1 from O1
-    if phase == SWAP and half == 0:
+    if phase == FREEZE and half == 0:
         return holding | {f"h{new}i"}                   # top frozen first
-    if phase == SWAP:
-        return {f"h{new}x", f"h{new}o", f"h{old}v"}     # swap
+    if phase == FREEZE:
+        return holding | {f"h{new}o"}                   # bottom to OUT, top floats
+    if phase == SWAP and half == 0:
+        return {f"h{old}o", f"h{new}x", f"h{new}o"}     # X2 switches exchanged
     return {f"h{new}x", f"h{new}o", f"h{old}v"}
 
 
@@ -149,11 +157,11 @@ def word(closed):
 
 
 def status(phase, converting=True, valid_before=False):
-    """(busy, valid) during a phase."""
+    """(busy, valid) during a phase; valid is low from the freeze to the swap's end."""
     if not converting:
         return 0, int(valid_before)
     busy = int(phase < BUSY_PHASES)
-    if phase == SWAP:
+    if FREEZE <= phase <= SWAP:
         valid = 0
     elif phase >= VALID_PHASE:
         valid = 1

@@ -17,6 +17,9 @@ from model.charge import Params, endpoint_error_lsb, transfer_curve
 
 FIXED_CODES = (0, 512, 511, 1023)
 
+# Fifth code of the convert and mismatch benches (benches/make_codes.py).
+ACCEPTANCE_WORST = 896
+
 PLAN_BUDGETS = Params(
     gain=10 ** (70 / 20),
     vos1=2e-3,

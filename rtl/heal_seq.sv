@@ -41,8 +41,9 @@ module heal_seq (
   localparam logic [5:0] RE2    = 6'd21;
   localparam logic [5:0] O1     = 6'd42;
   localparam logic [5:0] O2     = 6'd43;
-  localparam logic [5:0] SWAP   = 6'd45;
-  localparam logic [5:0] VALID  = 6'd46;
+  localparam logic [5:0] FREEZE = 6'd45;
+  localparam logic [5:0] SWAP   = 6'd46;
+  localparam logic [5:0] VALID  = 6'd47;
   localparam logic [5:0] LAST   = 6'd49;
 
   // hold capacitor switch groups, {o, i, x, v}
@@ -50,6 +51,7 @@ module heal_seq (
   localparam logic [3:0] RESETS = 4'b0001;
   localparam logic [3:0] TRACKS = 4'b0101;
   localparam logic [3:0] FROZEN = 4'b0100;
+  localparam logic [3:0] PARKED = 4'b1000;
 
   localparam logic [21:0] IDLE_WORD =
       (22'd1 << RST) | (22'd3 << T1V) | (22'd3 << B1V) | (22'd1 << B3O)
@@ -76,7 +78,7 @@ module heal_seq (
     word = '0;
 
     // --- core ---------------------------------------------------------------
-    if (!converting || phase > SWAP) begin
+    if (!converting || phase > FREEZE) begin
       word = IDLE_WORD & 22'h003fff;
     end else if (phase == O1) begin
       word[T1V] = 1'b1;  word[T1V + 1] = 1'b1;
@@ -121,13 +123,19 @@ module heal_seq (
     end
 
     // --- track-and-hold -------------------------------------------------------
-    // The old capacitor holds OUT until the second half of the swap phase.
+    // The old capacitor holds OUT until the swap. The new one's top freezes
+    // first, then its bottom moves to OUT with the top floating; at the swap
+    // only the two X2 switches move.
     if (!converting || phase < O1) begin
       old_hold = HOLDS;   new_hold = RESETS;
-    end else if (phase < SWAP) begin
+    end else if (phase < FREEZE) begin
       old_hold = HOLDS;   new_hold = TRACKS;
-    end else if (phase == SWAP && !half) begin
+    end else if (phase == FREEZE && !half) begin
       old_hold = HOLDS;   new_hold = FROZEN;
+    end else if (phase == FREEZE) begin
+      old_hold = HOLDS;   new_hold = PARKED;
+    end else if (phase == SWAP && !half) begin
+      old_hold = PARKED;  new_hold = HOLDS;
     end else begin
       old_hold = RESETS;  new_hold = HOLDS;
     end
@@ -197,7 +205,7 @@ module heal_seq (
       valid <= 1'b0;
     end else if (running_next) begin
       busy  <= (phase_next < VALID);
-      if (phase_next == SWAP)       valid <= 1'b0;
+      if (phase_next == FREEZE)     valid <= 1'b0;
       else if (phase_next >= VALID) valid <= 1'b1;
     end
   end

@@ -1,44 +1,44 @@
 # ---------------------------------------------------------------------------
 # test_measure.py : known answers of the conversion figures
 # ---------------------------------------------------------------------------
-import math
-
 import numpy as np
 import pytest
 
 from heal.measure import LSB, MeasureError, figures, read_table
 
 T0 = 0.35e-6
-TAU = 20e-9
-SWAP = 4.55e-6
+TAU = 10e-9
+SWAP = 4.6e-6
+CODES = (0, 0, 512, 512, 1023, 1023, 512, 511, 511, 896, 896)
 
 
-def synthetic(errors, codes=(0, 512, 511, 1023, 896), offset_lsb=10.0, gain_lsb=4.0,
-              spike_mv=0.0, step=1e-9):
-    """A five-conversion run with planted errors (LSB) on top of the ideal line."""
-    time = np.arange(0.0, T0 + 5 * 5e-6 + 0.2e-6, step)
+def synthetic(errors, codes=CODES, offset_lsb=10.0, gain_lsb=4.0, step=1e-9, history=0.0):
+    """Back-to-back conversions with planted errors (LSB) on the ideal line.
+
+    `history` (LSB) is added to every fresh conversion of a code that
+    follows a higher code.
+    """
+    time = np.arange(0.0, T0 + (len(codes) - 1) * 5e-6 + 4.8e-6, step)
     span = 0.5 * 1023 / 1024 + gain_lsb * LSB
-    volts = {code: 0.3 + offset_lsb * LSB + span * code / 1023 + errors.get(code, 0.0) * span / 1023
-             for code in codes}
     out = np.full_like(time, 0.31)
     busy = np.zeros_like(time)
     valid = np.zeros_like(time)
     bits = np.zeros((10, time.size))
-    old = 0.31
+    old, previous = 0.31, None
     for index, code in enumerate(codes):
         start = T0 + index * 5e-6
-        busy[(time >= start) & (time < start + 4.6e-6)] = 1.2
-        valid[(time >= start + 4.6e-6) & (time < start + 5e-6 + 4.5e-6)] = 1.2
+        busy[(time >= start) & (time < start + 4.7e-6)] = 1.2
+        valid[time >= start + SWAP + 0.1e-6] = 1.2
+        valid[(time >= start + SWAP - 0.1e-6) & (time < start + SWAP + 0.1e-6)] = 0.0
+        new = 0.3 + offset_lsb * LSB + span * code / 1023 + errors.get(code, 0.0) * span / 1023
+        if previous is not None and code < previous:
+            new += history * span / 1023
         after = time >= start + SWAP
-        new = volts[code]
         out[after] = new + (old - new) * np.exp(-(time[after] - start - SWAP) / TAU)
-        if index == 2 and spike_mv:
-            spike = (time >= start + SWAP) & (time < start + SWAP + 5e-9)
-            out[spike] = max(old, new) + spike_mv * 1e-3
         load = time >= start - 2.5e-6 if index else time >= 0
         for bit in range(10):
             bits[bit, load] = 1.2 * ((code >> bit) & 1)
-        old = new
+        old, previous = new, code
     table = {"time": time, "out": out, "busy": busy, "valid": valid,
              "vdd_v": np.full_like(time, 1.2), "vdd_i": np.full_like(time, -100e-6),
              "vr_v": np.full_like(time, 0.8), "vr_i": np.zeros_like(time),
@@ -47,14 +47,27 @@ def synthetic(errors, codes=(0, 512, 511, 1023, 896), offset_lsb=10.0, gain_lsb=
     return table
 
 
+def at(table, conversion, t_from, t_to):
+    """Samples of conversion `conversion` between t_from and t_to after its start."""
+    start = T0 + conversion * 5e-6
+    return (table["time"] >= start + t_from) & (table["time"] < start + t_to)
+
+
+# ---------------------------------------------------------------------------
+# Error, offset, gain and power
+# ---------------------------------------------------------------------------
 def test_known_error_offset_gain_and_power():
-    values, runs, errors = figures(synthetic({512: 0.7, 896: -0.3}))
-    assert [run.code for run in runs] == [0, 512, 511, 1023, 896]
+    values, runs, errors = figures(synthetic({512: 0.7, 896: -0.3}), history=True)
+    assert [run.code for run in runs] == list(CODES[:-1])
+    assert [run.fresh for run in runs] == [True, False, True, False, True, False,
+                                           True, True, False, True]
     assert values["err_max_lsb"] == pytest.approx(0.7, abs=0.01)
     assert errors[896] == pytest.approx(-0.3, abs=0.01)
     assert values["raw_offset_lsb"] == pytest.approx(10.0, abs=0.05)
     assert values["raw_gain_lsb"] == pytest.approx(4.0, abs=0.05)
     assert values["power_mw"] == pytest.approx(0.12, rel=1e-3)
+    assert values["history_lsb"] < 0.01
+    assert values["unsettled"] == 0
 
 
 @pytest.mark.parametrize("planted", [{512: -0.3, 896: 0.7}, {512: 0.7, 896: -0.3}])
@@ -63,30 +76,113 @@ def test_worst_picked_in_either_order(planted):
     assert values["err_max_lsb"] == pytest.approx(0.7, abs=0.01)
 
 
-def test_conversion_time_of_the_largest_step():
-    values, _, _ = figures(synthetic({}))
-    step = 0.5 * 1023 / 1024 + 4 * LSB                       # code 511 -> 1023 is 512 LSB
-    expected = max(SWAP + TAU * math.log(abs(v) / (0.5 * LSB))
-                   for v in (0.25 * step, 512 / 1023 * step, 127 / 1023 * step))
-    assert values["t_conv_us"] == pytest.approx(expected * 1e6, abs=0.003)
-
-
-def test_swap_excursion():
-    values, _, _ = figures(synthetic({}, spike_mv=3.0))
-    assert values["swap_excursion_mv"] == pytest.approx(3.0, abs=0.05)
-    assert figures(synthetic({}))[0]["swap_excursion_mv"] < 0.01
-
-
 def test_missing_endpoint_fails():
     with pytest.raises(MeasureError):
-        figures(synthetic({}, codes=(0, 512, 511, 600, 896)))
+        figures(synthetic({}, codes=(0, 0, 512, 511, 600, 896, 896)))
+
+
+def test_a_short_valid_gap_fails():
+    table = synthetic({})
+    table["valid"][at(table, 3, SWAP - 0.1e-6, SWAP - 0.05e-6)] = 1.2
+    with pytest.raises(MeasureError):
+        figures(table)
+
+
+def test_bump_while_valid_is_low_is_a_glitch_not_ripple():
+    table = synthetic({})
+    table["out"][at(table, 3, SWAP - 0.06e-6, SWAP - 0.05e-6)] += 2e-3       # 512 refresh
+    values, _, _ = figures(table)
+    assert values["hold_ripple_lsb"] < 0.03                           # the synthetic's own tail
+    assert values["swap_glitch_mv"] == pytest.approx(2.0, abs=0.05)
 
 
 def test_too_few_conversions_fails():
     with pytest.raises(MeasureError):
-        figures(synthetic({}), count=6)
+        figures(synthetic({}), count=len(CODES))
 
 
+# ---------------------------------------------------------------------------
+# Conversion time
+# ---------------------------------------------------------------------------
+def test_conversion_time_of_the_largest_step():
+    values, _, _ = figures(synthetic({}))
+    span = 0.5 * 1023 / 1024 + 4 * LSB
+    expected = SWAP + TAU * np.log(512 / 1023 * span / (0.5 * LSB))   # 511 -> 1023
+    assert values["t_conv_us"] == pytest.approx(expected * 1e6, abs=0.003)
+
+
+def test_drift_through_the_refresh_is_not_settled():
+    table = synthetic({})
+    drift = at(table, 5, 0.0, 5e-6)                              # 1023's refresh
+    table["out"][drift] -= (table["time"][drift] - table["time"][drift][0]) * 41 * LSB / 1e-6
+    values, runs, _ = figures(table)
+    assert values["unsettled"] >= 1
+    assert values["t_conv_us"] > 5.0
+    assert not runs[4].settled
+
+
+def test_late_step_in_the_refresh_moves_the_conversion_time():
+    table = synthetic({})
+    table["out"][at(table, 3, 1.0e-6, 1.2e-6)] += 0.8 * LSB      # 512 held through its refresh
+    values, runs, _ = figures(table)
+    assert runs[2].t_conv == pytest.approx(5e-6 + 1.2e-6, abs=2e-9)
+    assert values["t_conv_us"] > 5.0
+
+
+# ---------------------------------------------------------------------------
+# Held output: ripple, swap glitch, history
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("sign", [1, -1])
+def test_ripple_of_a_bump_during_the_refresh(sign):
+    table = synthetic({})
+    table["out"][at(table, 3, 2.0e-6, 2.1e-6)] += sign * 0.8 * LSB
+    table["out"][at(table, 8, 3.0e-6, 3.1e-6)] -= sign * 0.3 * LSB
+    values, runs, _ = figures(table)
+    assert values["hold_ripple_lsb"] == pytest.approx(0.8, abs=0.01)
+    assert runs[2].ripple / LSB == pytest.approx(0.8, abs=0.01)
+
+
+def test_droop_counts_as_ripple():
+    table = synthetic({})
+    hold = at(table, 0, SWAP + 0.2e-6, 5e-6 + SWAP)
+    table["out"][hold] -= (table["time"][hold] - table["time"][hold][0]) * 0.2 * LSB / 1e-6
+    values, _, _ = figures(table)
+    assert values["hold_ripple_lsb"] == pytest.approx(0.2 * 4.8, abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_swap_glitch_peak_and_area(sign):
+    table = synthetic({})
+    spike = at(table, 3, SWAP + 2e-9, SWAP + 7e-9)               # 512 refreshes 512
+    level = table["out"][spike][0]
+    table["out"][spike] = level + sign * 3e-3
+    values, _, _ = figures(table)
+    assert values["swap_glitch_mv"] == pytest.approx(3.0, abs=0.05)
+    assert values["swap_glitch_area_mvns"] == pytest.approx(15.0, abs=3.5)
+    assert figures(synthetic({}))[0]["swap_glitch_mv"] < 0.01
+
+
+def test_glitch_between_old_and_new_does_not_count():
+    table = synthetic({})
+    between = at(table, 4, SWAP + 2e-9, SWAP + 7e-9)             # 512 -> 1023
+    table["out"][between] = 0.65
+    assert figures(table)[0]["swap_glitch_mv"] < 0.01
+
+
+@pytest.mark.parametrize("planted", [0.2, -0.35])
+def test_history_of_512_after_0_and_after_1023(planted):
+    values, _, _ = figures(synthetic({}, history=planted), history=True)
+    assert values["history_lsb"] == pytest.approx(abs(planted), abs=0.01)
+
+
+def test_history_needs_a_repeated_code():
+    with pytest.raises(MeasureError):
+        figures(synthetic({}, codes=(0, 512, 511, 1023, 896, 896)), history=True)
+
+
+# ---------------------------------------------------------------------------
+# Files
+# ---------------------------------------------------------------------------
 def test_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "absent.txt")
@@ -114,11 +210,3 @@ def test_mismatch_delta_takes_the_largest_change(order):
     assert delta_worst(equal, skewed) == pytest.approx(0.3)
     with pytest.raises(MeasureError):
         delta_worst(equal, {0: 0.0, 1023: 0.0})
-
-
-def test_output_still_moving_counts_as_not_settled():
-    table = synthetic({})
-    late = table["time"] > T0 + 4 * 5e-6 + 4.8e-6
-    table["out"][late] += (table["time"][late] - table["time"][late][0]) * 2e4    # 20 mV/us drift
-    values, _, _ = figures(table)
-    assert values["t_conv_us"] == pytest.approx(4.99, abs=1e-6)
