@@ -33,14 +33,18 @@ logic:
 PYTHON_EXE ?= python3
 .PHONY: layout layout-png
 
-layout: $(BUILD)/gds/heal_caps.gds
+layout: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds
 
 $(BUILD)/gds/heal_caps.gds: layout/heal_caps.py
 	$(PYTHON_EXE) layout/heal_caps.py
 
+$(BUILD)/gds/heal_sw.gds: layout/heal_sw.py
+	$(PYTHON_EXE) layout/heal_sw.py
+
 # Picture of the layout for the documentation (committed).
-layout-png: $(BUILD)/gds/heal_caps.gds
+layout-png: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds
 	$(PYTHON_EXE) layout/heal_caps_png.py $< doc/figures/heal_caps_layout.png
+	$(PYTHON_EXE) layout/heal_caps_png.py $(BUILD)/gds/heal_sw.gds doc/figures/heal_sw_layout.png
 
 # --- tests -------------------------------------------------------------------
 test: rtl

@@ -4,7 +4,8 @@
 * C3's top is x and is wired outside this cell. Each switch takes its gate
 * (g_*) and, where it has a PMOS half or a dummy, the inverted gate (gb_*)
 * from its own heal_drv. Resistances below are at small Vds, ss, 1.08 V,
-* -20 C.
+* -20 C. Drawn in layout/heal_sw.py, the C2 switches a mirror image of the
+* C1 switches; the wiring comes from extraction.
 
 .subckt heal_sw c1t c1b c2t c2b c3b x out vr vcm
 + g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj
@@ -70,14 +71,5 @@ xnb2o  c2b  g_b2o  out  vss  sg13_lv_nmos w=72u   l=0.13u ng=8  as=16.38p ad=13.
 xpb2o  c2b  gb_b2o out  vdd  sg13_lv_pmos w=72u   l=0.13u ng=8  as=16.38p ad=13.68p ps=93.64u  pd=75.04u
 xnb3o  c3b  g_b3o  out  vss  sg13_lv_nmos w=120u  l=0.13u ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u
 xpb3o  c3b  gb_b3o out  vdd  sg13_lv_pmos w=120u  l=0.13u ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u
-
-* --- estimated wiring --------------------------------------------------------
-cwx    x    vss  15f
-cwout  out  vss  20f
-cw1t   c1t  vss  5f
-cw2t   c2t  vss  5f
-cw1b   c1b  vss  10f
-cw2b   c2b  vss  10f
-cw3b   c3b  vss  15f
 
 .ends heal_sw
