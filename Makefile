@@ -8,7 +8,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/heal_seq.sv
 
-.PHONY: all rtl logic test convert worst-code signoff runtime clean
+.PHONY: all rtl logic test convert worst-code worst-code-runs signoff runtime clean
 
 all: rtl layout
 
@@ -59,6 +59,19 @@ convert: rtl
 
 worst-code:
 	$(PYTHON) -m model.worst_code
+
+# Worst code of the transistor runs: endpoints and one-bit codes at three
+# corners side by side, summed by heal.superpose.
+CODES_CORNERS := tt ss_1v08_m20 ff_1v32_105
+CODES_RUNS     = $(foreach c,$(CODES_CORNERS),$(BUILD)/codes_$(c)/spec/codes/$(c))
+worst-code-runs: rtl
+	@mkdir -p $(BUILD)
+	@pids=; for c in $(CODES_CORNERS); do \
+	    signoff sim $(CONFIG) codes --corner $$c --samples 0 --out $(BUILD)/codes_$$c \
+	        > $(BUILD)/codes_$$c.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for p in $$pids; do wait $$p || status=1; done; exit $$status
+	$(PYTHON) -m heal.superpose --worst $(CODES_RUNS) > $(BUILD)/worst_code.txt
+	@cat $(BUILD)/worst_code.txt
 
 # --- sign-off ------------------------------------------------------------------
 signoff: rtl

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # make_codes.py : code and start sources of the conversion benches
 # ---------------------------------------------------------------------------
-"""Writes benches/codes_convert.inc and benches/codes_mismatch.inc.
+"""Writes benches/codes_convert.inc, codes_mismatch.inc and codes_superpose.inc.
 
 The sequencer converts the loaded code again every 50 phases, so a code
 repeated in a list is a refresh and needs no start pulse.  A new code is
@@ -25,6 +25,9 @@ EDGE = 1e-9
 # 512 follows 0 and later 1023, which gives the held output's history.
 CONVERT = (0, 0, 512, 512, 1023, 1023, 512, 511, 511, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
 MISMATCH = (0, 512, 511, 1023, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
+# Endpoints and one-bit codes, each after another code; the repeated 512
+# only closes the window of the one before it.
+SUPERPOSE = (0, 1023, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 512)
 
 
 def _ns(seconds):
@@ -80,6 +83,7 @@ def write(name, codes):
 def main():
     write("codes_convert.inc", CONVERT)
     write("codes_mismatch.inc", MISMATCH)
+    write("codes_superpose.inc", SUPERPOSE)
     return 0
 
 
