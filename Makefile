@@ -8,9 +8,20 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/heal_seq.sv
 
-.PHONY: all rtl logic test convert worst-code worst-code-runs signoff runtime clean
+.PHONY: all rtl logic test convert worst-code worst-code-runs signoff runtime clean deps
 
 all: rtl layout
+
+# --- Python packages -----------------------------------------------------------
+# The tests, the measurements and the plots need these; the stamp keeps
+# later runs from asking the registry again.
+PACKAGES := numpy pytest matplotlib
+deps: $(BUILD)/.deps
+
+$(BUILD)/.deps:
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
+	@touch $@
 
 # --- logic -------------------------------------------------------------------
 rtl: $(BUILD)/rtl/heal_seq_cosim.vvp
@@ -47,12 +58,12 @@ layout-png: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds
 	$(PYTHON_EXE) layout/heal_caps_png.py $(BUILD)/gds/heal_sw.gds doc/figures/heal_sw_layout.png
 
 # --- tests -------------------------------------------------------------------
-test: rtl
+test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-# --- main job: five codes at typical ------------------------------------------
+# --- main job: the acceptance codes at typical -----------------------------------
 CONVERT_RUN = $(BUILD)/signoff/heal.sim.convert/spec/convert/$(CORNER)
-convert: rtl
+convert: deps rtl layout
 	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
 	SIGNOFF_DIR=$(CONVERT_RUN) $(PYTHON) -m heal.convert_post
 	$(PYTHON) -m heal.plot $(CONVERT_RUN)/convert.txt $(BUILD)/convert_$(CORNER).png
@@ -74,11 +85,11 @@ worst-code-runs: rtl
 	@cat $(BUILD)/worst_code.txt
 
 # --- sign-off ------------------------------------------------------------------
-signoff: rtl
+signoff: deps rtl layout
 	signoff run $(CONFIG)
 
 # Slowest whole-circuit transient: slow corner with one mismatch sample.
-runtime: rtl
+runtime: deps rtl layout
 	/usr/bin/time -f "convert ss_1v08_m20 one sample: %e s wall, %U s user" \
 	    signoff sim $(CONFIG) convert --corner ss_1v08_m20 --samples 1
 

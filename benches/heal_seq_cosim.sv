@@ -8,7 +8,7 @@
 
 module heal_seq_cosim (
     input  wire [12:0] din,               // {code[9:0], start, rst_n, clk}
-    output wire [23:0] dout               // {valid, busy, en[21:0]}
+    output wire [24:0] dout               // {valid, busy, en[22:0]}
 );
 
   heal_seq sequencer (
@@ -16,9 +16,9 @@ module heal_seq_cosim (
       .rst_n (din[1]),
       .start (din[2]),
       .code  (din[12:3]),
-      .en    (dout[21:0]),
-      .busy  (dout[22]),
-      .valid (dout[23])
+      .en    (dout[22:0]),
+      .busy  (dout[23]),
+      .valid (dout[24])
   );
 
 endmodule

@@ -17,7 +17,8 @@ heal stability: loop gain of OTA1 and OTA2 in each feedback configuration
 *   6 o2b   O2: C1 || C2 in feedback, C3 from X to Vcm, Cha tracking
 * OTA2 with heal_th's devices and wire loads:
 *   7 hold    Cha from X2 to OUT, Chb's top at Vcm, its bottom floating
-*   8 parked  as hold, with Chb's bottom on OUT and its top floating
+*   8 swapped as hold, with Chb from OUT to Vcm: the old capacitor in the
+*             swap's first half
 * Each runs twice, with its output at 0.3 V and at 0.8 V, and prints its
 * least margin. A 100 Mohm path from X to a level source stands for the
 * charge that reset and the passes left on X; it sets the DC point only
@@ -32,7 +33,7 @@ vvss   vss   0  0
 * --- OTA1 in the core -----------------------------------------------------------
 * Gate levels: 1 closes a switch. gb is the driver's complement.
 .subckt stb_core p x vdd vss rst=0 t1v=0 t2v=0 t1x=0 t2x=0 tj=0 b1r=0 b2r=0
-+ b1v=0 b2v=0 b1o=0 b2o=0 b3o=0 b3v=0 hav=0 hax=0 hai=0 hao=0 hbv=0 hbx=0 hbi=0 hbo=0
++ b1v=0 b2v=0 b1o=0 b2o=0 b3o=0 b3v=0 hav=0 hax=0 hai=0 hao=0 hbv=0 hbx=0 hbi=0 hbo=0 hr=1
 vcms   vcms  0    {vcm}
 rcm    vcms  vcm  100
 vcmhs  vcmhs 0    {vcm}
@@ -49,7 +50,7 @@ xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj
 +      g_b1r gb_b1r g_b2r gb_b2r g_b1v g_b2v
 +      g_b1o gb_b1o g_b2o gb_b2o g_b3o gb_b3o g_b3v vdd vss  heal_sw
-xth    out1 out vcm vcmh ib2 ehav ehax ehai ehao ehbv ehbx ehbi ehbo vdd vss  heal_th
+xth    out1 out vcm vcmh ib2 ehav ehax ehai ehao ehbv ehbx ehbi ehbo ehr vdd vss  heal_th
 cload  out   0    150f
 cwout1 out1  vss  40f
 cwx    x     vss  15f
@@ -84,6 +85,7 @@ vehbv  ehbv   0 {hbv*vdd}
 vehbx  ehbx   0 {hbx*vdd}
 vehbi  ehbi   0 {hbi*vdd}
 vehbo  ehbo   0 {hbo*vdd}
+vehr   ehr    0 {hr*vdd}
 .ends stb_core
 
 vprb1  p1 x1 dc 0 ac 0
@@ -107,16 +109,18 @@ xk6    p6 x6 vdd vss stb_core t1x=1 t2x=1 b1o=1 b2o=1 b3v=1 hav=1 hai=1 hbx=1 hb
 
 * --- OTA2 in the hold stage ------------------------------------------------------
 * heal_th's devices, gates tied by DC. Cha holds OUT; Chb's top sits at
-* Vcm with its bottom floating, or (park = 1) floats with its bottom on OUT,
-* as the fresh capacitor before the swap and the old one after it.
-.subckt stb_hold p x vdd vss park=0
+* Vcm with its bottom floating, or (swp = 1) on OUT, as the old capacitor
+* in the swap's first half.
+.subckt stb_hold p x vdd vss swp=0
 vcms   vcms  0    {vcm}
 rcm    vcms  vcm  100
 vcmhs  vcmhs 0    {vcm}
 rcmh   vcmhs vcmh 100
 ib     ib    0    10u
 cib    ib    0    1p
-xota   vcmh  p    out ib vdd vss  heal_ota
+xota   xr    p    out ib vdd vss  heal_ota
+xcr    xr    vss  cap_cmim w=44.72u l=44.72u
+rxr    vcmh  xr   100Meg
 rdc    x     lv   100Meg
 vlv    out   lv   {lvl}
 cload  out   0    150f
@@ -124,16 +128,16 @@ xcha   ta ba  cap_cmim w=44.72u l=44.72u
 xchb   tb bb  cap_cmim w=44.72u l=44.72u
 vgon   on    0    {vdd}
 vgoff  off   0    0
-vgp    gp    0    {park*vdd}
-vgpb   gpb   0    {(1-park)*vdd}
+vgp    gp    0    {swp*vdd}
+vgpb   gpb   0    {(1-swp)*vdd}
 * Cha in feedback
 xnax  ta on  x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnao  ba on  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpao  ba off out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xnai  ba off vcm vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xpai  ba on  vcm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* Chb reset or parked on OUT
-xnbv  tb gpb vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Chb reset, its bottom floating or on OUT
+xnbv  tb on  vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xnbx  tb off x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnbo  bb gp  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpbo  bb gpb out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
@@ -153,7 +157,7 @@ iprb7  0  p7 dc 0 ac 0
 xk7    p7 x7 vdd vss stb_hold
 vprb8  p8 x8 dc 0 ac 0
 iprb8  0  p8 dc 0 ac 0
-xk8    p8 x8 vdd vss stb_hold park=1
+xk8    p8 x8 vdd vss stb_hold swp=1
 
 .control
 set units=degrees
@@ -209,7 +213,7 @@ end
 
 * --- figures -------------------------------------------------------------------
 setplot $rp
-set names = ( re tr sh o1 o2a o2b th_hold th_parked )
+set names = ( re tr sh o1 o2a o2b th_hold th_swapped )
 foreach k 1 2 3 4 5 6 7 8
   let okk = ok$k & (pm$k lt 1000)
   let pmk = pm$k

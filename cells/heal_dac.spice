@@ -6,7 +6,7 @@
 
 .subckt heal_dac out vr vcm vcmh ib1 ib2
 + rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v
-+ hav hax hai hao hbv hbx hbi hbo
++ hav hax hai hao hbv hbx hbi hbo hr
 + vdd vss
 
 * --- DAC core -----------------------------------------------------------------
@@ -34,7 +34,7 @@ xdb3o   b3o  g_b3o  gb_b3o  vdd vss  heal_drv
 xdb3v   b3v  g_b3v  gb_b3v  vdd vss  heal_drv
 
 * --- track-and-hold -----------------------------------------------------------
-xth    out1 out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo vdd vss  heal_th
+xth    out1 out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo hr vdd vss  heal_th
 
 * --- estimated wiring between blocks -------------------------------------------
 cwout1 out1 vss  40f

@@ -53,8 +53,11 @@ xm7   out pg  vdd vdd  sg13_lv_pmos w=240u l=0.5u ng=48 as=47.1p  ad=45.6p  ps=2
 xm6   out o1  vss vss  sg13_lv_nmos w=40u  l=1u   ng=8  as=9.1p   ad=7.6p   ps=53.64u  pd=43.04u   ; gm 2.3 mS at tt
 
 * --- Miller compensation -------------------------------------------------------
-xrz   o1  cz  vss      rppd         w=1u   l=14u                                                    ; 3.7 kohm, LHP zero
-xcc   cz  out          cap_cmim     w=31.62u l=31.62u                                               ; 1.5 pF
+* Sized on the first half of O2 at ff, 105 C (C3 and C1 || C2 in feedback,
+* the tracking capacitor on OUT1): 1.5 pF and 3.7 kohm left 62 degrees
+* there with the drawn switches and capacitors, these give 74.
+xrz   o1  cz  vss      rppd         w=1u   l=19u                                                    ; 5 kohm, LHP zero
+xcc   cz  out          cap_cmim     w=34.64u l=34.64u                                               ; 1.8 pF
 
 * --- estimated wiring ----------------------------------------------------------
 cwout out vss 20f

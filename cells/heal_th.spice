@@ -4,19 +4,29 @@
 * One hold capacitor sits in OTA2's feedback (top to X2, bottom to OUT)
 * while the other samples IN against Vcm; a swap exchanges them, so OUT
 * never returns to Vcm between conversions.  The fresh capacitor's top
-* freezes first and its bottom then moves to OUT, inside the old one's
-* loop; the swap itself moves only the two 1 um X2 switches.
+* freezes a phase before the swap; at the swap it enters the loop whole,
+* while the old one's top goes to Vcm and its bottom stays on OUT for half
+* a phase, so no top plate floats while its bottom moves.
 *
 * The sample is taken against the core's own Vcm, the level that OTA1
 * refers OUT1 to, so a slow Vcm error at the freeze cancels. OUT is then
-* referred to vcmh, a Vcm feed of the hold stage alone: the core's charge
-* dumps never reach OTA2's input, and no hold-stage switch draws current
-* from vcmh.
+* referred to vcmh, a Vcm feed of the hold stage alone, which the core's
+* charge dumps never reach.
 
-.subckt heal_th in out vcm vcmh ib hav hax hai hao hbv hbx hbi hbo vdd vss
+.subckt heal_th in out vcm vcmh ib hav hax hai hao hbv hbx hbi hbo hr vdd vss
 
-* --- OTA2 ---------------------------------------------------------------------
-xota   vcmh x2 out ib vdd vss  heal_ota
+* --- OTA2 and its reference capacitor -------------------------------------------
+* At 105 C the gate current of the on X2 switch, of the top's dummy and of
+* OTA2's input pair (0.25 nA in all) drooped OUT by 0.8 LSB between
+* refreshes. OTA2's other input therefore sits on Cr, sampled from vcmh
+* as each fresh hold capacitor reaches OUT and floating while OUT is held,
+* with the same switch, dummy and always-on X2-side device as a hold
+* capacitor's top: both inputs droop alike and OUT stays.
+xota   xr x2 out ib vdd vss  heal_ota
+xcr    xr vss  cap_cmim w=44.72u l=44.72u
+xnrv   xr grv vcmh vss      sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdrv   xr grvb xr vss       sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnrx   xr vdd xr vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- hold capacitors, 3 pF each -----------------------------------------------
 * The value drops out of a flip-around stage; 3 pF keeps kT/C within budget.
@@ -41,10 +51,13 @@ xpai  ba gaib in vdd        sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=4
 xdnai ba gaib ba vss        sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xdpai ba gai ba vdd         sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 * OUT: in series with 3 pF only against X2's 40 fF, so 14 kohm at ss
-* still puts its pole above 250 MHz.  Kept small: it closes and opens
-* inside OTA2's closed loop, and both edges kick the 150 fF on OUT.
-xnao  ba gao out vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xpao  ba gaob out vdd       sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* still puts its pole above 250 MHz.  Kept small: the overlap charge of
+* its gates, which switch 0.1 ns apart, kicks OUT by several mV for a
+* fraction of a ns. A dummy on the OUT side doubled that kick, and a
+* resistor in the gate lines let the free capacitor's bottom step reach
+* OUT through them.
+xnao  ba gao out vss       sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpao  ba gaob out vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * --- Chb switches -------------------------------------------------------------
 xnbv  tb gbv vcm vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -54,8 +67,8 @@ xnbi  bb gbi in vss         sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=4
 xpbi  bb gbib in vdd        sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xdnbi bb gbib bb vss        sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xdpbi bb gbi bb vdd         sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xnbo  bb gbo out vss        sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xpbo  bb gbob out vdd       sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xnbo  bb gbo out vss       sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpbo  bb gbob out vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * --- drivers, break-before-make ------------------------------------------------
 xdav_  hav gav gavb vdd vss  heal_drv
@@ -66,9 +79,11 @@ xdbv_  hbv gbv gbvb vdd vss  heal_drv
 xdbx_  hbx gbx gbxb vdd vss  heal_drv
 xdbi_  hbi gbi gbib vdd vss  heal_drv
 xdbo_  hbo gbo gbob vdd vss  heal_drv
+xdr_   hr  grv grvb vdd vss  heal_drv
 
 * --- estimated wiring ----------------------------------------------------------
 cwx2   x2  vss  20f
+cwxr   xr  vss  20f
 cwin   in  vss  40f
 cwout  out vss  40f
 cwta   ta  vss  10f

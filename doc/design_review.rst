@@ -43,7 +43,7 @@ listed in ``signoff/pending``).
      - Charge left when a share freezes reaches C3 only through 1-bits.
      - high
      - Share moved to the top plates with every bottom plate driven (section
-       2 of ``docs/design.md``); antiphase dummy on the Vcm top switches.
+       2 of ``doc/design.md``); antiphase dummy on the Vcm top switches.
      - Project rows ``share_residue`` and ``top_event_difference`` from the
        ``inject`` bench at every corner (shown on the schematic); the
        measured charges feeding the model: later.
@@ -144,3 +144,106 @@ was planned. Each was checked with the shortest run that shows it.
      - ``tests/test_model.py::test_share_charge_acts_through_one_bits``;
        both charges meet the tightened budgets, but OTA1 gives 71.1 dB at
        ff_1v32_105 (still open, ``dnl_budget`` in ``signoff/pending``).
+
+3. Review of the first circuit
+==============================
+
+The first circuit's netlists, benches and waveforms were read and short
+decks were run. Each finding below has a run or test in the project. The
+figures come from the runs named in the README's results table; state
+words as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - V1
+     - OTA1's margin in O1 and in the first half of O2 with the tracking
+       capacitor (55 to 58 deg at ff_1v32_105) was not in the stability
+       bench, whose switches were stand-ins.
+     - high
+     - The ``stability`` bench builds OTA1's loop from ``heal_sw``,
+       ``heal_caps`` and ``heal_th`` themselves in six configurations (RE,
+       transfer, share, O1, both halves of O2). OTA1's Miller capacitor
+       went from 1.5 to 1.8 pF and its zero resistor from 3.7 to 5 kohm:
+       62 deg at ff before, 74 deg after, in the first half of O2.
+     - ``pm_dac_ota`` at every corner (PM_V1).
+   * - V2
+     - The holder plate at 0.05 V lost 0.86 fC in 150 ns at ff_1v32_105
+       through 12 um of off top switches.
+     - high
+     - Narrower top switches and a stacked t?x (a longer channel leaked
+       more, ``doc/notes/holder-leak.md``).
+     - ``leak`` bench, project row ``holder_leak`` (LEAK_V2); the 511 to
+       512 step at ff in ``convert`` (STEP_V2).
+   * - V3
+     - An output still moving at the end of its window was given 4.99 us
+       and passed.
+     - high
+     - The conversion time runs to the next conversion's freeze, through a
+       refresh of the same code; an output outside the band there is
+       counted unsettled and given the whole window (over 9 us).
+     - ``tests/test_measure.py::test_drift_through_the_refresh_is_not_settled``
+       and ``test_late_step_in_the_refresh_moves_the_conversion_time``
+       (shown).
+   * - V4
+     - 13 to 27 mV on OUT at every refresh: OTA2 had no feedback while the
+       wide OUT gates opened.
+     - high
+     - The fresh capacitor's bottom moves to OUT inside the old capacitor's
+       loop, and the swap moves only the two 1 um X2 switches; the old
+       bottom leaves OUT inside the new loop (``doc/design.md``, section 6).
+     - ``convert`` prints ``refresh_glitch_mv`` and ``swap_glitch_mv``
+       with their areas; project rows at the best values reached
+       (GLITCH_V4).
+   * - V5
+     - OUT followed the filtered Vcm: the core's charge dumps moved it by
+       -1.8 to +2.8 LSB during the next conversion.
+     - high
+     - The hold stage refers OUT to its own Vcm feed (vcmh), held on a
+       reference capacitor; the tracking tops sample OUT1 against the
+       core's own Vcm. The held output's droop at 105 C is cancelled by
+       giving Cr the hold capacitor's leakage paths
+       (``doc/notes/hold-droop.md``).
+     - ``convert`` and ``hold`` print ``hold_ripple_lsb`` from valid's
+       rise to the next freeze; project row ``hold_ripple`` (RIPPLE_V5).
+   * - V6
+     - Code 1023 read 0.39 LSB apart after 0 and after 511.
+     - medium
+     - As V5; the reference capacitor freezes only once OTA2 has settled
+       from the swap (0.7 LSB of history at ss when it froze earlier).
+     - ``convert`` converts 512 after 0 and after 1023 and prints
+       ``history_lsb``; project row ``history`` (HISTORY_V6).
+   * - V7
+     - Codes other than the five reached three times their error (a
+       negative mid-code bow at ss).
+     - medium
+     - The worst code at each corner is found from the transistors by
+       superposition of the one-bit codes (``heal/superpose.py``) and
+       becomes the fifth code.
+     - ``make worst-code-runs`` (WORST_V7).
+   * - V8
+     - OUT drooped about 0.2 LSB/us at ff_1v32_105.
+     - medium
+     - As V5: the gate currents into the hold capacitor's top are matched
+       on OTA2's other input.
+     - Inside ``hold_ripple`` (RIPPLE_V5).
+   * - V9
+     - The README's two commands failed on a fresh machine (no matplotlib,
+       no pytest).
+     - low
+     - ``make test`` and ``make convert`` install the Python packages they
+       use (``make deps``).
+     - ``.ci/run`` on a fresh clone with an empty HOME runs ``make test``
+       (shown in the CI run named in the README).
+   * - V10
+     - One whole-circuit transient took 12.4 CPU-minutes; CI 36 to 41
+       minutes.
+     - medium
+     - Six-transistor switch driver (``doc/notes/driver-devices.md``).
+     - Run times in the README (RUNTIME_V10).

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # convert_post.py : figures of the conversion bench after its run
 # ---------------------------------------------------------------------------
-"""Reads $SIGNOFF_DIR/convert.txt and prints `name = number` lines."""
+"""Reads $SIGNOFF_DIR/convert.txt (or the table named) and prints `name = number` lines."""
 
 import os
 import sys
@@ -9,11 +9,12 @@ import sys
 from heal.measure import LSB, MeasureError, figures, read_table
 
 
-def main():
+def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.3"))
+    name = argv[1] if len(argv) > 1 else "convert.txt"
     try:
-        table = read_table(os.path.join(folder, "convert.txt"))
+        table = read_table(os.path.join(folder, name))
         values, runs, _ = figures(table, vcm=vcm, history=True)
     except MeasureError as error:
         print(f"convert_post: {error}", file=sys.stderr)
@@ -35,4 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))

@@ -17,7 +17,7 @@ SPAN = 0.5                                  # Vr - Vcm
 LSB = SPAN / 2 ** BITS
 CONVERSION = 5e-6                           # 50 phases at 10 MHz
 PHASE = 100e-9
-VALID_GAP = 2 * PHASE                       # valid low from the freeze to the swap's end
+VALID_GAP = PHASE                           # valid low in the swap phase
 SETTLE_BAND = 0.5                           # LSB, for the conversion time
 FINAL_WINDOW = (100e-9, 10e-9)              # before the next freeze
 GLITCH_AFTER = 50e-9                        # past valid, for the swap glitch
@@ -36,7 +36,7 @@ class Conversion:
     start: float            # busy rising edge, the reference phase
     code: int
     fresh: bool             # the conversion before it had another code
-    swap: float             # valid falls: the tracking capacitor freezes
+    swap: float             # valid falls: the hold capacitors swap
     valid: float            # valid rises: OUT holds the new value
     end: float              # valid falls in the next conversion
     final: float            # held OUT just before `end`
@@ -224,9 +224,11 @@ def figures(table, count=None, vcm=0.3, history=False):
     step = (full - zero) / (2 ** BITS - 1)
     run_errors = [(run.final - zero - step * run.code) / step for run in runs]
 
-    glitches = [swap_glitch(table, old, new) for old, new in zip(runs, runs[1:])]
-    if not glitches:
-        raise MeasureError("no swap between two measured conversions")
+    pairs = list(zip(runs, runs[1:]))
+    glitches = [swap_glitch(table, old, new) for old, new in pairs]
+    refreshes = [glitch for glitch, (old, new) in zip(glitches, pairs) if old.code == new.code]
+    if not glitches or not refreshes:
+        raise MeasureError("no swap, or no refresh, between two measured conversions")
     values = {
         "err_max_lsb": max(abs(err) for err in run_errors),
         "t_conv_us": max(run.t_conv for run in runs) * 1e6,
@@ -237,6 +239,8 @@ def figures(table, count=None, vcm=0.3, history=False):
         "hold_ripple_lsb": max(run.ripple for run in runs) / LSB,
         "swap_glitch_mv": max(peak for peak, _ in glitches) * 1e3,
         "swap_glitch_area_mvns": max(area for _, area in glitches) * 1e12,
+        "refresh_glitch_mv": max(peak for peak, _ in refreshes) * 1e3,
+        "refresh_glitch_area_mvns": max(area for _, area in refreshes) * 1e12,
     }
     if history:
         values["history_lsb"] = history_lsb(runs, step)

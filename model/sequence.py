@@ -10,7 +10,7 @@ exactly this set, and the model walks the same table.
 """
 
 # ---------------------------------------------------------------------------
-# Enable bits, in the order of heal_seq's en[21:0]
+# Enable bits, in the order of heal_seq's en[22:0]
 # ---------------------------------------------------------------------------
 ENABLES = (
     "rst",                                  # X to OUT1: C3 shorted, OTA1 follower
@@ -23,6 +23,7 @@ ENABLES = (
     "b3o", "b3v",                           # C3 bottom to OUT1 / Vcm
     "hav", "hax", "hai", "hao",             # Cha top Vcm / X2, bottom IN / OUT
     "hbv", "hbx", "hbi", "hbo",             # Chb likewise
+    "hr",                                   # Cr top to the hold stage's Vcm
 )
 BIT = {name: index for index, name in enumerate(ENABLES)}
 
@@ -35,12 +36,14 @@ RE1, BASE1 = 0, 1           # pass 1 reference phase, first slot phase
 RE2, BASE2 = 21, 22         # pass 2 (C1 and C2 exchanged)
 O1 = 42
 O2 = (43, 44)
-FREEZE = 45                 # tracking top frozen; its bottom moves to OUT halfway
+FREEZE = 45                 # tracking top frozen
 SWAP = 46                   # the fresh hold capacitor takes over OUT
 BUSY_PHASES = 47            # phases 0..46 belong to the conversion
 VALID_PHASE = 47            # OUT holds the new value from here on
 
-IDLE_CORE = frozenset({"rst", "t1v", "t2v", "b1v", "b2v", "b3o"})
+# Idle also closes t1x and t2x, so the middle nodes of their stacks sit at
+# X's level before the first conversion after reset.
+IDLE_CORE = frozenset({"rst", "t1v", "t2v", "t1x", "t2x", "b1v", "b2v", "b3o"})
 
 
 def code_bit(code, slot):
@@ -111,9 +114,11 @@ def _core(phase, half, code):
 def _hold(phase, half, sel):
     """Track-and-hold switches; sel = 0 while Cha holds OUT.
 
-    The tracking capacitor's top freezes first, and its bottom then moves
-    from IN to OUT with the top still floating, inside the old capacitor's
-    closed loop. At the swap only the two X2 switches move.
+    The tracking capacitor's top freezes a phase before the swap. At the
+    swap its bottom moves from IN to OUT and its top joins X2 together,
+    while the old capacitor's top leaves X2 for Vcm with its bottom still
+    on OUT; no top plate is ever left floating while its bottom moves.
+    Cr samples vcmh through the swap phase.
     """
     old, new = ("a", "b") if sel == 0 else ("b", "a")
     holding = {f"h{old}x", f"h{old}o"}
@@ -121,12 +126,12 @@ def _hold(phase, half, sel):
         return holding | {f"h{new}v"}
     if phase < FREEZE:
         return holding | {f"h{new}v", f"h{new}i"}       # track OUT1 from O1
-    if phase == FREEZE and half == 0:
-        return holding | {f"h{new}i"}                   # top frozen first
     if phase == FREEZE:
-        return holding | {f"h{new}o"}                   # bottom to OUT, top floats
+        return holding | {f"h{new}i"}                   # top frozen
     if phase == SWAP and half == 0:
-        return {f"h{old}o", f"h{new}x", f"h{new}o"}     # X2 switches exchanged
+        return {f"h{new}x", f"h{new}o", f"h{old}v", f"h{old}o", "hr"}
+    if phase == SWAP:
+        return {f"h{new}x", f"h{new}o", f"h{old}v", "hr"}   # old bottom leaves OUT
     return {f"h{new}x", f"h{new}o", f"h{old}v"}
 
 
@@ -144,12 +149,12 @@ def enables(phase, half, code, sel, converting=True):
     if not converting:
         old = "a" if sel == 0 else "b"
         new = "b" if sel == 0 else "a"
-        return frozenset(IDLE_CORE | {f"h{old}x", f"h{old}o", f"h{new}v"})
+        return frozenset(IDLE_CORE | {f"h{old}x", f"h{old}o", f"h{new}v", "hr"})
     return frozenset(_core(phase, half, code) | _hold(phase, half, sel))
 
 
 def word(closed):
-    """Pack a set of closed switches into the en[21:0] integer."""
+    """Pack a set of closed switches into the en[22:0] integer."""
     value = 0
     for name in closed:
         value |= 1 << BIT[name]
@@ -157,11 +162,11 @@ def word(closed):
 
 
 def status(phase, converting=True, valid_before=False):
-    """(busy, valid) during a phase; valid is low from the freeze to the swap's end."""
+    """(busy, valid) during a phase; valid is low in the swap phase."""
     if not converting:
         return 0, int(valid_before)
     busy = int(phase < BUSY_PHASES)
-    if FREEZE <= phase <= SWAP:
+    if phase == SWAP:
         valid = 0
     elif phase >= VALID_PHASE:
         valid = 1

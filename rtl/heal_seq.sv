@@ -18,7 +18,7 @@ module heal_seq (
     input  logic        rst_n,
     input  logic        start,
     input  logic [9:0]  code,
-    output logic [21:0] en,
+    output logic [22:0] en,
     output logic        busy,
     output logic        valid
 );
@@ -37,6 +37,7 @@ module heal_seq (
   localparam int B3V = 13;
   localparam int HA  = 14;                // hav hax hai hao
   localparam int HB  = 18;                // hbv hbx hbi hbo
+  localparam int HR  = 22;                // Cr to the hold stage's Vcm
 
   localparam logic [5:0] RE2    = 6'd21;
   localparam logic [5:0] O1     = 6'd42;
@@ -51,24 +52,24 @@ module heal_seq (
   localparam logic [3:0] RESETS = 4'b0001;
   localparam logic [3:0] TRACKS = 4'b0101;
   localparam logic [3:0] FROZEN = 4'b0100;
-  localparam logic [3:0] PARKED = 4'b1000;
+  localparam logic [3:0] LEAVING = 4'b1001;
 
-  localparam logic [21:0] IDLE_WORD =
-      (22'd1 << RST) | (22'd3 << T1V) | (22'd3 << B1V) | (22'd1 << B3O)
-      | (22'(HOLDS) << HA) | (22'(RESETS) << HB);
+  localparam logic [22:0] IDLE_WORD =
+      (23'd1 << RST) | (23'd3 << T1V) | (23'd3 << T1X) | (23'd3 << B1V) | (23'd1 << B3O)
+      | (23'(HOLDS) << HA) | (23'(RESETS) << HB) | (23'd1 << HR);
 
   // ==========================================================================
   // Closed switches of one half-phase
   // ==========================================================================
   // Capacitors are coded 0 for C1 and 1 for C2, so that T1V + cap is the
   // index of the matching C2 bit.
-  function automatic logic [21:0] enables(
+  function automatic logic [22:0] enables(
       input logic [5:0] phase,
       input logic       half,
       input logic [9:0] bits,
       input logic       sel,
       input logic       converting);
-    logic [21:0] word;
+    logic [22:0] word;
     logic [3:0]  old_hold, new_hold;
     logic [4:0]  step;
     logic [3:0]  slot;                    // slot - 1
@@ -79,7 +80,7 @@ module heal_seq (
 
     // --- core ---------------------------------------------------------------
     if (!converting || phase > FREEZE) begin
-      word = IDLE_WORD & 22'h003fff;
+      word = IDLE_WORD & 23'h003fff;
     end else if (phase == O1) begin
       word[T1V] = 1'b1;  word[T1V + 1] = 1'b1;
       word[B1V] = 1'b1;  word[B1V + 1] = 1'b1;
@@ -124,23 +125,29 @@ module heal_seq (
 
     // --- track-and-hold -------------------------------------------------------
     // The old capacitor holds OUT until the swap. The new one's top freezes
-    // first, then its bottom moves to OUT with the top floating; at the swap
-    // only the two X2 switches move.
+    // a phase earlier; at the swap its bottom meets OUT and its top X2,
+    // while the old top leaves X2 for Vcm and the old bottom stays on OUT
+    // for half a phase, so no top floats while its bottom moves.
     if (!converting || phase < O1) begin
-      old_hold = HOLDS;   new_hold = RESETS;
+      old_hold = HOLDS;    new_hold = RESETS;
     end else if (phase < FREEZE) begin
-      old_hold = HOLDS;   new_hold = TRACKS;
-    end else if (phase == FREEZE && !half) begin
-      old_hold = HOLDS;   new_hold = FROZEN;
+      old_hold = HOLDS;    new_hold = TRACKS;
     end else if (phase == FREEZE) begin
-      old_hold = HOLDS;   new_hold = PARKED;
+      old_hold = HOLDS;    new_hold = FROZEN;
     end else if (phase == SWAP && !half) begin
-      old_hold = PARKED;  new_hold = HOLDS;
+      old_hold = LEAVING;  new_hold = HOLDS;
     end else begin
-      old_hold = RESETS;  new_hold = HOLDS;
+      old_hold = RESETS;   new_hold = HOLDS;
     end
     word[HA +: 4] = sel ? new_hold : old_hold;
     word[HB +: 4] = sel ? old_hold : new_hold;
+
+    // Cr samples the hold stage's Vcm through the swap phase, as the hold
+    // capacitor changes, and floats while OUT is held, so that both OTA2
+    // inputs droop alike. Freezing it while OTA2 still settled from the
+    // swap left 0.7 LSB of history at ss, and sampling it before the swap
+    // let the old capacitor's droop through to OUT.
+    word[HR] = !converting || phase == SWAP;
 
     return word;
   endfunction
@@ -205,7 +212,7 @@ module heal_seq (
       valid <= 1'b0;
     end else if (running_next) begin
       busy  <= (phase_next < VALID);
-      if (phase_next == FREEZE)     valid <= 1'b0;
+      if (phase_next == SWAP)       valid <= 1'b0;
       else if (phase_next >= VALID) valid <= 1'b1;
     end
   end
@@ -213,7 +220,7 @@ module heal_seq (
   // ==========================================================================
   // Enables, dual-edge register
   // ==========================================================================
-  logic [21:0] en_rise, en_fall;
+  logic [22:0] en_rise, en_fall;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) en_rise <= IDLE_WORD;

@@ -29,7 +29,7 @@ def synthetic(errors, codes=CODES, offset_lsb=10.0, gain_lsb=4.0, step=1e-9, his
         start = T0 + index * 5e-6
         busy[(time >= start) & (time < start + 4.7e-6)] = 1.2
         valid[time >= start + SWAP + 0.1e-6] = 1.2
-        valid[(time >= start + SWAP - 0.1e-6) & (time < start + SWAP + 0.1e-6)] = 0.0
+        valid[(time >= start + SWAP) & (time < start + SWAP + 0.1e-6)] = 0.0
         new = 0.3 + offset_lsb * LSB + span * code / 1023 + errors.get(code, 0.0) * span / 1023
         if previous is not None and code < previous:
             new += history * span / 1023
@@ -83,14 +83,14 @@ def test_missing_endpoint_fails():
 
 def test_a_short_valid_gap_fails():
     table = synthetic({})
-    table["valid"][at(table, 3, SWAP - 0.1e-6, SWAP - 0.05e-6)] = 1.2
+    table["valid"][at(table, 3, SWAP, SWAP + 0.05e-6)] = 1.2
     with pytest.raises(MeasureError):
         figures(table)
 
 
 def test_bump_while_valid_is_low_is_a_glitch_not_ripple():
     table = synthetic({})
-    table["out"][at(table, 3, SWAP - 0.06e-6, SWAP - 0.05e-6)] += 2e-3       # 512 refresh
+    table["out"][at(table, 3, SWAP + 0.04e-6, SWAP + 0.05e-6)] += 2e-3       # 512 refresh
     values, _, _ = figures(table)
     assert values["hold_ripple_lsb"] < 0.03                           # the synthetic's own tail
     assert values["swap_glitch_mv"] == pytest.approx(2.0, abs=0.05)
@@ -159,7 +159,17 @@ def test_swap_glitch_peak_and_area(sign):
     values, _, _ = figures(table)
     assert values["swap_glitch_mv"] == pytest.approx(3.0, abs=0.05)
     assert values["swap_glitch_area_mvns"] == pytest.approx(15.0, abs=3.5)
+    assert values["refresh_glitch_mv"] == pytest.approx(3.0, abs=0.05)
     assert figures(synthetic({}))[0]["swap_glitch_mv"] < 0.01
+
+
+def test_glitch_at_a_code_change_is_not_a_refresh_glitch():
+    table = synthetic({})
+    spike = at(table, 7, SWAP + 2e-9, SWAP + 7e-9)               # 512 -> 511
+    table["out"][spike] = 0.3 + 10 * LSB + (0.5 * 1023 / 1024 + 4 * LSB) * 511 / 1023 - 4e-3
+    values, _, _ = figures(table)
+    assert values["swap_glitch_mv"] == pytest.approx(4.0, abs=0.05)
+    assert values["refresh_glitch_mv"] < 0.01
 
 
 def test_glitch_between_old_and_new_does_not_count():

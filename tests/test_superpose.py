@@ -29,7 +29,7 @@ def synthetic(planted, codes=SUPERPOSE, offset_lsb=10.0, gain_lsb=4.0, closure=0
         start = T0 + index * 5e-6
         busy[(time >= start) & (time < start + 4.7e-6)] = 1.2
         valid[time >= start + SWAP + 0.1e-6] = 1.2
-        valid[(time >= start + SWAP - 0.1e-6) & (time < start + SWAP + 0.1e-6)] = 0.0
+        valid[(time >= start + SWAP) & (time < start + SWAP + 0.1e-6)] = 0.0
         steps = sum(2 ** bit + planted.get(bit, 0.0) for bit in range(10) if code >> bit & 1)
         new = 0.3 + offset_lsb * LSB + lsb * (steps + (closure if code == 1023 else 0.0))
         after = time >= start + SWAP

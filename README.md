@@ -11,7 +11,7 @@ the halves that belong to 1-bits are added on C3 (6 pF) in OTA1's feedback.
 A second pass repeats the ten bits with C1 and C2 exchanged, which cancels
 their mismatch to first order. O2 moves C3's charge onto C1 in parallel
 with C2, and the track-and-hold takes the result. The circuit is described
-in [docs/design.md](docs/design.md).
+in [doc/design.md](doc/design.md).
 
 ## 1. Block diagram
 
@@ -62,7 +62,7 @@ transistor figures to the last digit. The limits are the specification's.
 | inl, dnl, noise, sfdr, model_agreement | model | - | - | - | | not built (pending) |
 | flow_violations, setup_slack, hold_slack | OpenROAD flow | - | - | - | | not built (pending) |
 
-![OUT and OUT1 against time, five codes at typical](docs/figures/convert_tt.png)
+![OUT and OUT1 against time, five codes at typical](doc/figures/convert_tt.png)
 
 The plot shows the typical `convert` run of the CI run above (schematic);
 `make convert` makes it again in `build/`. The acceptance codes are 0, 512,
@@ -101,7 +101,7 @@ listed as `runtime` in `signoff/pending`.
 
 The findings of the plan's reviews, their fixes and the runs that show
 them are in [doc/design_review.rst](doc/design_review.rst). Design failures
-met on the way are in [docs/notes/](docs/notes/).
+met on the way are in [doc/notes/](doc/notes/).
 
 ## 3. Set-up
 

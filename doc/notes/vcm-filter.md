@@ -12,3 +12,9 @@ step into the 2 pF filter capacitor.
 
 **Fix.** Only OTA2's input takes the filtered Vcm; the sampling tops stay on
 Vcm itself (`cells/heal_th.spice`).
+
+**Later.** The filtered Vcm still carried the core's charge dumps onto OUT
+with a 100 ns tail, and a conversion remembered the previous code. The
+filter was removed: OTA2 now refers OUT to a Vcm feed of the hold stage
+alone (vcmh), held on a reference capacitor between refreshes
+(`hold-droop.md`), while the sampling tops stay on the core's Vcm.

@@ -72,8 +72,12 @@ In slot 1 the reference capacitor's bottom moves from Vr to Vcm in quarter
 | 42 | O1 | C1 and C2 emptied; the free hold capacitor starts tracking OUT1 |
 | 43 | O2 | C1 and C2 between X and OUT1 (first half), C3 bottom to Vcm (second half) |
 | 44 | O2 | settles; the tracking capacitor's top opens at the end |
-| 45 | swap | no core switch moves; the fresh hold capacitor replaces the old one |
-| 46-49 | idle | OTA1 a follower, C1 and C2 empty |
+| 45 | freeze | no core switch moves; the tracking capacitor's top is frozen |
+| 46 | swap | the hold capacitors exchange; the old bottom leaves OUT (second half) |
+| 47-49 | idle | OTA1 a follower, C1 and C2 empty, their tops on X and Vcm |
+
+valid is low in the swap phase and rises 4.7 us after the reference
+phase; busy is high from RE to the end of the swap.
 
 After the first `start`, conversions repeat every 50 phases (200 kS/s) on
 the last code loaded, so the held output is refreshed every 5 us. `start`
@@ -84,7 +88,7 @@ the reference for `rtl/heal_seq.sv`.
 
 ## 5. Enables
 
-The sequencer drives en[21:0] in this order. Every enable is active high
+The sequencer drives en[22:0] in this order. Every enable is active high
 and is registered on the rising or the falling edge of the phase clock.
 
 | bit | name | switch |
@@ -99,7 +103,44 @@ and is registered on the rising or the falling edge of the phase clock.
 | 12, 13 | b3o, b3v | C3 bottom to OUT1, to Vcm |
 | 14-17 | hav, hax, hai, hao | Cha top to Vcm, top to X2, bottom to IN, bottom to OUT |
 | 18-21 | hbv, hbx, hbi, hbo | Chb likewise |
+| 22 | hr | Cr (OTA2's reference input) to the hold stage's Vcm |
 
 Each switch has its own driver (`heal_drv`): an enable that falls opens the
-switch at once, an enable that rises closes it after a delay of 1 to 5 ns,
-so at any edge every switch opens before any switch closes.
+switch within 0.5 ns, an enable that rises closes it about 2 ns later, so
+at any edge every switch opens before any switch closes.
+
+## 6. Held output
+
+The track-and-hold around OTA2 keeps two 3 pF hold capacitors, Cha and
+Chb. One sits in OTA2's feedback, top on X2 and bottom on OUT, while the
+other rests with its top on Vcm. From O1 the free one tracks OUT1 with its
+top on the core's Vcm, so it samples OUT1 against the level that OTA1
+refers OUT1 to, and a slow error of Vcm at the freeze cancels.
+
+The swap is made so that OTA2's loop is never opened while a wide gate
+moves on OUT, and so that no top plate floats while its bottom moves.
+
+| half-phase | fresh capacitor | old capacitor |
+|---|---|---|
+| 45.0 | top leaves Vcm: the sample is frozen | holds OUT |
+| 46.0 | bottom from IN to OUT, top joins X2 | top from X2 to Vcm, bottom stays on OUT |
+| 46.1 | holds OUT | bottom leaves OUT |
+
+At 46.0 the fresh capacitor enters the loop whole, with the charge it
+froze, and OUT goes from the old to the new value under the loop's own
+control. The old capacitor, its top now on Vcm, is only a load on OUT
+until it leaves inside the closed loop. A first version moved the fresh
+bottom to OUT half a phase before the swap with its top floating; a
+full-scale step then drove that top 0.2 V below ground and its junctions
+and switches lost 27 LSB at ff_1v32_105 (``doc/notes/top-excursion.md``).
+
+OTA2 refers OUT to vcmh, a Vcm feed of the hold stage alone, which the
+core's charge dumps do not reach. It takes vcmh through a 3 pF reference
+capacitor Cr, sampled through the swap phase and floating while OUT is
+held. Cr must freeze only once OTA2 has settled from the swap (frozen at
+46.1, it kept 0.7 LSB of the step at ss_1v08_m20), and must not be sampled
+before the swap, which would pass the old capacitor's droop to OUT.
+Cr's top carries the same devices as a hold capacitor's top (a sampling
+switch with its dummy and an always-on 1 um device in place of the X2
+switch), so the gate currents that discharge the hold capacitor at 105 C
+discharge Cr at the same rate and OUT does not droop.
