@@ -44,7 +44,7 @@ logic:
 PYTHON_EXE ?= python3
 .PHONY: layout layout-png
 
-layout: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds
+layout: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds $(BUILD)/gds/heal_ota.gds
 
 $(BUILD)/gds/heal_caps.gds: layout/heal_caps.py
 	$(PYTHON_EXE) layout/heal_caps.py
@@ -52,10 +52,14 @@ $(BUILD)/gds/heal_caps.gds: layout/heal_caps.py
 $(BUILD)/gds/heal_sw.gds: layout/heal_sw.py
 	$(PYTHON_EXE) layout/heal_sw.py
 
+$(BUILD)/gds/heal_ota.gds: layout/heal_ota.py
+	$(PYTHON_EXE) layout/heal_ota.py
+
 # Picture of the layout for the documentation (committed).
-layout-png: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds
+layout-png: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds $(BUILD)/gds/heal_ota.gds
 	$(PYTHON_EXE) layout/heal_caps_png.py $< doc/figures/heal_caps_layout.png
 	$(PYTHON_EXE) layout/heal_caps_png.py $(BUILD)/gds/heal_sw.gds doc/figures/heal_sw_layout.png
+	$(PYTHON_EXE) layout/heal_caps_png.py $(BUILD)/gds/heal_ota.gds doc/figures/heal_ota_layout.png
 
 # --- tests -------------------------------------------------------------------
 test: deps rtl

@@ -53,19 +53,12 @@ xm7   out pg  vdd vdd  sg13_lv_pmos w=240u l=0.5u ng=48 as=47.1p  ad=45.6p  ps=2
 xm6   out o1  vss vss  sg13_lv_nmos w=40u  l=1u   ng=8  as=9.1p   ad=7.6p   ps=53.64u  pd=43.04u   ; gm 2.3 mS at tt
 
 * --- Miller compensation -------------------------------------------------------
-* Sized on the first half of O2 at ff, 105 C (C3 and C1 || C2 in feedback,
-* the tracking capacitor on OUT1): 1.5 pF and 3.7 kohm left 62 degrees
-* there with the drawn switches and capacitors, these give 74.
-xrz   o1  cz  vss      rppd         w=1u   l=19u                                                    ; 5 kohm, LHP zero
-xcc   cz  out          cap_cmim     w=34.64u l=34.64u                                               ; 1.8 pF
-
-* --- estimated wiring ----------------------------------------------------------
-cwout out vss 20f
-cwo1  o1  vss 10f
-cwts  ts  vss 10f
-cwfl  fl  vss 5f
-cwfr  fr  vss 5f
-cwpg  pg  vss 10f
-cwib  ib  vss 10f
+* Set between the first half of O2 at ff, 105 C (C3 and C1 || C2 in
+* feedback, the tracking capacitor on OUT1), where 1.5 pF and 3.7 kohm
+* left 62 degrees with the drawn switches and capacitors, and the MSB
+* transfer at ss, -20 C, which 1.8 pF and 5 kohm left unsettled: 69
+* degrees, and O2 settles to 10 tau in 118 ns at ss.
+xrz   o1  cz  vss      rppd         w=1u   l=17u                                                    ; 4.5 kohm, LHP zero
+xcc   cz  out          cap_cmim     w=32.66u l=32.66u                                               ; 1.6 pF
 
 .ends heal_ota
