@@ -76,13 +76,15 @@ worst-code:
 	$(PYTHON) -m model.worst_code
 
 # Worst code of the transistor runs: endpoints and one-bit codes at three
-# corners side by side, summed by heal.superpose.
+# corners side by side, summed by heal.superpose. The codes bench lives in
+# benches/sweeps.toml, out of CI's way.
+SWEEPS        := benches/sweeps.toml
 CODES_CORNERS := tt ss_1v08_m20 ff_1v32_105
 CODES_RUNS     = $(foreach c,$(CODES_CORNERS),$(BUILD)/codes_$(c)/spec/codes/$(c))
-worst-code-runs: rtl
+worst-code-runs: deps rtl layout
 	@mkdir -p $(BUILD)
 	@pids=; for c in $(CODES_CORNERS); do \
-	    signoff sim $(CONFIG) codes --corner $$c --samples 0 --out $(BUILD)/codes_$$c \
+	    signoff sim $(SWEEPS) codes --corner $$c --samples 0 --out $(BUILD)/codes_$$c \
 	        > $(BUILD)/codes_$$c.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for p in $$pids; do wait $$p || status=1; done; exit $$status
 	$(PYTHON) -m heal.superpose --worst $(CODES_RUNS) > $(BUILD)/worst_code.txt

@@ -170,8 +170,9 @@ words as in section 1.
      - The ``stability`` bench builds OTA1's loop from ``heal_sw``,
        ``heal_caps`` and ``heal_th`` themselves in six configurations (RE,
        transfer, share, O1, both halves of O2). OTA1's Miller capacitor
-       went from 1.5 to 1.8 pF and its zero resistor from 3.7 to 5 kohm:
-       62 deg at ff before, 74 deg after, in the first half of O2.
+       went from 1.5 to 1.6 pF and its zero resistor from 3.7 to
+       4.5 kohm: 62 deg at ff before, 69 deg after, in the first half of
+       O2 (1.8 pF gave 74 deg but left the MSB transfer unsettled at ss).
      - ``pm_dac_ota`` at every corner (PM_V1).
    * - V2
      - The holder plate at 0.05 V lost 0.86 fC in 150 ns at ff_1v32_105

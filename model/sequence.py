@@ -106,8 +106,8 @@ def _core(phase, half, code):
         return {"t1v", "t2v", "b1v", "b2v", "b3o"}
     if phase == O2[0] and half == 0:
         return {"t1x", "t2x", "b1o", "b2o", "b3o"}
-    if phase in O2 or phase == FREEZE:
-        return {"t1x", "t2x", "b1o", "b2o", "b3v"}
+    if phase in O2 or phase in (FREEZE, SWAP):
+        return {"t1x", "t2x", "b1o", "b2o", "b3v"}      # quiet through the swap
     return set(IDLE_CORE)
 
 

@@ -17,8 +17,10 @@ from model.charge import Params, endpoint_error_lsb, transfer_curve
 
 FIXED_CODES = (0, 512, 511, 1023)
 
-# Fifth code of the convert and mismatch benches (benches/make_codes.py).
-ACCEPTANCE_WORST = 896
+# Fifth code of the convert and mismatch benches (benches/make_codes.py):
+# the worst code over the three corners of the transistor runs summed by
+# superposition (make worst-code-runs), +0.67 LSB at ff_1v32_105.
+ACCEPTANCE_WORST = 575
 
 PLAN_BUDGETS = Params(
     gain=10 ** (70 / 20),

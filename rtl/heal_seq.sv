@@ -79,7 +79,9 @@ module heal_seq (
     word = '0;
 
     // --- core ---------------------------------------------------------------
-    if (!converting || phase > FREEZE) begin
+    // The core keeps O2 through the swap: its move to idle dumps charge
+    // into Vcm, which the old hold capacitor's top meets in the swap.
+    if (!converting || phase > SWAP) begin
       word = IDLE_WORD & 23'h003fff;
     end else if (phase == O1) begin
       word[T1V] = 1'b1;  word[T1V + 1] = 1'b1;

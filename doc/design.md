@@ -73,7 +73,7 @@ In slot 1 the reference capacitor's bottom moves from Vr to Vcm in quarter
 | 43 | O2 | C1 and C2 between X and OUT1 (first half), C3 bottom to Vcm (second half) |
 | 44 | O2 | settles; the tracking capacitor's top opens at the end |
 | 45 | freeze | no core switch moves; the tracking capacitor's top is frozen |
-| 46 | swap | the hold capacitors exchange; the old bottom leaves OUT (second half) |
+| 46 | swap | no core switch moves; the hold capacitors exchange, the old bottom leaves OUT (second half) |
 | 47-49 | idle | OTA1 a follower, C1 and C2 empty, their tops on X and Vcm |
 
 valid is low in the swap phase and rises 4.7 us after the reference
