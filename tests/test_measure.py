@@ -5,10 +5,8 @@ import numpy as np
 import pytest
 
 from heal.measure import LSB, MeasureError, figures, read_table
+from tests.synthetic import SWAP, T0, TAU, conversion_table
 
-T0 = 0.35e-6
-TAU = 10e-9
-SWAP = 4.6e-6
 CODES = (0, 0, 512, 512, 1023, 1023, 512, 511, 511, 896, 896)
 
 
@@ -18,33 +16,15 @@ def synthetic(errors, codes=CODES, offset_lsb=10.0, gain_lsb=4.0, step=1e-9, his
     `history` (LSB) is added to every fresh conversion of a code that
     follows a higher code.
     """
-    time = np.arange(0.0, T0 + (len(codes) - 1) * 5e-6 + 4.8e-6, step)
     span = 0.5 * 1023 / 1024 + gain_lsb * LSB
-    out = np.full_like(time, 0.31)
-    busy = np.zeros_like(time)
-    valid = np.zeros_like(time)
-    bits = np.zeros((10, time.size))
-    old, previous = 0.31, None
-    for index, code in enumerate(codes):
-        start = T0 + index * 5e-6
-        busy[(time >= start) & (time < start + 4.7e-6)] = 1.2
-        valid[time >= start + SWAP + 0.1e-6] = 1.2
-        valid[(time >= start + SWAP) & (time < start + SWAP + 0.1e-6)] = 0.0
-        new = 0.3 + offset_lsb * LSB + span * code / 1023 + errors.get(code, 0.0) * span / 1023
+    levels, previous = [], None
+    for code in codes:
+        level = 0.3 + offset_lsb * LSB + span * code / 1023 + errors.get(code, 0.0) * span / 1023
         if previous is not None and code < previous:
-            new += history * span / 1023
-        after = time >= start + SWAP
-        out[after] = new + (old - new) * np.exp(-(time[after] - start - SWAP) / TAU)
-        load = time >= start - 2.5e-6 if index else time >= 0
-        for bit in range(10):
-            bits[bit, load] = 1.2 * ((code >> bit) & 1)
-        old, previous = new, code
-    table = {"time": time, "out": out, "busy": busy, "valid": valid,
-             "vdd_v": np.full_like(time, 1.2), "vdd_i": np.full_like(time, -100e-6),
-             "vr_v": np.full_like(time, 0.8), "vr_i": np.zeros_like(time),
-             "vcm_v": np.full_like(time, 0.3), "vcm_i": np.zeros_like(time)}
-    table.update({f"code{bit}": bits[bit] for bit in range(10)})
-    return table
+            level += history * span / 1023
+        levels.append(level)
+        previous = code
+    return conversion_table(codes, levels, step)
 
 
 def at(table, conversion, t_from, t_to):

@@ -7,43 +7,19 @@ import pytest
 from benches.make_codes import SUPERPOSE
 from heal.measure import LSB, MeasureError
 from heal.superpose import figures, held_values, main, worst_over
-
-T0 = 0.35e-6
-TAU = 10e-9
-SWAP = 4.6e-6
-
+from tests.synthetic import conversion_table
 
 def synthetic(planted, codes=SUPERPOSE, offset_lsb=10.0, gain_lsb=4.0, closure=0.0, step=1e-9):
     """Back-to-back conversions; bit i steps OUT by 2^i + planted[i] LSB.
 
     Code 1023 lands `closure` LSB above the sum of its bit steps.
     """
-    time = np.arange(0.0, T0 + (len(codes) - 1) * 5e-6 + 4.8e-6, step)
     lsb = (0.5 * 1023 / 1024 + gain_lsb * LSB) / 1023
-    out = np.full_like(time, 0.31)
-    busy = np.zeros_like(time)
-    valid = np.zeros_like(time)
-    bits = np.zeros((10, time.size))
-    old = 0.31
-    for index, code in enumerate(codes):
-        start = T0 + index * 5e-6
-        busy[(time >= start) & (time < start + 4.7e-6)] = 1.2
-        valid[time >= start + SWAP + 0.1e-6] = 1.2
-        valid[(time >= start + SWAP) & (time < start + SWAP + 0.1e-6)] = 0.0
+    levels = []
+    for code in codes:
         steps = sum(2 ** bit + planted.get(bit, 0.0) for bit in range(10) if code >> bit & 1)
-        new = 0.3 + offset_lsb * LSB + lsb * (steps + (closure if code == 1023 else 0.0))
-        after = time >= start + SWAP
-        out[after] = new + (old - new) * np.exp(-(time[after] - start - SWAP) / TAU)
-        load = time >= start - 2.5e-6 if index else time >= 0
-        for bit in range(10):
-            bits[bit, load] = 1.2 * ((code >> bit) & 1)
-        old = new
-    table = {"time": time, "out": out, "busy": busy, "valid": valid,
-             "vdd_v": np.full_like(time, 1.2), "vdd_i": np.full_like(time, -100e-6),
-             "vr_v": np.full_like(time, 0.8), "vr_i": np.zeros_like(time),
-             "vcm_v": np.full_like(time, 0.3), "vcm_i": np.zeros_like(time)}
-    table.update({f"code{bit}": bits[bit] for bit in range(10)})
-    return table
+        levels.append(0.3 + offset_lsb * LSB + lsb * (steps + (closure if code == 1023 else 0.0)))
+    return conversion_table(codes, levels, step)
 
 
 def superposed(planted, **kwargs):
