@@ -8,7 +8,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from heal.measure import MeasureError, conversions, read_table  # noqa: E402
+from heal.measure import MeasureError, conversions, edges, read_table  # noqa: E402
 
 
 def plot(table, path, title):
@@ -17,9 +17,11 @@ def plot(table, path, title):
     if "out1" in table:
         axis.plot(time_us, table["out1"], color="0.7", linewidth=0.6, label="OUT1 (OTA1)")
     axis.plot(time_us, table["out"], color="C0", linewidth=1.2, label="OUT (held)")
-    for run in conversions(table, 5):
-        axis.annotate(f"{run.code}", (run.start * 1e6 + 4.6, run.final), fontsize=8,
-                      xytext=(2, 4), textcoords="offset points")
+    count = len(edges(table["time"], table["valid"], rising=True)) - 1
+    for run in conversions(table, count):
+        if run.fresh:
+            axis.annotate(f"{run.code}", (run.valid * 1e6, run.final), fontsize=8,
+                          xytext=(2, 4), textcoords="offset points")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
     axis.set_title(title, fontsize=9)
@@ -34,7 +36,7 @@ def main(argv):
         print("usage: python3 -m heal.plot convert.txt out.png", file=sys.stderr)
         return 2
     try:
-        plot(read_table(argv[1]), argv[2], "HEAL, five codes back to back at 200 kS/s (schematic)")
+        plot(read_table(argv[1]), argv[2], "HEAL, the acceptance codes back to back at 200 kS/s, each refreshed once")
     except MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1
