@@ -5,26 +5,29 @@
 * mirror; stage 2 is an NMOS common source with a PMOS current-source load.
 * Bias: the bench pulls 10 uA out of ib (about 345 uA from vdd at tt, 1.2 V).
 * OTA2 may run from 7 uA (about 237 uA) with more phase margin.
+* ng is the finger count drawn in layout/heal_ota.py: fingers up to 10 um,
+* the width range of the kit's MOS models, so that the extracted view has
+* few devices. as, ad, ps and pd are the kit's values for that ng.
 
 .subckt heal_ota inp inn out ib vdd vss
 
 * --- bias ---------------------------------------------------------------------
 * The NMOS bias string runs 24 uA so that t and u (1/gm about 2.5 kohm)
 * recover fast from the kick they take when the input pair slews.
-xmb   ib  ib  vdd vdd  sg13_lv_pmos w=20u  l=1u   ng=4  as=5.3p   ad=3.8p   ps=32.12u  pd=21.52u   ; 10 uA in, unit 5u
-xmbn  t   ib  vdd vdd  sg13_lv_pmos w=48u  l=1u   ng=8  as=10.92p ad=9.12p  ps=63.64u  pd=51.04u   ; 24 uA string
+xmb   ib  ib  vdd vdd  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.8p   ps=41.36u  pd=20.76u   ; 10 uA in, 10u fingers as xmt
+xmbn  t   ib  vdd vdd  sg13_lv_pmos w=48u  l=1u   ng=5  as=10.56p ad=10.56p ps=59.8u   pd=59.8u    ; 24 uA string
 xr2   t   u   vss      rppd         w=0.5u l=12u                                                    ; 6 kohm, 0.15 V
 xmdn  u   u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink gate diode
 * The load gate pg must not sit on ib: the 240u load would make ib a node
 * of some 20 ns, and its Cgd to out then leaves a slow tail in every step.
 xm7n  n7  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; 24 uA for pg
 xm7c  pg  t   n7  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; holds n7 at sink Vds
-xm7d  pg  pg  vdd vdd  sg13_lv_pmos w=24u  l=0.5u ng=4  as=6.36p  ad=4.56p  ps=38.12u  pd=25.52u   ; load gate diode
+xm7d  pg  pg  vdd vdd  sg13_lv_pmos w=24u  l=0.5u ng=3  as=5.76p  ad=5.76p  ps=33.44u  pd=33.44u   ; load gate diode
 
 * --- input pair ---------------------------------------------------------------
 * Each half sits in its own n-well tied to ts: no body effect, and the tail
 * keeps 0.34 V at ss, 1.08 V with the inputs at 0.3 V.
-xmt   ts  ib  vdd vdd  sg13_lv_pmos w=60u  l=1u   ng=12 as=12.9p  ad=11.4p  ps=75.16u  pd=64.56u   ; tail 30 uA
+xmt   ts  ib  vdd vdd  sg13_lv_pmos w=60u  l=1u   ng=6  as=14.4p  ad=11.4p  ps=82.88u  pd=62.28u   ; tail 30 uA
 xm1   fr  inp ts  ts   sg13_lv_pmos w=120u l=1u   ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u  ; weak inversion, gm/Id 22
 xm2   fl  inn ts  ts   sg13_lv_pmos w=120u l=1u   ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u  ; weak inversion, gm/Id 22
 
@@ -49,8 +52,8 @@ xr1b  pb  nd  vss      rppd         w=0.5u l=25u                                
 * --- second stage -------------------------------------------------------------
 * o1 = Vgs of xm6 must clear both NMOS below it at ff, 105 C, while xm6 stays
 * saturated at out = 0.25 V: the reason for l=1u and 40u.
-xm7   out pg  vdd vdd  sg13_lv_pmos w=240u l=0.5u ng=48 as=47.1p  ad=45.6p  ps=268.84u pd=258.24u  ; 240 uA, Vdsat 0.14
-xm6   out o1  vss vss  sg13_lv_nmos w=40u  l=1u   ng=8  as=9.1p   ad=7.6p   ps=53.64u  pd=43.04u   ; gm 2.3 mS at tt
+xm7   out pg  vdd vdd  sg13_lv_pmos w=240u l=0.5u ng=24 as=48.6p  ad=45.6p  ps=269.72u pd=249.12u  ; 240 uA, Vdsat 0.14
+xm6   out o1  vss vss  sg13_lv_nmos w=40u  l=1u   ng=4  as=10.6p  ad=7.6p   ps=62.12u  pd=41.52u   ; gm 2.3 mS at tt
 
 * --- Miller compensation -------------------------------------------------------
 * Set between the first half of O2 at ff, 105 C (C3 and C1 || C2 in

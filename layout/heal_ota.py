@@ -16,6 +16,9 @@
 # beside the row.  Gates are poly bars with a Metal1 pad, joined on Metal2
 # at the pad or at a track a stub away.  Metal3 trunks join the channels.
 # A pair split in two is joined by the tracks; LVS merges the halves.
+# Fingers are as wide as the kit's MOS models go (10 um; wider PMOS
+# fingers lose most of their current in the model), so that the extracted
+# view, one device a finger, has as few devices as the models allow.
 
 import os
 import sys
@@ -153,11 +156,11 @@ def res(name, w, l, x, yc, west, east):
 # --- NMOS band ------------------------------------------------------------------
 channel("cn1", 1.8, -TP, ("fl", "u"), ("fr", "n7"))
 channel("gn", 10.685, 0.83, "u", ("t", "o1"))
-channel("cn2", 20.4, TP, ("fl", "out"), ("fr", "n7"), "nd", ("o1", "pg"))
+channel("cn2", 22.4, TP, ("fl", "out"), ("fr", "n7"), "nd", ("o1", "pg"))
 tap("p", -26.98, 0.0, 26.98, 0.78, "vss")                  # ptap ring
-tap("p", -26.98, 22.7, 26.98, 23.48)
+tap("p", -26.98, 24.7, 26.98, 25.48)
 for x in (-26.98, 26.2):
-    tap("p", x, 0.78, x + 0.78, 22.7)
+    tap("p", x, 0.78, x + 0.78, 24.7)
 
 n1 = Row("nmos", 10.3, False, "cn1", "gn", "vss", 0.78)
 n1.dev(8, 2, 1, -25.42, ("vss", "vss"), "vss")               # dummy
@@ -167,8 +170,8 @@ for x0, d in [(-11.32, "fl"), (-5.46, "fr"), (0.4, "fr"), (6.26, "fl")]:
 n1.dev(32, 2, 4, 12.12, ("vss", "n7"), "u")                # xm7n
 n1.dev(8, 2, 1, 22.74, ("vss", "vss"), "vss")                # dummy
 
-n2 = Row("nmos", 11.9, True, "cn2", "gn", "vss", 22.7)
-n2.dev(40, 1, 8, -21.94, ("vss", "out"), "o1")             # xm6
+n2 = Row("nmos", 11.9, True, "cn2", "gn", "vss", 24.7)
+n2.dev(40, 1, 4, -16.42, ("vss", "out"), "o1")             # xm6
 n2.dev(8, 1, 1, -9.8, ("vss", "vss"), "vss")                 # dummy
 for x0, s, d in [(-7.32, "fl", "nd"), (-3.46, "fr", "o1"), (0.4, "fr", "o1"), (4.26, "fl", "nd")]:
     n2.dev(16, 1, 2, x0, (s, d), "t")                       # xm5 xm6c xm6c xm5
@@ -176,71 +179,71 @@ n2.dev(8, 1, 1, 8.12, ("vss", "vss"), "vss")                 # dummy
 n2.dev(32, 1, 4, 10.6, ("n7", "pg"), "t")                  # xm7c
 
 # --- resistors, west end first -------------------------------------------------
-res("r1", 0.5, 12, -6.0, 30.7, "u", "t")                    # xr2
-res("r2", 1.0, 17, -8.5, 28.9, "o1", "cz")                  # xrz
-res("r3", 0.5, 24, -12.5, 27.1, "pb", "pa")                 # xr1
-res("r4", 0.5, 25, -12.5, 25.3, "pb", "nd")                 # xr1b
-box("m1", -12.93, 25.3, -12.63, 27.1)                       # pb ends joined
+res("r1", 0.5, 12, -6.0, 32.7, "u", "t")                    # xr2
+res("r2", 1.0, 17, -8.5, 30.9, "o1", "cz")                  # xrz
+res("r3", 0.5, 24, -12.5, 29.1, "pb", "pa")                 # xr1
+res("r4", 0.5, 25, -12.5, 27.3, "pb", "nd")                 # xr1b
+box("m1", -12.93, 27.3, -12.63, 29.1)                       # pb ends joined
 
 # --- input quad: A = xm1 (fr), B = xm2 (fl) ------------------------------------
-channel("qs", 34.8, -TP, "fl", "fr")
-channel("qg", 46.335, TP, "inn", "inp")
-channel("qn", 58.52, TP, "fr", "fl")
-CH["qts"], CH["qtn"] = {"ts": [33.3, []]}, {"ts": [60.0, []]}
-qb = Row("pmos", 45.3, False, "qs", "qg", "ts", 33.8)
-qt = Row("pmos", 48.02, True, "qn", "qg", "ts", 59.5)
+channel("qs", 36.8, -TP, "fl", "fr")
+channel("qg", 48.335, TP, "inn", "inp")
+channel("qn", 60.52, TP, "fr", "fl")
+CH["qts"], CH["qtn"] = {"ts": [35.3, []]}, {"ts": [62.0, []]}
+qb = Row("pmos", 47.3, False, "qs", "qg", "ts", 35.8)
+qt = Row("pmos", 50.02, True, "qn", "qg", "ts", 61.5)
 for row, pair, stub in ((qt, "AB", 1), (qb, "BA", 4)):
     for a, p in zip((-14.44, 1.3), pair):
         net, gate = ("fr", "inp") if p == "A" else ("fl", "inn")
         row.dev(10, 1, 1, a, ("ts", "ts"), "ts")                # dummy
         row.dev(60, 1, 6, a + 2.28, ("ts", net), gate, stub)    # half of xm1 or xm2
         row.dev(10, 1, 1, a + 11.46, ("ts", "ts"), "ts")        # dummy
-for y in (32.8, 59.5):
+for y in (34.8, 61.5):
     for x in (-14.44, 1.3):
         tap("n", x, y, x + 13.14, y + 1.0)
     box("m1", -14.44, y, 14.44, y + 1.0)                    # ts taps joined
-for y1, y2 in ((32.5, 45.61), (47.71, 60.8)):
+for y1, y2 in ((34.5, 47.61), (49.71, 62.8)):
     for x in (-14.75, 0.99):
         box("nwell", x, y1, x + 13.76, y2)
 drop("qts", "ts", 0.0)
 drop("qtn", "ts", 0.0)
 
 # --- PMOS band ------------------------------------------------------------------
-channel("c2", 66.3, -TP, ("ib", "sl", "sr", "t"), "o1", "pa", "ts")
-channel("g12", 75.185, TP, "pa", "pb", "ib", "pg")
-channel("c1", 84.02, TP, "out", "pg")
-p2 = Row("pmos", 74.8, False, "c2", "g12", "vdd", 64.0)
-p2.dev(60, 1, 12, -25.34, ("vdd", "ts"), "ib", 0)          # xmt
+channel("c2", 68.3, -TP, ("ib", "sl", "sr", "t"), "o1", "pa", "ts")
+channel("g12", 79.185, TP, "pa", "pb", "ib", "pg")
+channel("c1", 92.02, TP, "out", "pg")
+p2 = Row("pmos", 78.8, False, "c2", "g12", "vdd", 66.0)
+p2.dev(60, 1, 6, -17.06, ("vdd", "ts"), "ib", 0)           # xmt
 p2.dev(8, 0.5, 1, -7.68, ("vdd", "vdd"), "vdd")             # dummy
 p2.dev(32, 0.5, 4, -5.9, ("sl", "pa"), "pb")               # xm10
 p2.dev(6, 0.5, 1, -1.48, ("sl", "vdd"), "pa")              # xm8
 p2.dev(6, 0.5, 1, 0.3, ("vdd", "sr"), "pa")                # xm9
 p2.dev(32, 0.5, 4, 2.08, ("sr", "o1"), "pb")               # xm11
 p2.dev(8, 0.5, 1, 6.5, ("vdd", "vdd"), "vdd")               # dummy
-p2.dev(20, 1, 4, 8.48, ("vdd", "ib"), "ib", 0)             # xmb
-p2.dev(48, 1, 8, 15.1, ("vdd", "t"), "ib", 0)              # xmbn
-p1 = Row("pmos", 77.52, True, "c1", "g12", "vdd", 85.0)
-p1.dev(240, 0.5, 48, -23.58, ("vdd", "out"), "pg")         # xm7
-p1.dev(24, 0.5, 4, 19.76, ("vdd", "pg"), "pg")             # xm7d
-tap("n", -27.34, 63.0, 28.44, 64.0)                        # ntap ring
-tap("n", -27.34, 85.0, 28.44, 86.0, "vdd")
-for x in (-27.34, 27.44):
-    tap("n", x, 64.0, x + 1.0, 85.0)
-box("nwell", -27.64, 62.7, 28.74, 86.3)
+p2.dev(20, 1, 2, 8.48, ("vdd", "ib"), "ib", 0)             # xmb
+p2.dev(48, 1, 5, 12.34, ("vdd", "t"), "ib", 0)             # xmbn
+p1 = Row("pmos", 81.52, True, "c1", "g12", "vdd", 93.0)
+p1.dev(240, 0.5, 24, -10.71, ("vdd", "out"), "pg")         # xm7
+p1.dev(24, 0.5, 3, 11.51, ("vdd", "pg"), "pg")             # xm7d
+tap("n", -19.06, 65.0, 21.54, 66.0)                        # ntap ring
+tap("n", -19.06, 93.0, 21.54, 94.0, "vdd")
+for x in (-19.06, 20.54):
+    tap("n", x, 66.0, x + 1.0, 93.0)
+box("nwell", -19.36, 64.7, 21.84, 94.3)
 
 # --- Miller capacitor: top plate cz, bottom plate out ---------------------------
-XC, YC, WC = 25.0, 26.0, 32.66               # 1.6 pF
+XC, YC, WC = 25.0, 28.0, 32.66               # 1.6 pF
 cap = ly.create_cell("cmim", "SG13_dev", {"w": WC * 1e-6, "l": WC * 1e-6})
 top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(XC, YC)))
-box("tm1", 22.18, 28.08, XC + 1.5, 29.72)                   # top plate stub
-box("tv1", 22.79, 28.69, 23.21, 29.11)
-box("m5", 22.69, 28.59, 23.31, 29.21)
-via("v4", 23.0, 28.9, ["m4"])
-via("v3", 23.0, 28.9, ["m3"])
-via("v2", 23.0, 28.9)
+box("tm1", 22.18, 30.08, XC + 1.5, 31.72)                   # top plate stub
+box("tv1", 22.79, 30.69, 23.21, 31.11)
+box("m5", 22.69, 30.59, 23.31, 31.21)
+via("v4", 23.0, 30.9, ["m4"])
+via("v3", 23.0, 30.9, ["m3"])
+via("v2", 23.0, 30.9)
 CH["r2"]["cz"][1].append(23.0)                              # cz track to the stack
-via("v4", 25.5, 58.0, ["m4"])                               # bottom plate
-via("v3", 25.5, 58.0)
+via("v4", 25.5, 60.0, ["m4"])                               # bottom plate
+via("v3", 25.5, 60.0)
 
 # --- trunks ---------------------------------------------------------------------
 trunk("fr", -15.5, "qn", "qs", "cn2", "cn1")
@@ -258,7 +261,7 @@ trunk("fl", 15.5, "qn", "qs", "cn2", "cn1")
 trunk("t", 16.7, "c2", "r1", "gn")
 trunk("pa", 17.9, "c2", "r3")
 trunk("pg", 21.6, "c1", "g12", "cn2")
-trunk("out", 25.5, "c1", 58.0)
+trunk("out", 25.5, "c1", 60.0)
 
 # --- Metal2 tracks --------------------------------------------------------------
 for ch in CH.values():

@@ -5,8 +5,11 @@
 #
 # The C1 switches are drawn west of x = 0 and every shape there is drawn
 # again mirrored east, where c1 nets are c2 nets, so c1t/c2t and c1b/c2b
-# see the same junctions and wires.  tj, rst and the C3 switches sit on
-# the axis and are symmetric themselves.  Rows, north to south:
+# see the same junctions and wires.  tj and the C3 switches sit on the
+# axis and are symmetric themselves; rst, one finger on the axis, has its
+# out strip west and its x strip east, the only shapes drawn once.
+# Fingers are few and at most 10 um, as wide as the kit's MOS models go:
+# the extracted view has a device a finger.  Rows, north to south:
 #     P   pb1r pb1o | pb3o | pb2o pb2r      one n-well, ntap row on vdd
 #     N1  nb1r nb1o | nb3o | nb2o nb2r      strips shared with P above
 #     V        mb1v | mb3v | mb2v
@@ -37,10 +40,10 @@ LY = {name: ly.layer(*gds) for name, gds in dict(
     m1_text=(8, 25), m2_text=(10, 25)).items()}
 
 
-def box(layer, x1, y1, x2, y2):
-    """A box and its mirror image; once if on the axis."""
+def box(layer, x1, y1, x2, y2, mirror=True):
+    """A box and its mirror image; once if on the axis or not mirror."""
     top.shapes(LY[layer]).insert(db.DBox(x1, y1, x2, y2))
-    if abs(x1 + x2) > 1e-6:
+    if mirror and abs(x1 + x2) > 1e-6:
         top.shapes(LY[layer]).insert(db.DBox(-x2, y1, -x1, y2))
 
 
@@ -66,8 +69,8 @@ def cuts(layer, x1, y1, x2, y2, enc):
 class Dev:
     """A PCell and its gate bar; active from x0, its gap side at y."""
 
-    def __init__(self, kind, w, ng, x0, y, nets, gate):
-        self.kind = kind
+    def __init__(self, kind, w, ng, x0, y, nets, gate, own=False):
+        self.kind, self.own = kind, own         # own: strips drawn once
         wf = round(w / ng, 3)
         self.south = y - wf if kind == "nmos" else y
         self.north = self.south + wf
@@ -99,33 +102,34 @@ pb3o = Dev("pmos", 120, 12, -3.21, YP, ("out", "c3b"), "gb_b3o")
 nb3o = Dev("nmos", 120, 12, -3.21, YN1, ("out", "c3b"), "g_b3o")
 pb1o = Dev("pmos", 72, 8, -8.79, YP, ("out", "c1b"), "gb_b1o")
 nb1o = Dev("nmos", 72, 8, -8.79, YN1, ("out", "c1b"), "g_b1o")
-pb1r = Dev("pmos", 8, 2, -11.31, YP, ("vr", "c1b"), "gb_b1r")
-nb1r = Dev("nmos", 2, 1, -11.31, YN1, ("vr", "c1b"), "g_b1r")
+pb1r = Dev("pmos", 8, 1, -10.8, YP, ("vr", "c1b"), "gb_b1r")
+nb1r = Dev("nmos", 2, 1, -10.8, YN1, ("vr", "c1b"), "g_b1r")
 
 # --- V: bottoms to vcm -----------------------------------------------------------
 YV = -13.4
 mb3v = Dev("nmos", 8, 2, -0.66, YV, ("vcm", "c3b"), "g_b3v")
-mb1v = Dev("nmos", 24, 4, -7.4, YV, ("vcm", "c1b"), "g_b1v")
+mb1v = Dev("nmos", 24, 3, -7.145, YV, ("vcm", "c1b"), "g_b1v")
 
 # --- N2: tops ----------------------------------------------------------------------
-YN2 = -23.35
+YN2 = -25.35
 tj = Dev("nmos", 1.5, 1, -0.405, YN2, ("c1t", "c2t"), "g_tj")
 md1v = Dev("nmos", 0.75, 1, -2.015, YN2, ("c1t", "c1t"), "gb_t1v")
 t1v = Dev("nmos", 1.5, 1, -3.625, YN2, ("vcm", "c1t"), "g_t1v")
+# t1y and t1x keep 2 um fingers: one 4 um finger leaks a fifth more
 t1y = Dev("nmos", 4, 2, -5.595, YN2, ("c1t", "m1x"), None)
 t1x = Dev("nmos", 4, 2, -7.715, YN2, ("m1x", "x"), "g_t1x")
 box("poly", t1x.gates[0], t1x.bar(0.15, 0.62)[0], t1y.gates[-1], t1x.bar(0.15, 0.62)[1])
 box("m1", t1x.gates[0], t1x.bar(0.24, 0.53)[0], t1y.gates[-1], t1x.bar(0.24, 0.53)[1])
 
 # --- N3: reset ---------------------------------------------------------------------
-rst = Dev("nmos", 4, 2, -0.66, -28.65, ("out", "x"), "g_rst")
+rst = Dev("nmos", 4, 1, -0.405, -30.65, ("out", "x"), "g_rst", own=True)
 
 # --- gaps: Metal2 bars, strips rise to them ------------------------------------------
 GAPS = {                        # rows south and north, level of each net
     1: ([nb3o, nb1o, nb1r], [pb3o, pb1o, pb1r], {"c1b": 0.5, "c3b": 0.5, "out": 1.15, "vr": 1.8}),
     2: ([mb3v, mb1v], [], {"c1b": -12.9, "c3b": -12.9, "vcm": -12.25}),
-    3: ([tj, md1v, t1v, t1y, t1x], [], {"c1t": -22.85, "m1x": -22.2, "vcm": -22.2, "x": -21.55}),
-    4: ([rst], [], {"out": -28.15, "x": -27.5}),
+    3: ([tj, md1v, t1v, t1y, t1x], [], {"c1t": -24.85, "m1x": -24.2, "vcm": -24.2, "x": -23.55}),
+    4: ([rst], [], {"out": -30.15, "x": -29.5}),
 }
 TRUNKS = [                      # Metal3: net, x, gaps joined
     ("out", 0.0, 1, 4),
@@ -140,16 +144,16 @@ for g, (south, north, level) in GAPS.items():
     xs = {net: [] for net in level}
     for d in south + north:
         for x, net in d.strips:
-            if x > 1e-6:
+            if x > 1e-6 and not d.own:
                 continue
-            y = level[net]
+            y, m = level[net], not d.own
             if d.kind == "nmos":
-                box("m1", x - 0.08, d.north, x + 0.08, y + 0.145)
+                box("m1", x - 0.08, d.north, x + 0.08, y + 0.145, m)
             else:
-                box("m1", x - 0.08, y - 0.145, x + 0.08, d.south)
+                box("m1", x - 0.08, y - 0.145, x + 0.08, d.south, m)
             if x not in xs[net]:
-                box("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-                box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                box("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145, m)
+                box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095, m)
                 xs[net].append(x)
     for net, x, a, b in TRUNKS:
         if g in (a, b):
@@ -173,8 +177,8 @@ for net, g, x in [("c1t", 3, -3.0), ("c1b", 1, -7.0), ("c3b", 1, 0.0), ("out", 1
     label("m2_text", net, x, GAPS[g][2][net])
 
 # --- ties ----------------------------------------------------------------------------
-XT = 12.12                      # inner edge of the ptap columns
-PTAP = [-11.78, -21.18, -27.13, -32.43]         # south edges of the ptap rows
+XT = 11.61                      # inner edge of the ptap columns
+PTAP = [-11.78, -23.18, -29.13, -36.43]         # south edges of the ptap rows
 for y in PTAP:
     box("act", -XT, y, XT, y + 0.78)
     box("m1", -XT, y, XT, y + 0.78)
@@ -186,7 +190,7 @@ box("psd", -XT - 0.88, PTAP[-1] - 0.1, -XT + 0.1, YN1 + 0.1)
 cuts("cont", -XT - 0.78, PTAP[-1], -XT, YN1, 0.12)
 label("m1_text", "vss", 0.0, PTAP[-1] + 0.39)
 
-XN, YT = 11.6, 13.4             # ntap row north of the P gates
+XN, YT = 11.09, 13.4            # ntap row north of the P gates
 box("act", -XN, YT, XN, YT + 1.0)
 box("m1", -XN, YT, XN, YT + 1.0)
 cuts("cont", -XN, YT, 0.0, YT + 1.0, 0.12)
