@@ -22,13 +22,18 @@ heal stability: loop gain of OTA1 and OTA2 in each feedback configuration
 * Each runs twice, with its output at 0.3 V and at 0.8 V, and prints its
 * least margin. A 100 Mohm path from X to a level source stands for the
 * charge that reset and the passes left on X; it sets the DC point only
-* (below 1 kHz) and is part of the bench.
+* (below 1 kHz) and is part of the bench, as are the 1 Gohm paths that give
+* floating plates a DC point. In every configuration one hold capacitor
+* tracks OUT1, the heavier load, so that no hold-stage node floats.
 
 .include "$ROOT/cells/heal_th.spice"
 
 vdd    vdd   0  {vdd}
 vvss   vss   0  0
 .param lvl = 0
+* The default sparse solver lost the operating point at ss, -20 C (a
+* singular Miller node); KLU finds it.
+.option klu
 
 * --- OTA1 in the core -----------------------------------------------------------
 * Gate levels: 1 closes a switch. gb is the driver's complement.
@@ -56,6 +61,8 @@ cwout1 out1  vss  40f
 cwx    x     vss  15f
 rdc    x     lv   100Meg
 vlv    out1  lv   {lvl}
+rdc1   c1t   vcm  1G
+rdc2   c2t   vcm  1G
 vgrst  g_rst  0 {rst*vdd}
 vgt1v  g_t1v  0 {t1v*vdd}
 vbt1v  gb_t1v 0 {(1-t1v)*vdd}
@@ -90,13 +97,13 @@ vehr   ehr    0 {hr*vdd}
 
 vprb1  p1 x1 dc 0 ac 0
 iprb1  0  p1 dc 0 ac 0
-xk1    p1 x1 vdd vss stb_core rst=1 b3o=1 t1v=1 b1r=1 t2v=1 b2v=1 hax=1 hao=1 hbv=1
+xk1    p1 x1 vdd vss stb_core rst=1 b3o=1 t1v=1 b1r=1 t2v=1 b2v=1 hav=1 hai=1 hbx=1 hbo=1
 vprb2  p2 x2 dc 0 ac 0
 iprb2  0  p2 dc 0 ac 0
-xk2    p2 x2 vdd vss stb_core b3o=1 t2x=1 b2v=1 b1v=1 hax=1 hao=1 hbv=1
+xk2    p2 x2 vdd vss stb_core b3o=1 t2x=1 b2v=1 b1v=1 hav=1 hai=1 hbx=1 hbo=1
 vprb3  p3 x3 dc 0 ac 0
 iprb3  0  p3 dc 0 ac 0
-xk3    p3 x3 vdd vss stb_core b3o=1 tj=1 b1v=1 b2v=1 hax=1 hao=1 hbv=1
+xk3    p3 x3 vdd vss stb_core b3o=1 tj=1 b1v=1 b2v=1 hav=1 hai=1 hbx=1 hbo=1
 vprb4  p4 x4 dc 0 ac 0
 iprb4  0  p4 dc 0 ac 0
 xk4    p4 x4 vdd vss stb_core b3o=1 t1v=1 t2v=1 b1v=1 b2v=1 hav=1 hai=1 hbx=1 hbo=1
@@ -120,7 +127,7 @@ ib     ib    0    10u
 cib    ib    0    1p
 xota   xr    p    out ib vdd vss  heal_ota
 xcr    xr    vss  cap_cmim w=44.72u l=44.72u
-rxr    vcmh  xr   100Meg
+rxr    vcmh  xr   1k                                           ; Cr, AC-grounded
 rdc    x     lv   100Meg
 vlv    out   lv   {lvl}
 cload  out   0    150f
@@ -128,21 +135,18 @@ xcha   ta ba  cap_cmim w=44.72u l=44.72u
 xchb   tb bb  cap_cmim w=44.72u l=44.72u
 vgon   on    0    {vdd}
 vgoff  off   0    0
-vgp    gp    0    {swp*vdd}
-vgpb   gpb   0    {(1-swp)*vdd}
 * Cha in feedback
 xnax  ta on  x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnao  ba on  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpao  ba off out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xnai  ba off vcm vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xpai  ba on  vcm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-* Chb reset, its bottom floating or on OUT
+* Chb from OUT to Vcm (swp = 1), or its top on Vcm and bottom floating;
+* 1 Gohm gives the floating bottom a DC point and is part of the bench
+vgp   gp    0    {swp*vdd}
+vgpb  gpb   0    {(1-swp)*vdd}
 xnbv  tb on  vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnbx  tb off x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnbo  bb gp  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpbo  bb gpb out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xnbi  bb off vcm vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xpbi  bb on  vcm vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
+rbb   bb    vcm  1G
 * heal_th's wire loads
 cwx2   x   vss  20f
 cwout  out vss  40f

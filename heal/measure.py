@@ -227,8 +227,8 @@ def figures(table, count=None, vcm=0.3, history=False):
     pairs = list(zip(runs, runs[1:]))
     glitches = [swap_glitch(table, old, new) for old, new in pairs]
     refreshes = [glitch for glitch, (old, new) in zip(glitches, pairs) if old.code == new.code]
-    if not glitches or not refreshes:
-        raise MeasureError("no swap, or no refresh, between two measured conversions")
+    if not glitches:
+        raise MeasureError("no swap between two measured conversions")
     values = {
         "err_max_lsb": max(abs(err) for err in run_errors),
         "t_conv_us": max(run.t_conv for run in runs) * 1e6,
@@ -239,9 +239,10 @@ def figures(table, count=None, vcm=0.3, history=False):
         "hold_ripple_lsb": max(run.ripple for run in runs) / LSB,
         "swap_glitch_mv": max(peak for peak, _ in glitches) * 1e3,
         "swap_glitch_area_mvns": max(area for _, area in glitches) * 1e12,
-        "refresh_glitch_mv": max(peak for peak, _ in refreshes) * 1e3,
-        "refresh_glitch_area_mvns": max(area for _, area in refreshes) * 1e12,
     }
+    if refreshes:
+        values["refresh_glitch_mv"] = max(peak for peak, _ in refreshes) * 1e3
+        values["refresh_glitch_area_mvns"] = max(area for _, area in refreshes) * 1e12
     if history:
         values["history_lsb"] = history_lsb(runs, step)
     return values, runs, errors

@@ -165,6 +165,12 @@ def test_history_of_512_after_0_and_after_1023(planted):
     assert values["history_lsb"] == pytest.approx(abs(planted), abs=0.01)
 
 
+def test_no_refresh_gives_no_refresh_glitch():
+    values, _, _ = figures(synthetic({}, codes=(0, 512, 511, 1023, 896, 896)))
+    assert "refresh_glitch_mv" not in values
+    assert values["swap_glitch_mv"] < 0.01
+
+
 def test_history_needs_a_repeated_code():
     with pytest.raises(MeasureError):
         figures(synthetic({}, codes=(0, 512, 511, 1023, 896, 896)), history=True)
