@@ -173,15 +173,20 @@ words as in section 1.
        went from 1.5 to 1.6 pF and its zero resistor from 3.7 to
        4.5 kohm: 62 deg at ff before, 69 deg after, in the first half of
        O2 (1.8 pF gave 74 deg but left the MSB transfer unsettled at ss).
-     - ``pm_dac_ota`` at every corner (PM_V1).
+     - ``pm_dac_ota`` at every corner: 74.0, 79.7 and 68.9 deg at tt,
+       ss_1v08_m20 and ff_1v32_105 (shown, extracted switches and
+       capacitors, OTA schematic).
    * - V2
      - The holder plate at 0.05 V lost 0.86 fC in 150 ns at ff_1v32_105
        through 12 um of off top switches.
      - high
      - Narrower top switches and a stacked t?x (a longer channel leaked
        more, ``doc/notes/holder-leak.md``).
-     - ``leak`` bench, project row ``holder_leak`` (LEAK_V2); the 511 to
-       512 step at ff in ``convert`` (STEP_V2).
+     - ``leak`` bench, project row ``holder_leak``: 0.91 fC before,
+       0.31 fC after, against 0.3 (open, listed). The 511 to 512 step at
+       ff in ``convert`` is now 0.12 LSB off (+0.05 and -0.08 LSB at 511
+       and 512), within the 0.5 LSB asked for (shown); at ss it is 0.83 LSB
+       off, from OTA1's settling (listed as ``dnl_budget``).
    * - V3
      - An output still moving at the end of its window was given 4.99 us
        and passed.
@@ -201,7 +206,8 @@ words as in section 1.
        bottom leaves OUT inside the new loop (``doc/design.md``, section 6).
      - ``convert`` prints ``refresh_glitch_mv`` and ``swap_glitch_mv``
        with their areas; project rows at the best values reached
-       (GLITCH_V4).
+       (shown: 10.7 to 13.1 mV at a refresh, 25 mV at a half-scale step
+       at ss, against 13 to 27 mV before; the 1 mV aimed at is listed).
    * - V5
      - OUT followed the filtered Vcm: the core's charge dumps moved it by
        -1.8 to +2.8 LSB during the next conversion.
@@ -212,14 +218,17 @@ words as in section 1.
        giving Cr the hold capacitor's leakage paths
        (``doc/notes/hold-droop.md``).
      - ``convert`` and ``hold`` print ``hold_ripple_lsb`` from valid's
-       rise to the next freeze; project row ``hold_ripple`` (RIPPLE_V5).
+       rise to the next swap; project row ``hold_ripple``: 0.25 to 0.43
+       LSB at the three corners (shown; 0.53 LSB at ff with one of three
+       mismatch seeds).
    * - V6
      - Code 1023 read 0.39 LSB apart after 0 and after 511.
      - medium
      - As V5; the reference capacitor freezes only once OTA2 has settled
        from the swap (0.7 LSB of history at ss when it froze earlier).
      - ``convert`` converts 512 after 0 and after 1023 and prints
-       ``history_lsb``; project row ``history`` (HISTORY_V6).
+       ``history_lsb``; project row ``history``: 0.014 to 0.074 LSB
+       (shown; 0.115 LSB at tt with one of three mismatch seeds).
    * - V7
      - Codes other than the five reached three times their error (a
        negative mid-code bow at ss).
@@ -227,13 +236,17 @@ words as in section 1.
      - The worst code at each corner is found from the transistors by
        superposition of the one-bit codes (``heal/superpose.py``) and
        becomes the fifth code.
-     - ``make worst-code-runs`` (WORST_V7).
+     - ``make worst-code-runs``: worst codes 31, 769 and 575 at 0.37,
+       0.59 and 0.67 LSB; 575 is now the fifth code. The bow's causes
+       (the MSB transfer unsettled at ss, bit weights at ff) are open and
+       listed.
    * - V8
      - OUT drooped about 0.2 LSB/us at ff_1v32_105.
      - medium
      - As V5: the gate currents into the hold capacitor's top are matched
        on OTA2's other input.
-     - Inside ``hold_ripple`` (RIPPLE_V5).
+     - Inside ``hold_ripple``; the hold stage alone droops 0.005 LSB/us
+       at ff (shown).
    * - V9
      - The README's two commands failed on a fresh machine (no matplotlib,
        no pytest).
@@ -247,4 +260,5 @@ words as in section 1.
        minutes.
      - medium
      - Six-transistor switch driver (``doc/notes/driver-devices.md``).
-     - Run times in the README (RUNTIME_V10).
+     - Run times in the README: 9.6 to 10.7 CPU-minutes for a 55 us
+       run against 6 (open, listed as ``runtime``).
