@@ -69,8 +69,9 @@ def cuts(layer, x1, y1, x2, y2, enc):
 class Dev:
     """A PCell and its gate bar; active from x0, its gap side at y."""
 
-    def __init__(self, kind, w, ng, x0, y, nets, gate, own=False):
+    def __init__(self, kind, w, ng, x0, y, nets, gate, own=False, drop=0.0):
         self.kind, self.own = kind, own         # own: strips drawn once
+        # drop: gate pad moved further from the active
         wf = round(w / ng, 3)
         self.south = y - wf if kind == "nmos" else y
         self.north = self.south + wf
@@ -85,12 +86,12 @@ class Dev:
         s, e = (-1, self.south) if kind == "nmos" else (1, self.north)
         self.bar = lambda a, b: sorted((e + s * a, e + s * b))
         gx = self.gates
-        y1, y2 = self.bar(0.15, 0.62)
+        y1, y2 = self.bar(0.15, 0.62 + drop)
         box("poly", gx[0] - 0.15, y1, gx[-1] + 0.15, y2)
-        y1, y2 = self.bar(0.305, 0.465)
+        y1, y2 = self.bar(0.305 + drop, 0.465 + drop)
         for x in gx:
             box("cont", x - 0.08, y1, x + 0.08, y2)
-        y1, y2 = self.bar(0.24, 0.53)
+        y1, y2 = self.bar(0.24 + drop, 0.53 + drop)
         box("m1", gx[0] - 0.18, y1, gx[-1] + 0.18, y2)
         if gate:
             label("m1_text", gate, gx[0], (y1 + y2) / 2)
@@ -113,7 +114,8 @@ mb1v = Dev("nmos", 24, 3, -7.145, YV, ("vcm", "c1b"), "g_b1v")
 # --- N2: tops ----------------------------------------------------------------------
 YN2 = -25.35
 tj = Dev("nmos", 1.5, 1, -0.405, YN2, ("c1t", "c2t"), "g_tj")
-md1v = Dev("nmos", 0.75, 1, -2.015, YN2, ("c1t", "c1t"), "gb_t1v")
+# md1v pad dropped: its wire coupling to c1t equals t1v's
+md1v = Dev("nmos", 0.75, 1, -2.015, YN2, ("c1t", "c1t"), "gb_t1v", drop=0.55)
 t1v = Dev("nmos", 1.5, 1, -3.625, YN2, ("vcm", "c1t"), "g_t1v")
 # t1y and t1x keep 2 um fingers: one 4 um finger leaks a fifth more
 t1y = Dev("nmos", 4, 2, -5.595, YN2, ("c1t", "m1x"), None)
