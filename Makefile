@@ -8,7 +8,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/heal_seq.sv
 
-.PHONY: all rtl logic test convert worst-code worst-code-runs signoff runtime clean deps
+.PHONY: all rtl logic test convert worst-code worst-code-runs crossings signoff runtime clean deps
 
 all: rtl layout
 
@@ -89,6 +89,19 @@ worst-code-runs: deps rtl layout
 	done; status=0; for p in $$pids; do wait $$p || status=1; done; exit $$status
 	$(PYTHON) -m heal.superpose --worst $(CODES_RUNS) > $(BUILD)/worst_code.txt
 	@cat $(BUILD)/worst_code.txt
+
+# Each block's short benches at the crossings of the ranges, outside CI.
+CROSSINGS        := benches/crossings.toml
+CROSSING_CORNERS := ff_1v08_105 ss_1v08_m20_bcs ff_1v32_105_wcs ss_1v32_m20
+CROSSING_BENCHES := switch inject leak hold stability ota
+crossings: deps rtl layout
+	@mkdir -p $(BUILD)/crossings
+	@for c in $(CROSSING_CORNERS); do for b in $(CROSSING_BENCHES); do \
+	    echo "$$c $$b"; done; done | xargs -P 4 -L 1 sh -c \
+	    'signoff sim $(CROSSINGS) $$1 --corner $$0 --out $(BUILD)/crossings/$$0_$$1 \
+	        > $(BUILD)/crossings/$$0_$$1.log 2>&1 || echo "failed: $$0 $$1"'
+	@grep -h " = \|: " $(BUILD)/crossings/*.log | grep -v "^Not a sign-off" > $(BUILD)/crossings.txt
+	@cat $(BUILD)/crossings.txt
 
 # --- sign-off ------------------------------------------------------------------
 signoff: deps rtl layout

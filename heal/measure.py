@@ -21,6 +21,7 @@ VALID_GAP = PHASE                           # valid low in the swap phase
 SETTLE_BAND = 0.5                           # LSB, for the conversion time
 FINAL_WINDOW = (100e-9, 10e-9)              # before the next freeze
 GLITCH_AFTER = 50e-9                        # past valid, for the swap glitch
+EDGE = 1e-9                                 # valid and the swap share a clock edge
 
 REQUIRED = ("time", "out", "busy", "valid", "vdd_v", "vdd_i", "vr_v", "vr_i",
             "vcm_v", "vcm_i") + tuple(f"code{bit}" for bit in range(BITS))
@@ -141,7 +142,7 @@ def conversions(table, count):
         end = later[0]
         final = mean_over(time, out, end - FINAL_WINDOW[0], end - FINAL_WINDOW[1])
 
-        window = (time >= start) & (time < end)
+        window = (time >= start) & (time < end - EDGE)
         outside = np.abs(out[window] - final) > SETTLE_BAND * LSB
         inside = np.nonzero(~outside)[0]
         settled = bool(len(inside)) and not outside[-1]
@@ -152,7 +153,7 @@ def conversions(table, count):
         else:
             t_settle = end                              # still outside at the window's end
 
-        holding = (time >= valid) & (time < end)
+        holding = (time >= valid) & (time < end - EDGE)
         if np.count_nonzero(holding) < 2:
             raise MeasureError(f"no held samples after the conversion at {start:.3e} s")
         ripple = float(np.max(np.abs(out[holding] - final)))
