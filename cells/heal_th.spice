@@ -19,7 +19,7 @@
 * At 105 C the gate current of the on X2 switch, of the top's dummy and of
 * OTA2's input pair (0.25 nA in all) drooped OUT by 0.8 LSB between
 * refreshes. OTA2's other input therefore sits on Cr, sampled from vcmh
-* as each fresh hold capacitor reaches OUT and floating while OUT is held,
+* through the swap phase and floating while OUT is held,
 * with the same switch, dummy and always-on X2-side device as a hold
 * capacitor's top: both inputs droop alike and OUT stays.
 xota   xr x2 out ib vdd vss  heal_ota

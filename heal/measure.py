@@ -19,7 +19,7 @@ CONVERSION = 5e-6                           # 50 phases at 10 MHz
 PHASE = 100e-9
 VALID_GAP = PHASE                           # valid low in the swap phase
 SETTLE_BAND = 0.5                           # LSB, for the conversion time
-FINAL_WINDOW = (100e-9, 10e-9)              # before the next freeze
+FINAL_WINDOW = (100e-9, 10e-9)              # before the next swap
 GLITCH_AFTER = 50e-9                        # past valid, for the swap glitch
 EDGE = 1e-9                                 # valid and the swap share a clock edge
 
@@ -144,8 +144,7 @@ def conversions(table, count):
 
         window = (time >= start) & (time < end - EDGE)
         outside = np.abs(out[window] - final) > SETTLE_BAND * LSB
-        inside = np.nonzero(~outside)[0]
-        settled = bool(len(inside)) and not outside[-1]
+        settled = not outside[-1]
         if not np.any(outside):
             t_settle = start
         elif settled:
