@@ -43,36 +43,38 @@ budgets or, for the glitch, the best value reached. Figures come from
 ngspice 45 with the kit's PSP models, on the whole circuit with the drawn
 switches and capacitors extracted (capacitance only) and the OTAs, drivers
 and hold stage as schematics. Unless a row says otherwise they come from
-one `signoff run signoff/heal.toml` on a fresh clone of commit 4fc3f73
-(26 minutes on 8 cores, 148 CPU-minutes); the stability figures come from
-`signoff sim signoff/heal.toml stability` at each corner on the bench as
-committed after it (the KLU solver, which the run of 4fc3f73 lacked: its
-operating point failed at ss_1v08_m20).
+one whole `.ci/run` on a fresh clone of commit 346872e with an empty HOME
+(8 cores, 24.9 minutes, 149 CPU-minutes).
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.20 | 0.51 | 0.49 | <= 1.0 | met |
-| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.20-0.22 | 0.46-0.62 | 0.44-0.49 | <= 1.0 | met |
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.22 | 0.50 | 0.49 | <= 1.0 | met |
+| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.21-0.25 | 0.42-0.61 | 0.39-0.59 | <= 1.0 | met |
 | conversion_time | `convert.t_conv_us` (us), through a refresh | 4.67 | 4.68 | 4.67 | <= 5.0 | met |
 | power | `convert.power_mw` (mW), 200 kS/s | 0.82 | - | - | <= 1.2 | met |
-| raw_offset | `convert.raw_offset_lsb` (LSB) | -38.6 | -16.4 | -71.8 | reported | |
-| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.64 | -2.45 | -1.37 | reported | |
-| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0034 | - | - | <= 0.25 | met (figure read from the run's table by `heal.mismatch_post`, which failed there on a missing refresh and is mended) |
+| raw_offset | `convert.raw_offset_lsb` (LSB) | -39.0 | -16.7 | -72.7 | reported | |
+| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.59 | -2.42 | -1.47 | reported | |
+| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0034 | - | - | <= 0.25 | met |
 | pm_dac_ota | `stability.pm_dac_deg` (deg) | 74.0 | 79.7 | 68.9 | >= 60 | met, six configurations with `heal_sw` and `heal_th` themselves |
 | pm_hold_ota | `stability.pm_hold_deg` (deg) | 80.1 | 80.6 | 74.1 | >= 60 | met |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
-| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.38 | 0.25 | 0.43 | <= 0.5 | met; 0.53 at ff with one of three mismatch seeds |
-| history (project) | `convert.history_lsb` (LSB) | 0.074 | 0.042 | 0.014 | <= 0.1 | met; 0.115 at tt with one of three seeds |
-| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 10.7 | 25.0 | 13.1 | <= 30 | met, best reached; aim 1 mV |
-| refresh_glitch (project) | `convert.refresh_glitch_mv` (mV) | 10.7 | 11.9 | 13.1 | <= 15 | met, best reached; aim 1 mV |
-| share_residue (project) | `inject.tv_left_fc` (fC) | 0.002 | 0.002 | 0.009 | <= 0.02 | met after the dummy's gate pad moved (commit d92d679, `signoff sim ... inject`); 0.027 at ff in the run of 4fc3f73 |
-| top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.005 | 0.001 | 0.013 | <= 0.03 | met, same runs |
+| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.38 | 0.25 | 0.42 | <= 0.5 | met; 0.51 at ff with one of three mismatch seeds |
+| history (project) | `convert.history_lsb` (LSB) | 0.074 | 0.032 | 0.003 | <= 0.1 | met; 0.123 at tt with one of three seeds |
+| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 10.6 | 23.7 | 13.1 | <= 30 | met, best reached; aim 1 mV |
+| refresh_glitch (project) | `convert.refresh_glitch_mv` (mV) | 10.6 | 11.9 | 13.1 | <= 15 | met, best reached; aim 1 mV |
+| share_residue (project) | `inject.tv_left_fc` (fC) | 0.002 | 0.002 | 0.009 | <= 0.02 | met |
+| top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.005 | 0.001 | 0.013 | <= 0.03 | met |
 | holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.004 | 0.0002 | 0.314 | <= 0.3 | missed at ff (pending) |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
 | inl, dnl, noise, sfdr, model_agreement | model | - | - | - | | not built (pending) |
 | flow_violations, setup_slack, hold_slack | OpenROAD flow | - | - | - | | not built (pending) |
 
-The glitch areas are 15, 205 and 45 mV ns at tt, ss and ff over all
+Both planted faults of `signoff/heal.toml` were caught in the same run
+(the 0-bit slot that skips X by `logic_bench`, the short driver delay by
+`bbm_gap`), and the layout fault of `signoff/heal_sw.toml` by its
+`plate_match` row.
+
+The glitch areas are 15, 201 and 38 mV ns at tt, ss and ff over all
 swaps, and 15, 21 and 24 mV ns at a refresh. The largest swap glitch is
 the overshoot of a half-scale step at ss; at a refresh it is the overlap
 charge of the OUT gates, whose two halves switch 0.1 ns apart, for a
@@ -80,8 +82,8 @@ fraction of a nanosecond.
 
 ![OUT and OUT1 against time at typical](doc/figures/convert_tt.png)
 
-`make convert` runs the main job at typical and makes this plot in
-`build/`. The code list is 0, 0, 512, 512, 1023, 1023, 512, 511, 511,
+The plot is the typical `convert` run of that CI run; `make convert`
+runs the main job at typical and makes it again in `build/`. The code list is 0, 0, 512, 512, 1023, 1023, 512, 511, 511,
 575, 575: every code is refreshed once, 512 follows both 0 and 1023, and
 575 is the worst code of section 2.2.
 
@@ -163,11 +165,12 @@ ends 1 ns before valid falls, since both come from the same clock edge.
 ## 2.5 Run time
 
 One `convert` run (55 us, eleven conversions) takes 9.6 to 10.7
-CPU-minutes on one ngspice thread (runs of 4fc3f73), against the plan's 6.
+CPU-minutes on one ngspice thread (`signoff run` of 4fc3f73, the same
+circuit but for the switch layout's dummy pad), against the plan's 6.
 The 25.5 us run of the first circuit took 12.6; the six-device driver cut
 the time a simulated microsecond from 29 s to 7.8 s on the schematic, and
 the extracted switches' 82 finger devices added about 40 %. The whole
-`signoff run` of 4fc3f73 took 26 minutes on 8 cores (148 CPU-minutes, so
+`.ci/run` of 346872e took 24.9 minutes on 8 cores (149 CPU-minutes, so
 about 75 minutes on 2 cores).
 
 ## 2.6 Design review
