@@ -83,16 +83,16 @@ fraction of a nanosecond.
 ![OUT and OUT1 against time at typical](doc/figures/convert_tt.png)
 
 The plot is the typical `convert` run of that CI run; `make convert`
-runs the main job at typical and makes it again in `build/`. The code list is 0, 0, 512, 512, 1023, 1023, 512, 511, 511,
-575, 575: every code is refreshed once, 512 follows both 0 and 1023, and
+runs the main job at typical and makes it again in `build/`. The code
+list is 0, 0, 512, 512, 1023, 1023, 512, 511, 511, 575, 575: every code is refreshed once, 512 follows both 0 and 1023, and
 575 is the worst code of section 2.2.
 
 ## 2.1 Held output
 
 OUT holds each result from valid's rise to the next swap. The held
 output's own figures, with the hold stage alone driven at the same code
-levels (`signoff sim signoff/heal.toml hold`, schematic, the commit
-before 4fc3f73): error 0.02 LSB, ripple 0.13 to 0.19 LSB, history 0.02
+levels (`signoff sim signoff/heal.toml hold` at each corner on the hold
+stage as committed in 448e191, schematic): error 0.02 LSB, ripple 0.13 to 0.19 LSB, history 0.02
 to 0.03 LSB at the three corners. In the whole circuit the ripple is
 larger (0.25 to 0.43 LSB), mostly a spike of about 0.1 mV for 1 ns at
 valid's rise, where the core returns to idle and Cr is frozen. The design
