@@ -6,7 +6,7 @@
 import os
 import sys
 
-from heal.measure import LSB, MeasureError, figures, read_table
+from heal.measure import BITS, LSB, MeasureError, figures, first_finals, read_table, run_error
 
 
 def main(argv):
@@ -20,12 +20,12 @@ def main(argv):
         print(f"convert_post: {error}", file=sys.stderr)
         return 1
 
-    zero = next(run.final for run in runs if run.code == 0)
-    full = next(run.final for run in runs if run.code == 1023)
-    step = (full - zero) / 1023
+    firsts = first_finals(runs)
+    zero = firsts[0]
+    step = (firsts[2 ** BITS - 1] - zero) / (2 ** BITS - 1)
     print("conversion  code  fresh  out_V        error_LSB  t_conv_us  ripple_LSB")
     for index, run in enumerate(runs, 1):
-        error = (run.final - zero - step * run.code) / step
+        error = run_error(run, zero, step)
         print(f"  {index:<9d} {run.code:<5d} {'yes' if run.fresh else 'no':<6s} {run.final:.6f}"
               f"   {error:+8.3f}  {run.t_conv * 1e6:8.3f}{'' if run.settled else ' (unsettled)'}"
               f"  {run.ripple / LSB:8.3f}")

@@ -131,7 +131,7 @@ def conversions(table, count):
 
     result = []
     previous = None
-    for index, start in enumerate(starts[:count]):
+    for start in starts[:count]:
         own = [pair for pair in swaps if start < pair[0] < start + CONVERSION]
         if len(own) != 1:
             raise MeasureError(f"no single swap in the conversion at {start:.3e} s")
@@ -215,14 +215,11 @@ def figures(table, count=None, vcm=0.3, history=False):
     if count is None:
         count = len(edges(table["time"], table["valid"], rising=True)) - 1
     runs = conversions(table, count)
-    firsts = {}
-    for run in runs:
-        if run.fresh:
-            firsts.setdefault(run.code, run.final)
+    firsts = first_finals(runs)
     errors = endpoint_errors(firsts)
     zero, full = firsts[0], firsts[2 ** BITS - 1]
     step = (full - zero) / (2 ** BITS - 1)
-    run_errors = [(run.final - zero - step * run.code) / step for run in runs]
+    run_errors = [run_error(run, zero, step) for run in runs]
 
     pairs = list(zip(runs, runs[1:]))
     glitches = [swap_glitch(table, old, new) for old, new in pairs]
@@ -246,6 +243,20 @@ def figures(table, count=None, vcm=0.3, history=False):
     if history:
         values["history_lsb"] = history_lsb(runs, step)
     return values, runs, errors
+
+
+def first_finals(runs):
+    """{code: held OUT} of each code's first fresh conversion."""
+    firsts = {}
+    for run in runs:
+        if run.fresh:
+            firsts.setdefault(run.code, run.final)
+    return firsts
+
+
+def run_error(run, zero, step):
+    """Endpoint-corrected error of one conversion in LSB."""
+    return (run.final - zero - step * run.code) / step
 
 
 def history_lsb(runs, step):
