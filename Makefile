@@ -8,7 +8,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/heal_seq.sv
 
-.PHONY: all rtl logic test convert worst-code worst-code-runs crossings signoff runtime clean deps
+.PHONY: all rtl logic flow test convert worst-code worst-code-runs crossings signoff runtime clean deps
 
 all: rtl layout
 
@@ -38,6 +38,12 @@ logic:
 	@$(PYTHON) -m tests.rtl.make_vectors --out $(LOGIC_DIR)/heal_seq.vec
 	@iverilog -g2012 -o $(LOGIC_DIR)/tb_heal_seq.vvp tests/rtl/tb_heal_seq.sv $(RTL)
 	@vvp -n $(LOGIC_DIR)/tb_heal_seq.vvp +vectors=$(LOGIC_DIR)/heal_seq.vec
+
+# The kit's stock OpenROAD flow on the sequencer; prints violations,
+# setup_slack_ns and hold_slack_ns.  FLOW_DIR holds the run and its logs.
+FLOW_DIR ?= $(BUILD)/flow
+flow:
+	@$(PYTHON) flow/run.py $(FLOW_DIR)
 
 # --- layout ------------------------------------------------------------------
 # The drawn capacitor trio from the kit's PCells; needs the klayout module.
@@ -72,8 +78,17 @@ convert: deps rtl layout
 	SIGNOFF_DIR=$(CONVERT_RUN) $(PYTHON) -m heal.convert_post
 	$(PYTHON) -m heal.plot $(CONVERT_RUN)/convert.txt $(BUILD)/convert_$(CORNER).png
 
-worst-code:
-	$(PYTHON) -m model.worst_code
+# Fifth acceptance code: the model bench at the three corners, then the
+# generated model/acceptance.py and the code sources of the benches.
+MODEL_CORNERS = tt ss_1v08_m20 ff_1v32_105
+worst-code: deps rtl layout
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 \
+	    --out $(BUILD)/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.worst_code $(foreach corner,$(MODEL_CORNERS),\
+	  $(corner)=$(BUILD)/model/$(corner)/spec/model/$(corner)/params.json)
+	$(PYTHON) -m benches.make_codes
 
 # Worst code of the transistor runs: endpoints and one-bit codes at three
 # corners side by side, summed by heal.superpose. The codes bench lives in

@@ -23,7 +23,7 @@ import sys
 import numpy as np
 
 from heal.measure import BITS, MeasureError, conversions, edges, read_table
-from model.worst_code import FIXED_CODES
+from model.bench import FIXED_CODES
 
 FULL = 2 ** BITS - 1
 CODES = np.arange(FULL + 1)

@@ -6,7 +6,9 @@
 Signs: a capacitor's charge Q = C * (bottom - top) is its signal.  Z is the
 charge of OTA1's summing node X without the capacitor that transfers,
 Z = (C3 + Cx) * (Vx - Vcm) - C3 * u, with u = OUT1 - Vcm and
-Vx - Vcm = Vos - u / A.
+Vx - Vcm = Vos - u / A(OUT1).
+
+Every function takes one code or an array of codes.
 """
 
 from dataclasses import dataclass
@@ -14,8 +16,11 @@ from dataclasses import dataclass
 import numpy as np
 
 BITS = 10
+CODES = 2 ** BITS
+VCM = 0.3
 VR_SPAN = 0.5               # Vr - Vcm
-LSB = VR_SPAN / 2 ** BITS
+LSB = VR_SPAN / CODES
+FLOAT_NS = 150              # a holder floats from its transfer to the next share
 
 
 @dataclass(frozen=True)
@@ -24,95 +29,167 @@ class Params:
     c2: float = 3e-12                   # C2
     c3: float = 6e-12                   # C3
     cx: float = 0.3e-12                 # parasitic on X
-    gain: float = 1e9                   # OTA1 DC gain
+    gain: float = 1e9                   # OTA1 DC gain where no table is given
+    gain_table: tuple = ()              # ((OUT1 level, gain), ...) of OTA1
     vos1: float = 0.0                   # OTA1 input offset
     vos2: float = 0.0                   # OTA2 input offset
+    gain2_table: tuple = ()             # ((OUT level, gain), ...) of OTA2
+    hold_feedback: float = 1.0          # C_hold / (C_hold + C_X2)
     q_share: float = 0.0                # charge added to the pair at each share
     q_top1: float = 0.0                 # T's top event, b = 1
     q_top0: float = 0.0                 # T's top event, b = 0
+    residue: tuple = ()                 # ((T level, share left on T), ...)
+    leak: tuple = ()                    # ((holder level, charge per float), ...)
     passes: int = 2
 
 
 def code_bits(code):
-    return [(code >> (BITS - slot)) & 1 for slot in range(1, BITS + 1)]
+    """Bits of slots 1..10, MSB first, as an array (slot, code)."""
+    code = np.asarray(code)
+    return np.array([(code >> (BITS - slot)) & 1 for slot in range(1, BITS + 1)])
 
 
-def ideal_output(code, vcm=0.3):
+def ideal_output(code, vcm=VCM):
     """Vcm + Vr' * sum(b_i 2^-i), i = 1 for the MSB."""
-    return vcm + VR_SPAN * sum(b * 2.0 ** -i for i, b in enumerate(code_bits(code), 1))
+    weights = 2.0 ** -np.arange(1, BITS + 1)
+    return vcm + VR_SPAN * np.tensordot(weights, code_bits(code), axes=1)
 
 
-def _solve_u(p, z_target, c_extra):
-    """u such that Z(u) + c_extra * (Vx - Vcm) equals z_target."""
-    # Z(u) + c_extra (Vos - u/A) = (C3 + Cx + c_extra) Vos - u ((C3 + Cx + c_extra)/A + C3)
+# ---------------------------------------------------------------------------
+# tables measured on the blocks
+# ---------------------------------------------------------------------------
+def _table(table, x, log_y=False):
+    """Linear interpolation in a ((x, y), ...) table, ends held."""
+    xs, ys = (np.array(column, dtype=float) for column in zip(*sorted(table)))
+    if log_y:
+        return np.exp(np.interp(x, xs, np.log(ys)))
+    return np.interp(x, xs, ys)
+
+
+def ota1_gain(p, u):
+    return _table(p.gain_table, VCM + u, log_y=True) if p.gain_table else p.gain
+
+
+def ota2_gain(p, out):
+    return _table(p.gain2_table, out, log_y=True) if p.gain2_table else p.gain
+
+
+def transfer_residue(p, level):
+    """Share of T's charge still on T when its top leaves X."""
+    return _table(p.residue, np.abs(level)) if p.residue else 0.0
+
+
+def holder_leak(p, level):
+    """Charge a holder gains while it floats, at its plate level."""
+    if not p.leak:
+        return 0.0
+    (x0, y0), (x1, y1) = sorted(p.leak)[:2]
+    return y0 + (y1 - y0) * (level - x0) / (x1 - x0)
+
+
+# ---------------------------------------------------------------------------
+# X node
+# ---------------------------------------------------------------------------
+def _solve_u(p, z_target, c_extra, c_feedback=None, iterations=4):
+    """u such that the X node, with c_extra on it too, holds z_target.
+
+    (C3 + Cx + c_extra)(Vos - u/A(u)) - Cf u = z_target, Cf = C3 during
+    the passes; A depends on u, so the solution is iterated.
+    """
+    c_feedback = p.c3 if c_feedback is None else c_feedback
     c_node = p.c3 + p.cx + c_extra
-    return (c_node * p.vos1 - z_target) / (c_node / p.gain + p.c3)
+    u = (c_node * p.vos1 - z_target) / c_feedback
+    for _ in range(iterations):
+        u = (c_node * p.vos1 - z_target) / (c_node / ota1_gain(p, u) + c_feedback)
+    return u
 
 
 def _z_of(p, u):
-    return (p.c3 + p.cx) * (p.vos1 - u / p.gain) - p.c3 * u
+    return (p.c3 + p.cx) * (p.vos1 - u / ota1_gain(p, u)) - p.c3 * u
 
 
-def _pass(p, z, code, swapped):
+def _pass(p, z, bits, swapped):
     """One reference phase and ten bit slots; returns the new Z."""
     cap = {"A": p.c2 if swapped else p.c1, "B": p.c1 if swapped else p.c2}
     total = cap["A"] + cap["B"]
-    charge = {"A": cap["A"] * VR_SPAN, "B": 0.0}
+    shape = np.shape(z)
+    charge = {"A": np.full(shape, cap["A"] * VR_SPAN), "B": np.zeros(shape)}
     transfer_prev = None
 
-    for slot, bit in enumerate(code_bits(code), 1):
+    for slot in range(1, BITS + 1):
+        bit = bits[slot - 1]
         empty = "B" if slot == 1 else transfer_prev
-        charge[empty] = 0.0
+        charge[empty] = np.zeros(shape)
 
         # share on the top plates
         pool = charge["A"] + charge["B"] + p.q_share
         charge = {name: pool * cap[name] / total for name in cap}
 
-        # transfer or empty, then T meets X in either case
+        # transfer or empty; T meets X in either case
         transfer = "B" if slot % 2 else "A"
-        q = charge[transfer] + p.q_top1 if bit else p.q_top0
+        holder = "A" if transfer == "B" else "B"
+        level = charge[transfer] / cap[transfer]
+        delivered = charge[transfer] * (1 - transfer_residue(p, level))
+        q = np.where(bit == 1, delivered + p.q_top1, p.q_top0)
         u = _solve_u(p, z - q, cap[transfer])
         z = _z_of(p, u)
-        charge[transfer] = 0.0
+
+        # the holder floats until the next share
+        charge[holder] = charge[holder] + holder_leak(p, charge[holder] / cap[holder])
+        charge[transfer] = np.zeros(shape)
         transfer_prev = transfer
     return z
 
 
-def convert(code, p=Params()):
-    """Held output voltage (relative to Vcm) for one code."""
-    # RE: OTA1 a follower, C3 shorted, u = Vx - Vcm
-    u_re = p.vos1 * p.gain / (1 + p.gain)
-    z = (p.c3 + p.cx) * u_re - p.c3 * u_re
+def core_output(code, p=Params()):
+    """OUT1 - Vcm at the end of O2."""
+    bits = code_bits(code)
+    shape = np.shape(code)
 
-    z = _pass(p, z, code, swapped=False)
+    # RE: OTA1 a follower, C3 shorted, u = Vx - Vcm
+    gain_re = ota1_gain(p, p.vos1)
+    u_re = p.vos1 * gain_re / (1 + gain_re)
+    z = np.full(shape, (p.c3 + p.cx) * u_re - p.c3 * u_re)
+
+    z = _pass(p, z, bits, swapped=False)
     if p.passes == 2:
-        z = _pass(p, z, code, swapped=True)
+        z = _pass(p, z, bits, swapped=True)
 
     # O2: C3 to Vcm, C1 || C2 from X to OUT1
     s = p.c1 + p.c2
-    c_node = p.c3 + p.cx + s
-    u = (c_node * p.vos1 - z) / (c_node / p.gain + s)
-    out1 = u if p.passes == 2 else u * s / p.c3
-    return out1 + p.vos2
+    u = _solve_u(p, z, s, c_feedback=s)
+    return u if p.passes == 2 else u * s / p.c3
+
+
+def hold_output(out1, p=Params()):
+    """Flip-around hold of OUT1 - Vcm, referred to the hold stage's Vcm."""
+    loop = p.hold_feedback * ota2_gain(p, VCM + out1)
+    return out1 * loop / (1 + loop) + p.vos2
+
+
+def convert(code, p=Params()):
+    """Held output voltage (relative to Vcm) for one code or an array."""
+    out = hold_output(core_output(code, p), p)
+    return float(out) if np.ndim(out) == 0 else out
 
 
 def transfer_curve(p=Params(), codes=None):
-    codes = np.arange(2 ** BITS) if codes is None else np.asarray(codes)
-    return np.array([convert(int(c), p) for c in codes])
+    codes = np.arange(CODES) if codes is None else np.asarray(codes)
+    return convert(codes, p)
 
 
 def endpoint_error_lsb(outputs):
     """Error of every code against the line through codes 0 and 1023."""
     outputs = np.asarray(outputs, dtype=float)
-    if outputs.size != 2 ** BITS:
+    if outputs.size != CODES:
         raise ValueError("need all 1024 codes")
-    step = (outputs[-1] - outputs[0]) / (2 ** BITS - 1)
-    line = outputs[0] + step * np.arange(2 ** BITS)
+    step = (outputs[-1] - outputs[0]) / (CODES - 1)
+    line = outputs[0] + step * np.arange(CODES)
     return (outputs - line) / step
 
 
 def inl_dnl(outputs):
     err = endpoint_error_lsb(outputs)
-    step = (outputs[-1] - outputs[0]) / (2 ** BITS - 1)
+    step = (outputs[-1] - outputs[0]) / (CODES - 1)
     dnl = np.diff(outputs) / step - 1
     return float(np.max(np.abs(err))), float(np.max(np.abs(dnl)))

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from model.charge import LSB, Params, convert, endpoint_error_lsb, ideal_output, inl_dnl, transfer_curve
-from model.worst_code import FIXED_CODES, worst_code
+from model.charge import LSB, Params, convert, core_output, endpoint_error_lsb, ideal_output, inl_dnl, transfer_curve
+from model.bench import FIXED_CODES, worst_code
 
 SKEW = dict(c1=3e-12 * 1.0025, c2=3e-12 * 0.9975)       # C2 = 0.995 C1
 
@@ -41,7 +41,45 @@ def test_share_charge_acts_through_one_bits():
 
 def test_worst_code_is_the_largest_error_outside_the_fixed_codes():
     params = Params(gain=10 ** 3.5, q_top1=0.075e-15)
-    code, err = worst_code(params)
-    errors = np.abs(endpoint_error_lsb(transfer_curve(params)))
+    errors = endpoint_error_lsb(transfer_curve(params))
+    code, err = worst_code(errors)
     assert code not in FIXED_CODES
-    assert err == pytest.approx(max(e for c, e in enumerate(errors) if c not in FIXED_CODES))
+    assert abs(err) == pytest.approx(max(abs(e) for c, e in enumerate(errors) if c not in FIXED_CODES))
+
+
+# ---------------------------------------------------------------------------
+# terms measured on the blocks
+# ---------------------------------------------------------------------------
+def test_constant_residue_is_a_gain_error_only():
+    curve = transfer_curve(Params(residue=((0.01, 1e-3), (0.3, 1e-3))))
+    assert inl_dnl(curve)[0] < 0.02
+    span = (curve[-1] - curve[0]) / (transfer_curve()[-1] - transfer_curve()[0])
+    assert span == pytest.approx(1 - 1e-3, abs=2e-4)
+
+
+def test_residue_of_large_levels_lightens_the_msb():
+    # 1 % of the MSB's 0.25 V left behind in both passes: 2.5 mV, 5.1 LSB
+    curve = transfer_curve(Params(residue=((0.2, 0.0), (0.25, 0.01))))
+    step = (curve[-1] - curve[0]) / 1023
+    assert (curve[512] - curve[511]) / step - 1 == pytest.approx(-0.01 * 0.25 / LSB, rel=0.02)
+
+
+def test_leak_raising_the_top_lowers_the_output():
+    leaky = transfer_curve(Params(leak=((0.125, -0.3e-15), (0.25, -0.3e-15))))
+    ideal = transfer_curve()
+    assert leaky[1023] < ideal[1023]
+    assert leaky[0] == pytest.approx(ideal[0], abs=1e-9)
+
+
+def test_gain_table_uses_the_level_of_out1():
+    flat = core_output(np.arange(1024), Params(gain=10 ** (70 / 20)))
+    table = core_output(np.arange(1024), Params(gain_table=((0.25, 10 ** 3.5), (0.85, 10 ** 3.5))))
+    assert np.allclose(flat, table, atol=1e-9)
+    low_high = inl_dnl(transfer_curve(Params(gain_table=((0.25, 1e3), (0.85, 1e5)))))
+    high_low = inl_dnl(transfer_curve(Params(gain_table=((0.25, 1e5), (0.85, 1e3)))))
+    assert low_high != pytest.approx(high_low)
+
+
+def test_hold_gain_error_scales_the_output():
+    p = Params(gain2_table=((0.25, 100.0), (0.85, 100.0)))
+    assert convert(1023, p) == pytest.approx(convert(1023) * 100 / 101, rel=1e-6)

@@ -1,0 +1,474 @@
+# ---------------------------------------------------------------------------
+# noise.py : held-output noise from kT/C and .noise runs
+# ---------------------------------------------------------------------------
+"""Held-output noise of one conversion, an estimate for a clocked circuit.
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient.  Every sampling event is therefore taken on its own: a switch
+that opens on a capacitor whose far side is driven leaves kT*C of charge,
+and an OTA in the loop of a sampled node adds the noise that a .noise run
+of that configuration integrates across the capacitor.  The parts are
+referred to OUT through the charge equations of charge.py and added in
+power.
+
+Below F_SPLIT an OTA's noise is the same at every sample of a conversion,
+so it reaches OUT as the OTA's offset does (12 Vos1, 1 Vos2) and its
+samples add in amplitude.  Above, the samples are independent.
+"""
+
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import charge, sequence
+from model.spice import ROOT, SpiceError, corner_files, run_deck
+
+BOLTZMANN = 1.380649e-23
+ZERO_CELSIUS = 273.15
+
+# ---------------------------------------------------------------------------
+# Bands
+# ---------------------------------------------------------------------------
+# F_LOW is one second of observation; the flicker noise of OTA1 below
+# 100 Hz still counts, at 12 times its input level.
+F_LOW = 1.0
+F_SPLIT = 1e5               # a 1/f density matches the exact sampling comb at 70 kHz
+F_HIGH = 1e10
+POINTS_PER_DECADE = 40
+
+# ---------------------------------------------------------------------------
+# Hold stage
+# ---------------------------------------------------------------------------
+C_HOLD = 3e-12              # Cha, Chb
+C_REFERENCE = 3e-12         # Cr, OTA2's other input
+
+
+# ---------------------------------------------------------------------------
+# kT/C
+# ---------------------------------------------------------------------------
+def kelvin(temp_c):
+    if not math.isfinite(temp_c) or temp_c <= -ZERO_CELSIUS:
+        raise ValueError(f"temperature {temp_c} C")
+    return temp_c + ZERO_CELSIUS
+
+
+def ktc_rms(capacitance, temp_c):
+    """sqrt(kT/C) in V."""
+    return math.sqrt(BOLTZMANN * kelvin(temp_c) / capacitance)
+
+
+def rss(*parts):
+    return math.sqrt(sum(part * part for part in parts))
+
+
+def scaled(cap_scale, p=charge.Params()):
+    """The drawn capacitors of p at a corner's capacitance; Cx is wiring."""
+    if not math.isfinite(cap_scale) or cap_scale <= 0:
+        raise ValueError(f"capacitance scale {cap_scale}")
+    return charge.Params(c1=p.c1 * cap_scale, c2=p.c2 * cap_scale, c3=p.c3 * cap_scale, cx=p.cx)
+
+
+def _pass_events(bits, ca, cb):
+    """(C of the kT*C charge, share of it reaching Z) for one pass.
+
+    A holds the reference; reach[k] is the part of a charge in the pool
+    at slot k's share that ends on C3, through every later halving.
+    """
+    cap = {"A": ca, "B": cb}
+    pool = ca + cb
+    transfer = ["B" if slot % 2 else "A" for slot in range(1, charge.BITS + 1)]
+    keep = ["A" if name == "B" else "B" for name in transfer]
+
+    reach = np.zeros((charge.BITS + 1,) + bits.shape[1:])
+    for k in reversed(range(charge.BITS)):
+        reach[k] = bits[k] * cap[transfer[k]] / pool + cap[keep[k]] / pool * reach[k + 1]
+
+    events = [(ca, reach[0])]                                   # A's top frozen at Vr
+    for k in range(charge.BITS):
+        empty = "B" if k == 0 else transfer[k - 1]
+        events.append((cap[empty], reach[k]))                   # emptied partner leaves Vcm
+        events.append((ca * cb / pool, bits[k] - reach[k + 1]))  # join opens: +q on T, -q kept
+        events.append((cap[transfer[k]], 1 - bits[k]))          # 0-bit: T leaves Vcm, then meets X
+        events.append((cap[transfer[k]], np.ones_like(reach[k])))   # T leaves X
+    return events
+
+
+def core_events(code, p=charge.Params()):
+    """(C, reach) of every kT*C charge of the core; OUT1 moves by reach*q/(C1+C2)."""
+    bits = charge.code_bits(code)
+    one = np.ones(bits.shape[1:])
+    events = [(p.c3 + p.cx, one)]                               # RE: rst opens on C3 and X
+    events += _pass_events(bits, p.c1, p.c2)
+    events += _pass_events(bits, p.c2, p.c1)                    # SE: C1 and C2 exchanged
+    events += [(p.c1, one), (p.c2, one)]                        # O1: tops leave Vcm, join X
+    return events
+
+
+def core_ktc_variance(code, temp_c, p=charge.Params()):
+    """Variance at OUT1 (V^2) of the core's kT/C for one code or an array."""
+    kt = BOLTZMANN * kelvin(temp_c)
+    total = sum(kt * capacitance * reach ** 2 for capacitance, reach in core_events(code, p))
+    return total / (p.c1 + p.c2) ** 2
+
+
+def worst_code(variances):
+    """(code, value) of the largest of the per-code variances."""
+    values = np.asarray(variances, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("per-code variances must be finite and present")
+    code = int(np.argmax(values))
+    return code, float(values[code])
+
+
+# ---------------------------------------------------------------------------
+# OTA noise referred to OUT
+# ---------------------------------------------------------------------------
+def transfer_weights(p=charge.Params()):
+    """C_T/(C1+C2) of the 20 transfers: pass 1 C2 first, pass 2 C1 first."""
+    first = [p.c2 if slot % 2 else p.c1 for slot in range(1, charge.BITS + 1)]
+    second = [p.c1 if slot % 2 else p.c2 for slot in range(1, charge.BITS + 1)]
+    return np.array(first + second) / (p.c1 + p.c2)
+
+
+def offset_gain(p=charge.Params()):
+    """OUT1 per volt of a slow OTA1 input error: (20 Cu + C1 + C2 + C3)/(C1 + C2)."""
+    # Cx enters at RE and at O2 with opposite signs.
+    return transfer_weights(p).sum() + 1 + p.c3 / (p.c1 + p.c2)
+
+
+def band_rms(frequency, density, low, high):
+    """sqrt of the integral of density^2 from low to high, both on the grid."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise ValueError("frequency and density differ in length")
+    if not (np.all(np.isfinite(density)) and np.all(np.diff(frequency) > 0)):
+        raise ValueError("density not finite or frequency not rising")
+    edges = [np.flatnonzero(np.isclose(frequency, edge, rtol=1e-6)) for edge in (low, high)]
+    if not all(edge.size == 1 for edge in edges):
+        raise ValueError(f"band {low:g}..{high:g} Hz is not on the frequency grid")
+    band = slice(edges[0][0], edges[1][0] + 1)
+    power = density[band] ** 2
+    return math.sqrt(np.sum(np.diff(frequency[band]) * (power[1:] + power[:-1]) / 2))
+
+
+# ---------------------------------------------------------------------------
+# Estimate
+# ---------------------------------------------------------------------------
+FIGURES = (
+    "transfer_ota1_low_uv",     # OTA1 across T, F_LOW..F_SPLIT: its input noise
+    "transfer_ota1_high_uv",    # OTA1 across T, F_SPLIT..F_HIGH
+    "o2_ota1_uv",               # OTA1 across the tracking capacitor, F_SPLIT..F_HIGH
+    "hold_ota2_uv",             # OTA2 at OUT in hold, F_SPLIT..F_HIGH
+    "hold_switch_uv",           # hold-loop switches at OUT, F_SPLIT..F_HIGH
+)
+
+
+def _volts(figures):
+    volts = {}
+    for name in FIGURES:
+        if name not in figures:
+            raise ValueError(f"noise figure {name} is missing")
+        try:
+            value = float(figures[name])
+        except (TypeError, ValueError):
+            raise ValueError(f"noise figure {name} is not a number: {figures[name]!r}") from None
+        if not math.isfinite(value) or value < 0:
+            raise ValueError(f"noise figure {name} is {value}")
+        volts[name] = value * 1e-6
+    return volts
+
+
+def combine(figures, temp_c, cap_scale=1.0):
+    """Held-output noise and its parts in uVrms from measure()'s figures, at temp_c."""
+    volts = _volts(figures)
+    p = scaled(cap_scale)
+
+    # core kT/C, worst code
+    _, ktc_variance = worst_code(core_ktc_variance(np.arange(2 ** charge.BITS), temp_c, p))
+
+    # OTA1 sampled at 20 transfers and at the freeze
+    weights = transfer_weights(p)
+    ota1 = rss(math.sqrt(np.sum(weights ** 2)) * volts["transfer_ota1_high_uv"], volts["o2_ota1_uv"])
+
+    # track-and-hold
+    hold = rss(
+        ktc_rms(C_HOLD * cap_scale, temp_c),                    # tracking capacitor frozen
+        ktc_rms(C_REFERENCE * cap_scale, temp_c),               # Cr frozen after the swap
+        volts["hold_ota2_uv"],
+        volts["hold_switch_uv"],
+    )
+
+    # Both OTAs are one cell at one bias and output level, so OTA2's input
+    # noise below F_SPLIT is taken from OTA1's.
+    flicker = volts["transfer_ota1_low_uv"] * rss(offset_gain(p), 1.0)
+
+    parts = {
+        "noise_ktc_uvrms": math.sqrt(ktc_variance),
+        "noise_ota1_uvrms": ota1,
+        "noise_hold_uvrms": hold,
+        "noise_flicker_uvrms": flicker,
+    }
+    total = {"noise_uvrms": rss(*parts.values())}
+    return {name: value * 1e6 for name, value in {**total, **parts}.items()}
+
+
+# ---------------------------------------------------------------------------
+# ngspice raw files
+# ---------------------------------------------------------------------------
+def read_raw(path):
+    """(names, data[point, variable]) of a binary ngspice raw file, one real plot."""
+    blob = Path(path).read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path}: not a binary raw file")
+    lines = blob[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in lines if ":" in line}
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split("\t")[2] for index in range(count)]
+    except (KeyError, ValueError, IndexError):
+        raise SpiceError(f"{path}: unreadable raw header") from None
+    if fields.get("Flags") != "real":
+        raise SpiceError(f"{path}: expected a real plot, found {fields.get('Flags')}")
+    values = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
+    if values.size != count * points:
+        raise SpiceError(f"{path}: {values.size} values for {points} points of {count}")
+    return names, values.reshape(points, count)
+
+
+def device_densities(names, data):
+    """{device: output noise density} from a noise1 plot, without sub-generators."""
+    output = {name[len("onoise_"):]: index for index, name in enumerate(names)
+              if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {}
+    for name, index in output.items():
+        cuts = [i for i, letter in enumerate(name) if letter == "_"]
+        if not any(name[:cut] in output for cut in cuts):
+            devices[name] = data[:, index]
+    return devices
+
+
+def group_rms(frequency, devices, member, low, high):
+    """rms over a band of the devices for which member(name) holds."""
+    return rss(*(band_rms(frequency, density, low, high)
+                 for name, density in devices.items() if member(name)))
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+CORE_ENABLES = sequence.ENABLES[:14]
+HOLD_ENABLES = sequence.ENABLES[14:]
+PROBES = ("x2", "xr", "ta", "tb", "ba", "bb")
+
+# A plate floats when none of its own switches is closed.
+PLATES = {
+    "c1t": ("t1v", "t1x"), "c2t": ("t2v", "t2x"),
+    "c1b": ("b1r", "b1v", "b1o"), "c2b": ("b2r", "b2v", "b2o"), "c3b": ("b3o", "b3v"),
+    "ta": ("hav", "hax"), "tb": ("hbv", "hbx"), "ba": ("hai", "hao"), "bb": ("hbi", "hbo"),
+    "xr": ("hr",),
+}
+
+STATES = {
+    "transfer": sequence.enables(2, 1, 1023, 0),    # slot 1, quarter 4: C2 on X, Cha holds OUT
+    "o2": sequence.enables(44, 0, 1023, 0),         # O2: C1 || C2 in feedback, Chb tracks OUT1
+}
+
+
+def hold_stage_probe():
+    """heal_th, its inner nodes x2, xr, ta, tb, ba and bb brought out as ports."""
+    text = (ROOT / "cells" / "heal_th.spice").read_text()
+    header = re.compile(r"^\.subckt\s+heal_th\b[^\n]*(?:\n\+[^\n]*)*", re.M | re.I)
+    match = header.search(text)
+    body = text[match.end():] if match else ""
+    missing = [node for node in PROBES if not re.search(rf"\s{node}\s", body)]
+    if not match or missing:
+        raise SpiceError(f"heal_th has no subcircuit or no node {', '.join(missing)}")
+    head = match.group(0).replace("heal_th", "heal_th_probe", 1) + " " + " ".join(PROBES)
+    tail = re.sub(r"^\.ends\s+heal_th\b", ".ends heal_th_probe", body, count=1, flags=re.M | re.I)
+    return head + tail
+
+
+def _deck(name, state, output, extra=""):
+    """Core and hold stage with the enables of one state; .noise of output."""
+    on = STATES[state]
+    if "tj" in on:
+        raise ValueError("no noise deck for a share")
+    enables = "\n".join(f"ve_{name:4} e_{name:4} 0  {{{'vdd' if name in on else 0}}}"
+                        for name in CORE_ENABLES + HOLD_ENABLES)
+    floating = "\n".join(f"l{node:5} {node:5} vcm   1e12" for node, switches in PLATES.items()
+                         if not set(switches) & on)
+    return f"""
+.include "$ROOT/benches/core_sw.inc"
+{hold_stage_probe()}
+
+* --- supplies and bench feeds ---------------------------------------------------
+vdd    vdd   0     {{vdd}}
+vvss   vss   0     0
+vcms   vcms  0     dc {{vcm}} ac 1
+rcm    vcms  vcm   100
+vcmhs  vcmhs 0     {{vcm}}
+rcmh   vcmhs vcmh  100
+vrs    vrs   0     {{vr}}
+rr     vrs   vr    100
+ib1    ib1   0     10u
+cib1   ib1   0     1p
+ib2    ib2   0     10u
+cib2   ib2   0     1p
+
+* --- core and hold stage, as in heal_dac ---------------------------------------
+xota1  vcm   x     out1  ib1  vdd vss  heal_ota
+xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
+xsw    c1t c1b c2t c2b c3b x out1 vr vcm
++      {' '.join('e_' + name for name in CORE_ENABLES)} vdd vss  core_sw
+xth    out1 out vcm vcmh ib2
++      {' '.join('e_' + name for name in HOLD_ENABLES)} vdd vss
++      {' '.join(PROBES)}  heal_th_probe
+cwout1 out1  vss   40f
+cwx    x     vss   15f
+cload  out   0     150f
+
+* --- enables -------------------------------------------------------------------
+{enables}
+
+* --- DC paths (bench) ----------------------------------------------------------
+* Ideal 1 TH inductors: shorts for the operating point, open from 1 Hz on,
+* and silent. A 1 Gohm resistor from X dropped the 0.4 nA leak of X at
+* ff, 105 C into a 0.4 V error of OUT1. X and X2 are the OTAs' summing
+* nodes; the other inductors hold plates that float in this state.
+lx     x     lvx   1e12
+vlvx   out1  lvx   0.25
+lx2    x2    lvx2  1e12
+vlvx2  out   lvx2  0.25
+{floating}
+{extra}
+.control
+noise {output} vcms dec {POINTS_PER_DECADE} {F_LOW:g} {F_HIGH:g} 1
+let total = onoise_total * 1e6
+echo "fig {name}_total_uv = $&total"
+setplot noise1
+write {name}.raw
+op
+let level1 = v(out1)
+let level = v(out)
+echo "fig {name}_out1_v = $&level1"
+echo "fig {name}_out_v = $&level"
+"""
+
+
+CAPACITOR = """
+* --- capacitance of one 3 pF cap_cmim at this corner ----------------------------
+vcap   capn  0     dc 0 ac 1
+xcap   capn  0     cap_cmim w=44.72u l=44.72u
+"""
+
+DECKS = {
+    # name: (state, sampled voltage, extra elements, extra control)
+    "transfer": ("transfer", "v(c2t,c2b)", "", ""),
+    "o2": ("o2", "v(bb,tb)", "", ""),
+    "hold": ("transfer", "v(out)", CAPACITOR,
+             "ac lin 1 1meg 1meg\nlet scale = mag(i(vcap)) / (2 * pi * 1meg) / 3p\n"
+             'echo "fig cap_scale = $&scale"\n'),
+}
+
+
+def _spectra(workdir, name, total_uv):
+    """Device densities of a run, checked against ngspice's own total."""
+    raw = Path(workdir) / f"{name}.raw"
+    names, data = read_raw(raw)
+    frequency = data[:, names.index("frequency")]
+    devices = device_densities(names, data)
+    whole = band_rms(frequency, data[:, names.index("onoise_spectrum")], F_LOW, F_HIGH) * 1e6
+    summed = group_rms(frequency, devices, lambda device: True, F_LOW, F_HIGH) * 1e6
+    if not (math.isclose(whole, total_uv, rel_tol=0.01) and math.isclose(summed, whole, rel_tol=0.01)):
+        raise SpiceError(f"{name}: {whole:.2f} uV integrated, {summed:.2f} uV over devices, "
+                         f"{total_uv:.2f} uV from ngspice")
+    raw.unlink()
+    return frequency, devices
+
+
+def measure(workdir, header, netlist):
+    """Run the .noise decks in workdir; return rms figures in uV and cap_scale."""
+    spectra, levels = {}, {}
+    for name, (state, output, extra, control) in DECKS.items():
+        body = _deck(name, state, output, extra) + control + ".endc\n"
+        expect = (f"{name}_total_uv", f"{name}_out1_v", f"{name}_out_v")
+        figures = run_deck(f"noise_{name}", body, workdir, header, netlist,
+                           expect=expect + (("cap_scale",) if extra else ()))
+        for level in expect[1:]:
+            if not 0.45 < figures[level] < 0.65:
+                raise SpiceError(f"noise_{name}: {level} {figures[level]:.3f} V, not near 0.55 V")
+        levels.update(figures)
+        spectra[name] = _spectra(workdir, name, figures[expect[0]])
+
+    def ota1(device):
+        return ".xota1." in device
+
+    def ota2(device):
+        return ".xth.xota." in device
+
+    def others(device):
+        return not (ota1(device) or ota2(device))
+
+    figures = {}
+    frequency, devices = spectra["transfer"]
+    figures["transfer_ota1_low_uv"] = group_rms(frequency, devices, ota1, F_LOW, F_SPLIT)
+    figures["transfer_ota1_high_uv"] = group_rms(frequency, devices, ota1, F_SPLIT, F_HIGH)
+    figures["transfer_switch_uv"] = group_rms(frequency, devices, others, F_SPLIT, F_HIGH)
+    # The kit's rppd is an r3_cmc instance nr1: its body thermal and 1/f
+    # generators appear in the per-device list, and the Miller-zero
+    # resistor is among OTA1's larger parts across T.
+    figures["transfer_rppd_uv"] = group_rms(
+        frequency, devices, lambda device: ota1(device) and device.endswith(".nr1"), F_LOW, F_HIGH)
+    if figures["transfer_rppd_uv"] <= 0:
+        raise SpiceError("the rppd resistors of heal_ota are silent in .noise")
+
+    # Below F_SPLIT X and X2 act as the floating nodes they are in the
+    # circuit: a .noise run sees their leak as a conductance and the shot
+    # noise of leak and gate currents as a charge that grows without a
+    # reset, which swamps OUT1 and OUT below a few kHz at 105 C.  Those
+    # runs are read above F_SPLIT only.
+    frequency, devices = spectra["o2"]
+    figures["o2_ota1_uv"] = group_rms(frequency, devices, ota1, F_SPLIT, F_HIGH)
+    figures["o2_switch_uv"] = group_rms(frequency, devices, others, F_SPLIT, F_HIGH)
+    frequency, devices = spectra["hold"]
+    figures["hold_ota2_uv"] = group_rms(frequency, devices, ota2, F_SPLIT, F_HIGH)
+    figures["hold_switch_uv"] = group_rms(frequency, devices, lambda d: not ota2(d), F_SPLIT, F_HIGH)
+
+    figures = {name: value * 1e6 for name, value in figures.items()}
+    figures["cap_scale"] = levels["cap_scale"]
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+def main():
+    try:
+        header, netlist = corner_files()
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
+        start = time.perf_counter()
+        figures = measure(workdir, header, netlist)
+        seconds = time.perf_counter() - start
+        estimate = combine(figures, temp_c, figures["cap_scale"])
+    except (SpiceError, KeyError, ValueError, OSError) as failure:
+        print(f"noise: {failure}", file=sys.stderr)
+        return 1
+    lines = [f"{name} = {value:.4g}" for name, value in {**figures, **estimate}.items()]
+    (workdir / "noise.txt").write_text("\n".join(lines) + f"\nngspice_s = {seconds:.1f}\n")
+    for name, value in estimate.items():
+        print(f"{name} = {value:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
