@@ -34,10 +34,11 @@ ZERO_CELSIUS = 273.15
 # ---------------------------------------------------------------------------
 # Bands
 # ---------------------------------------------------------------------------
-# F_LOW is one second of observation; the flicker noise of OTA1 below
-# 100 Hz still counts, at 12 times its input level.
+# F_LOW is one second of observation. OTA1's flicker noise reaches OUT at
+# 12 times its input level down to there, so it is not cut at the
+# conversion rate.
 F_LOW = 1.0
-F_SPLIT = 1e5               # a 1/f density matches the exact sampling comb at 70 kHz
+F_SPLIT = 1e5               # the sampling comb gives 70 kHz for 1/f; 100 kHz is 3 % high
 F_HIGH = 1e10
 POINTS_PER_DECADE = 40
 
@@ -302,8 +303,8 @@ def _deck(name, state, output, extra=""):
     on = STATES[state]
     if "tj" in on:
         raise ValueError("no noise deck for a share")
-    enables = "\n".join(f"ve_{name:4} e_{name:4} 0  {{{'vdd' if name in on else 0}}}"
-                        for name in CORE_ENABLES + HOLD_ENABLES)
+    enables = "\n".join(f"ve_{switch:4} e_{switch:4} 0  {{{'vdd' if switch in on else 0}}}"
+                        for switch in CORE_ENABLES + HOLD_ENABLES)
     floating = "\n".join(f"l{node:5} {node:5} vcm   1e12" for node, switches in PLATES.items()
                          if not set(switches) & on)
     return f"""
@@ -382,6 +383,10 @@ DECKS = {
 
 def _spectra(workdir, name, total_uv):
     """Device densities of a run, checked against ngspice's own total."""
+    # For the kit's OSDI models ngspice's integrated figure of a device
+    # (its noise2 plot) is several times the integral of that device's
+    # density, while its total is right, so the densities are integrated
+    # here.
     raw = Path(workdir) / f"{name}.raw"
     names, data = read_raw(raw)
     frequency = data[:, names.index("frequency")]
@@ -397,7 +402,7 @@ def _spectra(workdir, name, total_uv):
 
 def measure(workdir, header, netlist):
     """Run the .noise decks in workdir; return rms figures in uV and cap_scale."""
-    spectra, levels = {}, {}
+    spectra = {}
     for name, (state, output, extra, control) in DECKS.items():
         body = _deck(name, state, output, extra) + control + ".endc\n"
         expect = (f"{name}_total_uv", f"{name}_out1_v", f"{name}_out_v")
@@ -406,7 +411,8 @@ def measure(workdir, header, netlist):
         for level in expect[1:]:
             if not 0.45 < figures[level] < 0.65:
                 raise SpiceError(f"noise_{name}: {level} {figures[level]:.3f} V, not near 0.55 V")
-        levels.update(figures)
+        if extra:
+            cap_scale = figures["cap_scale"]
         spectra[name] = _spectra(workdir, name, figures[expect[0]])
 
     def ota1(device):
@@ -423,9 +429,9 @@ def measure(workdir, header, netlist):
     figures["transfer_ota1_low_uv"] = group_rms(frequency, devices, ota1, F_LOW, F_SPLIT)
     figures["transfer_ota1_high_uv"] = group_rms(frequency, devices, ota1, F_SPLIT, F_HIGH)
     figures["transfer_switch_uv"] = group_rms(frequency, devices, others, F_SPLIT, F_HIGH)
-    # The kit's rppd is an r3_cmc instance nr1: its body thermal and 1/f
-    # generators appear in the per-device list, and the Miller-zero
-    # resistor is among OTA1's larger parts across T.
+    # The kit's rppd is an r3_cmc instance nr1. Its body thermal and 1/f
+    # generators are in the per-device list, and the Miller-zero resistor
+    # is one of OTA1's larger parts across T (45 of 173 uV at ff_1v32_105).
     figures["transfer_rppd_uv"] = group_rms(
         frequency, devices, lambda device: ota1(device) and device.endswith(".nr1"), F_LOW, F_HIGH)
     if figures["transfer_rppd_uv"] <= 0:
@@ -441,10 +447,11 @@ def measure(workdir, header, netlist):
     figures["o2_switch_uv"] = group_rms(frequency, devices, others, F_SPLIT, F_HIGH)
     frequency, devices = spectra["hold"]
     figures["hold_ota2_uv"] = group_rms(frequency, devices, ota2, F_SPLIT, F_HIGH)
-    figures["hold_switch_uv"] = group_rms(frequency, devices, lambda d: not ota2(d), F_SPLIT, F_HIGH)
+    figures["hold_switch_uv"] = group_rms(
+        frequency, devices, lambda device: not ota2(device), F_SPLIT, F_HIGH)
 
     figures = {name: value * 1e6 for name, value in figures.items()}
-    figures["cap_scale"] = levels["cap_scale"]
+    figures["cap_scale"] = cap_scale
     return figures
 
 

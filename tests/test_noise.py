@@ -1,0 +1,193 @@
+# ---------------------------------------------------------------------------
+# test_noise.py : held-output noise estimate against worked cases
+# ---------------------------------------------------------------------------
+import dataclasses
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import charge, noise, sequence
+from model.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+UNITS = charge.Params(cx=0.0)               # C1 = C2 = Cu, C3 = 2 Cu, no wiring
+KT_CU = noise.BOLTZMANN * 300 / 3e-12       # kT/Cu at 300 K
+AT_300K = 300 - noise.ZERO_CELSIUS
+QUIET = dict.fromkeys(noise.FIGURES, 0.0)
+
+
+# ---------------------------------------------------------------------------
+# kT/C of the core
+# ---------------------------------------------------------------------------
+def test_ktc_of_3pf_at_300k():
+    assert noise.ktc_rms(3e-12, AT_300K) * 1e6 == pytest.approx(37.15, abs=0.01)
+
+
+def test_rss_of_known_parts():
+    assert noise.rss(3.0, 4.0) == 5.0
+    assert noise.rss(3.0, 4.0, 12.0) == 13.0
+
+
+def test_all_zeros_is_eleven_kt_over_cu():
+    # 20 emptied T's, 20 transfers, RE on C3 = 2 Cu, O1 on C1 and C2: 44 kT Cu / (2 Cu)^2
+    assert noise.core_ktc_variance(0, AT_300K, UNITS) == pytest.approx(11 * KT_CU, rel=1e-9)
+
+
+def test_all_ones_follows_the_halvings():
+    # a pass: reference, resets reaching 1 - 2^-m, joins Cu/2 reaching 2^-m, 10 transfers
+    resets = sum((1 - 2.0 ** -m) ** 2 for m in range(1, 11))
+    joins = 0.5 * sum(4.0 ** -m for m in range(10))
+    one_pass = (1 - 2.0 ** -10) ** 2 + resets + joins + 10
+    expected = (2 * one_pass + 2 + 2) / 4 * KT_CU
+    assert noise.core_ktc_variance(1023, AT_300K, UNITS) == pytest.approx(expected, rel=1e-9)
+
+
+def test_every_code_near_eleven_kt_over_cu():
+    variances = noise.core_ktc_variance(np.arange(1024), AT_300K, UNITS) / KT_CU
+    assert variances.min() > 10.5 and variances.max() < 11.5
+
+
+def test_worst_code_in_both_orders():
+    assert noise.worst_code([1.0, 2.0]) == (1, 2.0)
+    assert noise.worst_code([2.0, 1.0]) == (0, 2.0)
+    with pytest.raises(ValueError):
+        noise.worst_code([1.0, math.nan])
+
+
+# ---------------------------------------------------------------------------
+# OTA noise referred to OUT
+# ---------------------------------------------------------------------------
+def test_offset_gain_matches_the_charge_model():
+    p = charge.Params()
+    moved = dataclasses.replace(p, vos1=1e-3)
+    gain = (charge.convert(512, moved) - charge.convert(512, p)) / 1e-3
+    assert noise.offset_gain(p) == pytest.approx(12.0)
+    assert gain == pytest.approx(noise.offset_gain(p), rel=1e-3)
+
+
+def test_split_band_matches_the_sampling_comb_for_flicker():
+    # OTA1's input error at the 20 transfer ends, at the freeze and at RE
+    p = charge.Params()
+    phase = 100e-9
+    slots = np.arange(1, charge.BITS + 1)
+    times = np.concatenate([(sequence.BASE1 + 2 * slots) * phase, (sequence.BASE2 + 2 * slots) * phase,
+                            [(sequence.O2[1] + 1) * phase, (sequence.RE1 + 1) * phase]])
+    freeze = 1 + (p.c3 + p.cx) / (p.c1 + p.c2)
+    weights = np.concatenate([noise.transfer_weights(p), [freeze, -p.cx / (p.c1 + p.c2)]])
+
+    # exact up to 100 MHz on a fine grid, the comb's mean above
+    frequency = np.logspace(0, 8, 200001)
+    comb = np.empty_like(frequency)
+    for start in range(0, frequency.size, 20000):
+        part = frequency[start:start + 20000]
+        comb[start:start + 20000] = np.abs(np.exp(-2j * np.pi * np.outer(part, times)) @ weights) ** 2
+    exact = np.trapezoid(comb / frequency, frequency) + np.sum(weights ** 2) * math.log(noise.F_HIGH / 1e8)
+
+    split = (noise.offset_gain(p) ** 2 * math.log(noise.F_SPLIT / noise.F_LOW)
+             + np.sum(weights ** 2) * math.log(noise.F_HIGH / noise.F_SPLIT))
+    assert 1.0 < split / exact < 1.05
+
+
+def test_white_density_over_a_known_band():
+    frequency = np.logspace(0, 6, 241)
+    density = np.full_like(frequency, 10e-9)
+    assert noise.band_rms(frequency, density, 1.0, 1e6) == pytest.approx(10e-9 * math.sqrt(1e6 - 1))
+    assert noise.band_rms(frequency, density, 1e2, 1e4) == pytest.approx(10e-9 * math.sqrt(9900))
+
+
+def test_flicker_density_over_a_known_band():
+    frequency = np.logspace(0, 6, 241)
+    density = np.sqrt(1e-12 / frequency)
+    assert noise.band_rms(frequency, density, 1.0, 1e6) ** 2 == pytest.approx(1e-12 * math.log(1e6), rel=1e-3)
+
+
+def test_band_off_the_grid_fails():
+    frequency = np.logspace(0, 6, 241)
+    with pytest.raises(ValueError):
+        noise.band_rms(frequency, np.ones_like(frequency), 1.0, 7e5)
+
+
+# ---------------------------------------------------------------------------
+# estimate
+# ---------------------------------------------------------------------------
+def test_transfers_add_in_power_at_half_weight():
+    parts = noise.combine({**QUIET, "transfer_ota1_high_uv": 10.0}, AT_300K)
+    assert parts["noise_ota1_uvrms"] == pytest.approx(10.0 * math.sqrt(20 * 0.25))
+
+
+def test_slow_noise_moves_out_as_offsets_do():
+    parts = noise.combine({**QUIET, "transfer_ota1_low_uv": 1.0}, AT_300K)
+    assert parts["noise_flicker_uvrms"] == pytest.approx(math.sqrt(12 ** 2 + 1))
+
+
+def test_hold_stage_freezes_two_capacitors():
+    parts = noise.combine(QUIET, AT_300K, cap_scale=0.9)
+    assert parts["noise_hold_uvrms"] == pytest.approx(37.15 * math.sqrt(2 / 0.9), abs=0.02)
+
+
+def test_total_is_the_rss_of_the_parts():
+    figures = dict(zip(noise.FIGURES, (5.0, 40.0, 60.0, 70.0, 20.0)))
+    parts = noise.combine(figures, 105.0, cap_scale=0.9)
+    total = parts.pop("noise_uvrms")
+    assert total == pytest.approx(noise.rss(*parts.values()))
+    assert parts["noise_ktc_uvrms"] == pytest.approx(
+        math.sqrt(11 * noise.BOLTZMANN * 378.15 / 2.7e-12) * 1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("value", [None, "12.3x", math.nan, -1.0])
+def test_garbled_figure_fails(value):
+    with pytest.raises(ValueError):
+        noise.combine({**QUIET, "o2_ota1_uv": value}, AT_300K)
+
+
+def test_missing_figure_fails():
+    figures = dict(QUIET)
+    del figures["hold_ota2_uv"]
+    with pytest.raises(ValueError):
+        noise.combine(figures, AT_300K)
+
+
+# ---------------------------------------------------------------------------
+# ngspice output
+# ---------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def rc_raw(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rc")
+    shutil.copy(CASES / "noise_rc.sp", folder)
+    subprocess.run(["ngspice", "-b", "noise_rc.sp"], cwd=folder, capture_output=True, check=True, timeout=60)
+    return folder / "noise_rc.raw"
+
+
+def test_rc_spectrum_integrates_to_ktc(rc_raw):
+    names, data = noise.read_raw(rc_raw)
+    frequency = data[:, names.index("frequency")]
+    devices = noise.device_densities(names, data)
+    held = 2 / math.pi * math.atan(1e10 * 2 * math.pi * 1e3 * 1e-12)
+    expected = noise.ktc_rms(1e-12, 27.0) * math.sqrt(held)
+    assert list(devices) == ["r1"]
+    assert noise.band_rms(frequency, devices["r1"], 1.0, 1e10) == pytest.approx(expected, rel=2e-3)
+
+
+def test_truncated_raw_fails(rc_raw, tmp_path):
+    blob = rc_raw.read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(blob[:-8])
+    with pytest.raises(SpiceError):
+        noise.read_raw(cut)
+    cut.write_bytes(blob.replace(b"No. Points:", b"No. Pints:"))
+    with pytest.raises(SpiceError):
+        noise.read_raw(cut)
+
+
+def test_hold_stage_without_a_probed_node_fails(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    text = (noise.ROOT / "cells" / "heal_th.spice").read_text()
+    assert "heal_th_probe" in noise.hold_stage_probe()
+    (tmp_path / "cells" / "heal_th.spice").write_text(text.replace(" bb ", " bq "))
+    monkeypatch.setattr(noise, "ROOT", tmp_path)
+    with pytest.raises(SpiceError):
+        noise.hold_stage_probe()
