@@ -17,12 +17,16 @@ HEAL conversions for the model's agreement: endpoints and the worst code
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(busy) v(valid) v(vdd) i(vdd)
+save v(out) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 tran 0.5n 20.15u 0 2n uic
 let vdd_v = v(vdd)
 let vdd_i = i(vdd)
-wrdata agree.txt v(out) v(busy) v(valid) vdd_v vdd_i
+let vr_v = v(vr_s)
+let vr_i = i(vvr)
+let vcm_v = v(vcm_s)
+let vcm_i = i(vvcm)
+wrdata agree.txt v(out) v(busy) v(valid) vdd_v vdd_i vr_v vr_i vcm_v vcm_i
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 .endc
 .end

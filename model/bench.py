@@ -8,7 +8,9 @@
 A mismatch sample (SIGNOFF_SEED set) draws the sixteen capacitor units
 DRAWS times from its seed and prints the worst INL and DNL over the draws;
 the transistor mismatch of the sample reaches the block benches through
-the corner's netlist. The nominal run keeps the units equal.
+the corner's netlist. The nominal run keeps the units equal. The noise
+figures are an estimate from .noise and kT/C (model/noise.py), not a
+periodic noise analysis.
 """
 
 import os
@@ -18,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import blocks
+from model import blocks, noise
 from model.charge import CODES, LSB, Params, endpoint_error_lsb, inl_dnl, transfer_curve
 from model.spectrum import sine_codes, sfdr_db
 from model.spice import SpiceError, corner_files
@@ -98,10 +100,13 @@ def main():
     seed_text = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_text) if seed_text else None
     try:
+        temp_c = float(os.environ["SIGNOFF_TEMP"])
         header, netlist = corner_files()
         measured = blocks.measure(workdir, header, netlist)
         blocks.save(measured, workdir / "params.json")
         values = figures(params_from_blocks(measured), seed)
+        heard = noise.measure(workdir, header, netlist)
+        values.update(noise.combine(heard, temp_c, heard["cap_scale"]))
     except (SpiceError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -134,7 +134,6 @@ def pwl(steps, name, end_ns):
 
 
 def transfer_body(levels=TRANSFER_LEVELS):
-    steps = transfer_schedule()
     marks = transfer_marks()
     lines = [
         '.include "$ROOT/cells/heal_th.spice"',
@@ -145,15 +144,16 @@ def transfer_body(levels=TRANSFER_LEVELS):
         "vvcmh  vcmh_s 0 {vcm}",
         "rvcmh  vcmh_s vcmh 100",
     ]
+    steps = transfer_schedule()
     ports = []
     for enable in CORE_ENABLES + HOLD_ENABLES:
         lines.append(f"v{enable} {enable}s 0 {pwl(steps, enable, marks['end'])}")
         lines.append(f"r{enable} {enable}s {enable} 100")
         ports.append(enable)
 
+    fixtures = [f"f{k}" for k in range(len(levels))]
     saves = []
-    for k, level in enumerate(levels):
-        name = f"f{k}"
+    for name, level in zip(fixtures, levels):
         lines.append(f"* {name}: T at {level:g} V")
         lines.append(f"vvr_{name} vr_{name}s 0 {{vcm+{2 * level:g}}}")
         lines.append(f"rvr_{name} vr_{name}s vr_{name} 100")
@@ -173,8 +173,7 @@ def transfer_body(levels=TRANSFER_LEVELS):
     control = [".option method=gear reltol=1e-5 vntol=1e-7 abstol=1e-13",
                ".save " + " ".join(saves), ".control",
                f"tran 0.2n {marks['end']:g}n 0 1n uic"]
-    for k in range(len(levels)):
-        name = f"f{k}"
+    for name in fixtures:
         out1 = f"v(x{name}.out1)"
         control += [
             f"meas tran ub_{name} find {out1} at={marks['before']:g}n",
@@ -231,8 +230,8 @@ def measure(workdir, header, netlist):
                    expect=[f"ota_gain_db_{k}" for k in range(len(OTA_LEVELS))]
                    + ["ota1_vos_v", "ota2_vos_v"])
     transfer = run_deck("transfer", transfer_body(), workdir, header, netlist,
-                        expect=[f"{figure}_f{k}" for figure in ("du", "left", "level")
-                                for k in range(len(TRANSFER_LEVELS))])
+                        expect=[f"{figure}_{name}" for figure in ("du", "left", "level")
+                                for name in [f"f{k}" for k in range(len(TRANSFER_LEVELS))]])
     inject = run_deck("inject", bench_body("benches/inject.sp"), workdir, header,
                       netlist, expect=["tv_left_signed_fc", "top_event_diff_signed_fc"])
     leak = run_deck("leak", bench_body("benches/leak.sp"), workdir, header, netlist,

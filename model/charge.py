@@ -80,11 +80,14 @@ def transfer_residue(p, level):
 
 
 def holder_leak(p, level):
-    """Charge a holder gains while it floats, at its plate level."""
+    """Charge a holder gains while it floats, at its plate level.
+
+    Piecewise linear through the measured levels and through zero at
+    level 0, where the plate sits at Vcm like its off switches' far sides.
+    """
     if not p.leak:
         return 0.0
-    (x0, y0), (x1, y1) = sorted(p.leak)[:2]
-    return y0 + (y1 - y0) * (level - x0) / (x1 - x0)
+    return _table(((0.0, 0.0),) + tuple(p.leak), level)
 
 
 # ---------------------------------------------------------------------------

@@ -58,7 +58,8 @@ def run_deck(name, body, workdir, header, netlist, expect=(), timeout=900):
     """Write NAME.sp into workdir, run it, return its echoed figures.
 
     body: the deck without title and includes; `$ROOT` in it becomes the
-    project's root.  expect: figure names that must be present.
+    project's root, and ngspice reads ROOT from the environment in the
+    files that it includes.  expect: figure names that must be present.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -75,6 +76,7 @@ def run_deck(name, body, workdir, header, netlist, expect=(), timeout=900):
         done = subprocess.run(
             ["ngspice", "-b", deck.name],
             cwd=workdir, capture_output=True, text=True, timeout=timeout,
+            env={**os.environ, "ROOT": str(ROOT)},
         )
     except subprocess.TimeoutExpired:
         raise SpiceError(f"{name}: ngspice ran past {timeout} s") from None

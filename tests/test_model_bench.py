@@ -143,3 +143,4 @@ def test_measured_parameters_give_a_finite_curve():
     inl, dnl = inl_dnl(curve)
     assert np.all(np.isfinite(curve)) and 0 < inl < 5 and 0 < dnl < 5
     assert curve[0] == pytest.approx(12 * 1e-3 - 2e-3, abs=2 * LSB)       # 12 Vos1 + Vos2
+
