@@ -56,7 +56,7 @@ cl2    out2  0  0.5p
 .save v(out1) v(inp1) v(inn1) v(out2) v(inp2) v(inn2)
 
 .control
-dc vd1 -4m 4m 0.5u
+dc vd1 -15m 15m 1u
 let vin = v(inp1) - v(inn1)
 let g = abs(deriv(v(out1)) / deriv(vin))
 let k = 0
@@ -68,7 +68,7 @@ foreach lv {levels}
 end
 meas dc vos1 find vin when v(out1)=0.55
 echo "fig ota1_vos_v = $&vos1"
-dc vd2 -4m 4m 0.5u
+dc vd2 -15m 15m 1u
 let vin2 = v(inp2) - v(inn2)
 meas dc vos2 find vin2 when v(out2)=0.55
 echo "fig ota2_vos_v = $&vos2"
