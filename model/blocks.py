@@ -7,7 +7,7 @@
               two instances (OTA1 and OTA2 draw their own mismatch)
     transfer  heal_dac driven through RE and its first slot by the
               enables of model/sequence.py: the share of a transfer that
-              has not reached C3 when T would leave X, at four levels
+              has not reached C3 when T would leave X, at three levels
     inject    benches/inject.sp: charge a share leaves, the top event's
               b = 1 against b = 0 difference
     leak      benches/leak.sp: charge a floating holder gains in 150 ns,
@@ -23,11 +23,11 @@ from model.spice import ROOT, SpiceError, run_deck
 HALF_NS = 50                        # half-phase of the 10 MHz phase clock
 EDGE_NS = 0.2                       # enable edges, as the rig's bridges
 IDLE_NS = 300                       # idle before RE: the loop settles
-LONG_NS = 1000                      # T held on X, for the settled line
+LONG_NS = 700                       # T held on X, for the settled line
 AFTER_NS = 300                      # T reset, X held by C3 alone
 
 # T's level after the first share, one fixture each; vr = vcm + 2 * level
-TRANSFER_LEVELS = (0.25, 0.125, 0.0625, 0.03125)
+TRANSFER_LEVELS = (0.25, 0.125, 0.0625)
 OTA_LEVELS = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75, 0.85)
 
 
