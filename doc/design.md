@@ -144,3 +144,34 @@ Cr's top carries the same devices as a hold capacitor's top (a sampling
 switch with its dummy and an always-on 1 um device in place of the X2
 switch), so the gate currents that discharge the hold capacitor at 105 C
 discharge Cr at the same rate and OUT does not droop.
+
+## 7. Behavioural model
+
+The model (`model/`) follows the charge equations of sections 3 and 4
+slot by slot for all 1024 codes at once. A capacitor's charge is its
+signal, X is solved from OTA1's gain at the OUT1 level it sits at, and
+the hold stage is a flip-around with OTA2's gain. Its parameters come from
+block benches that the `model` bench runs at each corner through the
+corner's header and netlist, so the drawn switches and capacitors enter as
+extracted.
+
+| term | block bench | how it enters |
+|---|---|---|
+| OTA1 and OTA2 gain over OUT 0.25..0.85 V, offsets | open-loop DC sweep of two heal_ota instances | A(OUT1) in every X solution, Vos1 and Vos2 |
+| transfer settling | heal_dac driven through RE and slot 1 by the enables of `model/sequence.py`, T held on X for 0.7 us | share of T's charge still off C3 when T would leave X, at three levels |
+| share residue, top event | `benches/inject.sp` | charge added to the pair at each share, and to a 1-bit's transfer |
+| holder leakage | `benches/leak.sp` | charge a holder gains while it floats, 150 ns a slot, at its level |
+| capacitor mismatch | none: the kit's 1 %/sqrt(area) for each 750 fF unit | 4, 4 and 8 units drawn for C1, C2, C3 from the run's seed, 20 draws |
+| noise | `.noise` of OTA1 in transfer and O2, OTA2 in hold | an estimate with kT/C of every sampling event (`model/noise.py`) |
+
+The transfer fixture reads T's level just before its transfer, since its
+reference phase does not charge C1 fully at the lower test references, and
+takes the settled value from a line through two late points of OUT1, which
+leaves out X's slow leakage drift at ff_1v32_105.
+
+The `agree` bench converts 0, 1023 and the fifth code on the transistors
+through the same netlist and compares their endpoint-corrected error with
+the model's at that corner. The fifth code is the model's worst over the
+three corners, written by `make worst-code` into `model/acceptance.py`.
+The transistors show about 0.2 LSB a 1-bit at tt that none of the block
+terms above gives (`doc/notes/model-bit-event.md`); the model misses it.
