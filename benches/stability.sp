@@ -125,7 +125,7 @@ vcmhs  vcmhs 0    {vcm}
 rcmh   vcmhs vcmh 100
 ib     ib    0    10u
 cib    ib    0    1p
-xota   xr    p    out ib vdd vss  heal_ota
+xota   xr    p    oh  ib vdd vss  heal_ota
 xcr    xr    vss  cap_cmim w=44.72u l=44.72u
 rxr    vcmh  xr   1k                                           ; Cr, AC-grounded
 rdc    x     lv   100Meg
@@ -137,17 +137,20 @@ vgon   on    0    {vdd}
 vgoff  off   0    0
 * Cha in feedback
 xnax  ta on  x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnao  ba on  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xpao  ba off out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xnao  ba on  oh  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpao  ba off oh  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 * Chb from OUT to Vcm (swp = 1), or its top on Vcm and bottom floating;
 * 1 Gohm gives the floating bottom a DC point and is part of the bench
 vgp   gp    0    {swp*vdd}
 vgpb  gpb   0    {(1-swp)*vdd}
 xnbv  tb on  vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnbo  bb gp  out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xpbo  bb gpb out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xnbo  bb gp  oh  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpbo  bb gpb oh  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 rbb   bb    vcm  1G
-* heal_th's wire loads
+* heal_th's output band limit and wire loads
+xrf    oh  out vss  rppd w=1u l=5.3u
+xcf    out vss  cap_cmim w=44.72u l=44.72u
+cwoh   oh  vss  40f
 cwx2   x   vss  20f
 cwout  out vss  40f
 cwta   ta  vss  10f

@@ -23,6 +23,10 @@ xmdn  u   u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=5
 xm7n  n7  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; 24 uA for pg
 xm7c  pg  t   n7  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; holds n7 at sink Vds
 xm7d  pg  pg  vdd vdd  sg13_lv_pmos w=24u  l=0.5u ng=3  as=5.76p  ad=5.76p  ps=33.44u  pd=33.44u   ; load gate diode
+* Noise on pg reaches out through xm7 at ten times the diode's current;
+* 1 pF on pg halves that power. More slows the tail of every step, as pg
+* recovers from the kick out gives it through xm7's Cgd.
+xcg   pg  vdd          cap_cmim     w=25.8u  l=25.8u                                                ; 1 pF
 
 * --- input pair ---------------------------------------------------------------
 * Each half sits in its own n-well tied to ts: no body effect, and the tail
@@ -42,12 +46,15 @@ xm6c  o1  t   fr  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=5
 * Self-biased: r1 sets the cascode gate pb 0.1 V below the mirror gate pa.
 * r1b lowers the diode-side cascode drain toward the o1 level, which halves
 * the systematic offset at ff, 105 C.
-xm8   sl  pa  vdd vdd  sg13_lv_pmos w=6u   l=0.5u ng=1  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u   ; large Vsg, room for xm10
-xm9   sr  pa  vdd vdd  sg13_lv_pmos w=6u   l=0.5u ng=1  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u   ; large Vsg, room for xm11
+* The mirror's 1/f noise reaches OUT at OTA1's offset gain of 12, hence
+* l=1u: 12 uV a device from 1 Hz to 100 kHz at ff, 105 C, against 19 uV
+* at 0.5u. Longer costs phase margin at ff through the larger pa node.
+xm8   sl  pa  vdd vdd  sg13_lv_pmos w=6u   l=1u   ng=1  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u   ; large Vsg, room for xm10
+xm9   sr  pa  vdd vdd  sg13_lv_pmos w=6u   l=1u   ng=1  as=2.04p  ad=2.04p  ps=12.68u  pd=12.68u   ; large Vsg, room for xm11
 xm10  pa  pb  sl  vdd  sg13_lv_pmos w=32u  l=0.5u ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; cascode, weak inversion
 xm11  o1  pb  sr  vdd  sg13_lv_pmos w=32u  l=0.5u ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; cascode, weak inversion
 xr1   pa  pb  vss      rppd         w=0.5u l=24u                                                    ; 12 kohm
-xr1b  pb  nd  vss      rppd         w=0.5u l=25u                                                    ; 13 kohm
+xr1b  pb  nd  vss      rppd         w=0.5u l=19u                                                    ; 10 kohm, for xm8's larger Vsg
 
 * --- second stage -------------------------------------------------------------
 * o1 = Vgs of xm6 must clear both NMOS below it at ff, 105 C, while xm6 stays

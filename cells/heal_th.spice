@@ -22,7 +22,7 @@
 * through the swap phase and floating while OUT is held,
 * with the same switch, dummy and always-on X2-side device as a hold
 * capacitor's top: both inputs droop alike and OUT stays.
-xota   xr x2 out ib vdd vss  heal_ota
+xota   xr x2 oh ib vdd vss  heal_ota
 xcr    xr vss  cap_cmim w=44.72u l=44.72u
 xnrv   xr grv vcmh vss      sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdrv   xr grvb xr vss       sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -50,14 +50,14 @@ xnai  ba gai in vss         sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=4
 xpai  ba gaib in vdd        sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xdnai ba gaib ba vss        sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xdpai ba gai ba vdd         sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-* OUT: in series with 3 pF only against X2's 40 fF, so 14 kohm at ss
-* still puts its pole above 250 MHz.  Kept small: the overlap charge of
-* its gates, which switch 0.1 ns apart, kicks OUT by several mV for a
-* fraction of a ns. A dummy on the OUT side doubled that kick, and a
-* resistor in the gate lines let the free capacitor's bottom step reach
-* OUT through them.
-xnao  ba gao out vss       sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xpao  ba gaob out vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+* OTA2's output oh: in series with 3 pF only against X2's 40 fF, so
+* 14 kohm at ss still puts its pole above 250 MHz.  Kept small: the
+* overlap charge of its gates, which switch 0.1 ns apart, kicks OUT by
+* several mV for a fraction of a ns. A dummy on the OUT side doubled that
+* kick, and a resistor in the gate lines let the free capacitor's bottom
+* step reach OUT through them.
+xnao  ba gao oh  vss       sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpao  ba gaob oh  vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 
 * --- Chb switches -------------------------------------------------------------
 xnbv  tb gbv vcm vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -67,8 +67,17 @@ xnbi  bb gbi in vss         sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=4
 xpbi  bb gbib in vdd        sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xdnbi bb gbib bb vss        sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xdpbi bb gbi bb vdd         sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-xnbo  bb gbo out vss       sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
-xpbo  bb gbob out vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xnbo  bb gbo oh  vss       sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+xpbo  bb gbob oh  vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
+
+* --- output band limit ----------------------------------------------------------
+* Above its loop's crossover OTA2's output stage and Miller resistor see
+* only OUT's 0.2 pF, so its noise stayed flat to 200 MHz. 1.4 kohm and
+* 3 pF outside the loop (4 ns) take the hold stage's part of the held
+* output noise from 424 to 197 uV at ff, 105 C, and halve the swap
+* glitch; 8 ns left OUT 0.4 LSB off when valid rose at ss.
+xrf    oh  out vss  rppd w=1u l=5.3u
+xcf    out vss  cap_cmim w=44.72u l=44.72u
 
 * --- drivers, break-before-make ------------------------------------------------
 xdav_  hav gav gavb vdd vss  heal_drv
@@ -85,6 +94,7 @@ xdr_   hr  grv grvb vdd vss  heal_drv
 cwx2   x2  vss  20f
 cwxr   xr  vss  20f
 cwin   in  vss  40f
+cwoh   oh  vss  40f
 cwout  out vss  40f
 cwta   ta  vss  10f
 cwtb   tb  vss  10f

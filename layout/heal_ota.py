@@ -8,7 +8,8 @@
 #            P2  xmt | D xm10 xm8 xm9 xm11 D | xmb xmbn   gates north
 #     quad   xm1 xm2 / xm2 xm1, each half of a device in an n-well of its
 #            own on ts, a dummy at both ends of every well
-#     rppd   xr2, xrz, xr1, xr1b lying east-west under the quad; cmim east
+#     rppd   xr2, xrz, xr1, xr1b lying east-west under the quad
+#     cmim   east: the Miller capacitor, and pg's above it
 #     NMOS   N2  xm6 | D xm5 xm6c xm6c xm5 D | xm7c   gates south
 #            N1  D xmdn | xm3 xm4 xm4 xm3 | xm7n D    gates north
 # Sources and drains are the PCells' Metal1 strips; rail strips run on to
@@ -182,7 +183,7 @@ n2.dev(32, 1, 4, 10.6, ("n7", "pg"), "t")                  # xm7c
 res("r1", 0.5, 12, -6.0, 32.7, "u", "t")                    # xr2
 res("r2", 1.0, 17, -8.5, 30.9, "o1", "cz")                  # xrz
 res("r3", 0.5, 24, -12.5, 29.1, "pb", "pa")                 # xr1
-res("r4", 0.5, 25, -12.5, 27.3, "pb", "nd")                 # xr1b
+res("r4", 0.5, 19, -12.5, 27.3, "pb", "nd")                 # xr1b
 box("m1", -12.93, 27.3, -12.63, 29.1)                       # pb ends joined
 
 # --- input quad: A = xm1 (fr), B = xm2 (fl) ------------------------------------
@@ -213,23 +214,23 @@ channel("c2", 68.3, -TP, ("ib", "sl", "sr", "t"), "o1", "pa", "ts")
 channel("g12", 79.185, TP, "pa", "pb", "ib", "pg")
 channel("c1", 92.02, TP, "out", "pg")
 p2 = Row("pmos", 78.8, False, "c2", "g12", "vdd", 66.0)
-p2.dev(60, 1, 6, -17.06, ("vdd", "ts"), "ib", 0)           # xmt
-p2.dev(8, 0.5, 1, -7.68, ("vdd", "vdd"), "vdd")             # dummy
-p2.dev(32, 0.5, 4, -5.9, ("sl", "pa"), "pb")               # xm10
-p2.dev(6, 0.5, 1, -1.48, ("sl", "vdd"), "pa")              # xm8
-p2.dev(6, 0.5, 1, 0.3, ("vdd", "sr"), "pa")                # xm9
-p2.dev(32, 0.5, 4, 2.08, ("sr", "o1"), "pb")               # xm11
-p2.dev(8, 0.5, 1, 6.5, ("vdd", "vdd"), "vdd")               # dummy
-p2.dev(20, 1, 2, 8.48, ("vdd", "ib"), "ib", 0)             # xmb
-p2.dev(48, 1, 5, 12.34, ("vdd", "t"), "ib", 0)             # xmbn
+p2.dev(60, 1, 6, -17.56, ("vdd", "ts"), "ib", 0)           # xmt
+p2.dev(8, 0.5, 1, -8.18, ("vdd", "vdd"), "vdd")             # dummy
+p2.dev(32, 0.5, 4, -6.4, ("sl", "pa"), "pb")               # xm10
+p2.dev(6, 1, 1, -1.98, ("sl", "vdd"), "pa")                # xm8
+p2.dev(6, 1, 1, 0.3, ("vdd", "sr"), "pa")                  # xm9
+p2.dev(32, 0.5, 4, 2.58, ("sr", "o1"), "pb")               # xm11
+p2.dev(8, 0.5, 1, 7.0, ("vdd", "vdd"), "vdd")               # dummy
+p2.dev(20, 1, 2, 8.98, ("vdd", "ib"), "ib", 0)             # xmb
+p2.dev(48, 1, 5, 12.84, ("vdd", "t"), "ib", 0)             # xmbn
 p1 = Row("pmos", 81.52, True, "c1", "g12", "vdd", 93.0)
 p1.dev(240, 0.5, 24, -10.71, ("vdd", "out"), "pg")         # xm7
 p1.dev(24, 0.5, 3, 11.51, ("vdd", "pg"), "pg")             # xm7d
-tap("n", -19.06, 65.0, 21.54, 66.0)                        # ntap ring
-tap("n", -19.06, 93.0, 21.54, 94.0, "vdd")
-for x in (-19.06, 20.54):
+tap("n", -19.56, 65.0, 22.04, 66.0)                        # ntap ring
+tap("n", -19.56, 93.0, 22.04, 94.0, "vdd")
+for x in (-19.56, 21.04):
     tap("n", x, 66.0, x + 1.0, 93.0)
-box("nwell", -19.36, 64.7, 21.84, 94.3)
+box("nwell", -19.86, 64.7, 22.34, 94.3)
 
 # --- Miller capacitor: top plate cz, bottom plate out ---------------------------
 XC, YC, WC = 25.0, 28.0, 32.66               # 1.6 pF
@@ -244,6 +245,22 @@ via("v2", 23.0, 30.9)
 CH["r2"]["cz"][1].append(23.0)                              # cz track to the stack
 via("v4", 25.5, 60.0, ["m4"])                               # bottom plate
 via("v3", 25.5, 60.0)
+
+# --- load gate capacitor: top plate pg, bottom plate vdd ------------------------
+XG, YG, WG = 25.0, 66.5, 25.8                # 1 pF
+capg = ly.create_cell("cmim", "SG13_dev", {"w": WG * 1e-6, "l": WG * 1e-6})
+top.insert(db.DCellInstArray(capg.cell_index(), db.DTrans(XG, YG)))
+box("tm1", 22.18, 84.18, XG + 1.5, 85.82)                   # top plate stub
+box("tv1", 22.79, 84.79, 23.21, 85.21)
+box("m5", 22.69, 84.69, 23.31, 85.31)
+via("v4", 23.0, 85.0, ["m4"])
+via("v3", 23.0, 85.0, ["m3"])
+box("m3", 21.45, 84.85, 23.15, 85.15)                       # to the pg trunk
+box("m5", 19.0, 92.5, XG, 94.0)                             # bottom plate to the ring
+via("v4", 19.5, 93.5, ["m4"])
+via("v3", 19.5, 93.5, ["m3"])
+via("v2", 19.5, 93.5, ["m2"])
+via("v1", 19.5, 93.5)
 
 # --- trunks ---------------------------------------------------------------------
 trunk("fr", -15.5, "qn", "qs", "cn2", "cn1")

@@ -145,6 +145,13 @@ switch with its dummy and an always-on 1 um device in place of the X2
 switch), so the gate currents that discharge the hold capacitor at 105 C
 discharge Cr at the same rate and OUT does not droop.
 
+OTA2 drives OUT through 1.4 kohm, with 3 pF from OUT to ground, outside
+its loop. Above the loop's crossover OTA2's output stage sees little
+load, and its noise reached OUT up to some 200 MHz. The 4 ns band limit
+takes the hold stage's part of the held-output noise to less than half,
+and the swap glitch with it (``doc/notes/ota-noise.md``). A longer time
+constant leaves OUT short of its value when valid rises.
+
 ## 7. Behavioural model
 
 The model (`model/`) follows the charge equations of sections 3 and 4

@@ -1,0 +1,142 @@
+# Held-output noise of the two OTAs
+
+**Seen.** The model's held-output noise was 763 uVrms at ff_1v32_105 and
+749 uVrms at tt, both at 105 C, against the specification's 240. Its parts
+at ff were core kT/C 146, OTA1 sampled at the 20 transfers and at O2 465,
+the hold stage 442 and the flicker of both OTAs 388.
+
+**Cause.** Three mechanisms set the OTA parts.
+
+- OTA1's input noise is about 22 nV/rtHz at 1 MHz (ff, 105 C, follower).
+  The input pair gives 14 of it, the PMOS mirror 12 and the NMOS fold
+  sinks 12. The sinks carry more current than the pair and have no
+  headroom to spare at ff (o1 sits at 0.35 V), so their noise cannot be
+  cut without current. The loop must keep its bandwidth to settle a
+  transfer in 90 ns, so this density is integrated over some 28 MHz at
+  every transfer.
+- Noise of the bias string (xmbn, xmdn, xm7n and the diode xm7d) reaches
+  out at ten times its current through xm7. With xmb these were the
+  largest group across the transferring capacitor (110 of 176 uV).
+- OTA2's output stage and Miller resistor drive only OUT's 0.2 pF above
+  the loop's crossover, so OTA2's noise at OUT stayed at 26 to
+  28 nV/rtHz from 1 to 100 MHz.
+
+The flicker part is OTA1's noise from 1 Hz to 100 kHz (32 uV) times the
+offset gain of 12. Of those 32 uV the mirror devices xm8 and xm9
+(6 um x 0.5 um) gave 19 uV each, the pair and the sinks 8.5 uV each.
+
+**Fix.** Three changes were kept.
+
+| change | where | reason |
+|---|---|---|
+| xm8, xm9 at l = 1 um (6 um wide); xr1b 10 kohm instead of 13 | heal_ota | mirror 1/f noise 12 uV a device instead of 19; xr1b keeps xm5's drain where it was, as pb falls with xm8's larger Vsg |
+| 1 pF cap_cmim from pg to vdd | heal_ota | about halves the noise power of xm7d and xm7n |
+| 1.4 kohm rppd from OTA2's output to OUT, 3 pF cap_cmim from OUT to vss | heal_th | band limit of 4 ns outside OTA2's loop |
+
+The stability bench's copy of the hold stage carries the same output
+network. The OTA layout draws the longer mirror devices and the pg
+capacitor above the Miller capacitor. `signoff run signoff/heal_ota.toml`
+ends SIGNOFF PASS, with an extracted gain of 70.78 to 80.43 dB (70.70 to
+80.28 dB before).
+
+The held-output noise is now 574 uVrms at ff_1v32_105 and 541 uVrms at
+tt, both at 105 C. The specification's 240 uVrms is not met.
+
+| part (uVrms, 105 C) | ff before | ff after | tt before | tt after |
+|---|---|---|---|---|
+| total | 763.3 | 573.6 | 749.2 | 541.4 |
+| core kT/C | 145.8 | 145.8 | 138.3 | 138.3 |
+| OTA1 at the transfers and O2 | 464.7 | 433.4 | 425.1 | 395.7 |
+| hold stage | 441.7 | 196.6 | 454.2 | 182.2 |
+| flicker | 387.7 | 285.2 | 393.9 | 290.1 |
+
+These figures come from `python3 -m model.noise` as a command bench
+under `signoff sim CONFIG noise --corner C --at temp=105 --samples 0`,
+where CONFIG lists the cells of `signoff/heal.toml` (schematic OTA, drawn
+switch and capacitor cells) and that one bench.
+
+The other figures before and after are given in the table below. Phase
+margins come from `signoff sim signoff/heal.toml stability --corner C
+--samples 0`, the OTA figures from the `ota` bench of the same
+configuration, and the conversion from its `convert` bench. The `convert`
+figures before are the README's whole run.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| pm_dac_deg / pm_hold_deg | tt | 74.0 / 80.1 | 74.1 / 74.5 |
+| pm_dac_deg / pm_hold_deg | ss_1v08_m20 | 79.7 / 80.6 | 81.6 / 77.9 |
+| pm_dac_deg / pm_hold_deg | ff_1v32_105 | 68.9 / 74.1 | 67.6 / 67.0 |
+| ota gain_db_min | tt, ss, ff | 78.39, 80.28, 70.70 | 78.51, 80.43, 70.78 |
+| ota t_o2_ns / t_tr_ns | ss_1v08_m20 | 117.3 / 120.2 | 125.2 / 108.4 |
+| ota t_o2_ns / t_tr_ns | tt | 110.9 / 100.7 | 119.4 / 105.7 |
+| ota power_uw | tt | 413.6 | 413.6 |
+| convert err_max_lsb / t_conv_us | ss_1v08_m20 | 0.50 / 4.68 | 0.49 / 4.689 |
+| convert err_max_lsb / t_conv_us | ff_1v32_105 | 0.49 / 4.67 | 0.47 / 4.679 |
+| convert hold_ripple_lsb | ss, ff | 0.25, 0.42 | 0.13, 0.12 |
+| convert swap / refresh glitch (mV) | ss_1v08_m20 | about 25 / 11 to 13 | 9.9 / 1.0 |
+
+## Attempts
+
+Each row adds one change to the circuit named in its first column. The
+noise is at ff_1v32_105, 105 C, with the command above. Settling is the
+`ota` bench's t_o2_ns at ss_1v08_m20 (117 ns before), and phase margin
+the stability bench's least margin at ff_1v32_105 (68.9 degrees in the
+core and 74.1 in the hold stage before). Variants were run as scratch
+copies of the cells. Every mirror row also shortens xr1b so that xm5
+keeps its drain: 10 kohm at 6/1 um, 3 kohm at 4/2 um, 6 kohm otherwise.
+
+| change | total | OTA1 | hold | flicker | other effect |
+|---|---|---|---|---|---|
+| none | 763 | 465 | 442 | 388 | |
+| 2 pF from pg to vdd | 730 | 417 | 432 | 388 | t_o2 135 ns |
+| 4 pF from pg to vdd | 722 | 401 | 435 | 388 | on xm8 at 8/2 um t_o2 156 ns, with 8 pF 192 ns |
+| 2 pF from u to vss | 748 | 446 | 435 | 388 | t_o2 129 ns |
+| xm8 at 8/2 um, 2 pF from t and from u to vss | 668 | 440 | 421 | 233 | t_o2 181 ns |
+| as above with pg, sinks at 64/4 um, then 2 pF from ib to vdd | 618 | 389 | 411 | 200 | 620 without ib's |
+| xm8, xm9 at 8/2 um | 708 | 486 | 435 | 233 | 64.1 degrees, t_o2 123 ns |
+| xm8, xm9 at 16/4 um | 744 | 536 | 447 | 213 | bias noise through the slower mirror |
+| xm8, xm9 at 5/1.5 um | 705 | 472 | 433 | 256 | 65.4 degrees, t_o2 127 ns |
+| xm8, xm9 at 4/2 um | 703 | 477 | 432 | 243 | 64.8 degrees, xm5 out of saturation at ss |
+| xm8, xm9 at 6/1 um (kept) | 714 | 467 | 436 | 285 | 66.9 degrees, t_o2 118 ns |
+| sinks, their diode and xm7n at 64/4 um | 734 | 438 | 437 | 368 | on xm8 at 8/2 um t_o2 150 ns |
+| sinks, their diode and xm7n at 48/3 um | 741 | 446 | 436 | 373 | 67.4 degrees, t_o2 126 ns; on xm8 at 8/2 um 133 ns |
+| input pair at 240 um | 729 | 457 | 434 | 335 | 59.7 degrees |
+| xm8 at 8/2 um, sinks at 64/4 um, then Miller 3.2 pF and 2.25 kohm | 546 | 350 | 339 | 200 | 657 without; t_o2 186 ns, t_tr 152 ns |
+| as above with a 60 uA tail, pair at 240 um, sinks at 104/4 um | 497 | 315 | 333 | 129 | t_o2 192 ns, t_tr 166 ns, 30 uA more an OTA |
+| xm8 at 8/2 um, pair at 240 um, sinks at 48/3 um, then Miller 1.8 pF | 637 | 430 | 412 | 171 | 650 without; t_o2 135 ns |
+| the same, Miller resistor 4 kohm instead | 639 | 441 | 404 | 171 | 53.5 degrees |
+| pg diode at 48 uA | 768 | 456 | 458 | 388 | no gain, 24 uA more |
+| 1 pF at OUT, in OTA2's loop | 724 | 465 | 369 | 388 | 72.0 degrees in hold at ss |
+| 2 pF at OUT, in OTA2's loop | 709 | 465 | 338 | 388 | 65.0 degrees in hold at ss |
+| 4 pF at OUT, in OTA2's loop | 693 | 465 | 304 | 388 | 56.6 degrees in hold at ss |
+| xm8 at 5/1.5 um, then 2 kohm and 2 pF after OTA2 (4 ns) | 596 | 472 | 216 | 256 | hold ripple 0.09 LSB at ss |
+| the same with 4 kohm and 2 pF (8 ns) | 583 | 472 | 176 | 256 | hold ripple 0.26 LSB at ss |
+| the same with 2 kohm and 4 pF (8 ns) | 582 | 472 | 171 | 256 | hold ripple 0.41 LSB at ss |
+| the same with 4 kohm and 4 pF (16 ns) | 572 | 472 | 136 | 256 | hold ripple 8.4 LSB at ss |
+| xm8 at 6/1 um, then 1 pF from pg to vdd (kept) | 686 | 433 | 424 | 285 | t_o2 125 ns |
+
+Hold ripple is the `hold` bench's hold_ripple_lsb at ss_1v08_m20 (0.10
+LSB before). OUT must be within 0.5 LSB of its value when valid rises,
+100 ns after the swap, and an RC of 8 ns or more leaves it short there.
+
+## What 240 uVrms would need
+
+With core kT/C at 146 uV the three OTA parts must add to 190 uV, against
+433, 197 and 285 uV now.
+
+- OTA1 at the transfers: about 110 uV needs 16 times less noise power at
+  the loop speed that a 90 ns transfer asks for, an input density near
+  6 nV/rtHz against 22. The input pair alone gives 14 at its 30 uA.
+  Scaling the tail current and the Miller capacitor together gains in
+  proportion (a 60 uA tail and 3.2 pF took OTA1's part from 438 to
+  315 uV). That takes six times the tail current if a new first stage
+  also removes the loads' noise, sixteen times if not: 0.2 to 0.55 mW
+  more for each OTA, against 0.38 mW left under the 1.2 mW limit.
+- Flicker: about 100 uV needs OTA1's slow noise kept from reaching OUT at
+  the offset gain of 12 (an auto-zeroed OTA1), or about eight times the
+  gate area of the pair, the sinks and the mirror, which costs phase
+  margin and settling as the rows above show.
+- Hold stage: about 90 uV needs OTA2's part cut from 181 to about 45 uV.
+  The RC rows point to a time constant of some 80 ns, which a valid
+  signal 100 ns after the swap does not allow; an OTA2 with a sixteenth
+  of its noise power, or a later valid, is needed.
