@@ -42,50 +42,62 @@ The limits are the specification's; the project rows are the plan's
 budgets or, for the glitch, the best value reached. Figures come from
 ngspice 45 with the kit's PSP models, on the whole circuit with the drawn
 switches and capacitors extracted (capacitance only) and the OTAs, drivers
-and hold stage as schematics. Unless a row says otherwise they come from
-one whole `.ci/run` on a fresh clone of commit 346872e with an empty HOME
-(8 cores, 24.9 minutes, 149 CPU-minutes).
+and hold stage as schematics. Model figures come from the `model` bench,
+whose block parameters are simulated at the same corner. Unless a row
+says otherwise they come from one whole `.ci/run` on a fresh clone of
+commit b3e2f64 with an empty HOME (8 cores, 31.0 minutes, 178
+CPU-minutes, so about 90 minutes on 2 cores). That run ended SIGNOFF
+FAIL on `signoff/heal.toml` because the history row, met before, was
+missed at tt; it is now listed in `signoff/pending` as a regression.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.22 | 0.50 | 0.49 | <= 1.0 | met |
-| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.21-0.25 | 0.42-0.61 | 0.39-0.59 | <= 1.0 | met |
-| conversion_time | `convert.t_conv_us` (us), through a refresh | 4.67 | 4.68 | 4.67 | <= 5.0 | met |
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.23 | 0.49 | 0.47 | <= 1.0 | met |
+| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.20-0.27 | 0.44-0.53 | 0.34-0.58 | <= 1.0 | met |
+| conversion_time | `convert.t_conv_us` (us), through a refresh | 4.68 | 4.69 | 4.68 | <= 5.0 | met |
 | power | `convert.power_mw` (mW), 200 kS/s | 0.82 | - | - | <= 1.2 | met |
-| raw_offset | `convert.raw_offset_lsb` (LSB) | -39.0 | -16.7 | -72.7 | reported | |
-| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.59 | -2.42 | -1.47 | reported | |
+| raw_offset | `convert.raw_offset_lsb` (LSB) | -37.7 | -16.0 | -70.2 | reported | |
+| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.58 | -2.29 | -1.37 | reported | |
 | cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0034 | - | - | <= 0.25 | met |
-| pm_dac_ota | `stability.pm_dac_deg` (deg) | 74.0 | 79.7 | 68.9 | >= 60 | met, six configurations with `heal_sw` and `heal_th` themselves |
-| pm_hold_ota | `stability.pm_hold_deg` (deg) | 80.1 | 80.6 | 74.1 | >= 60 | met |
+| pm_dac_ota | `stability.pm_dac_deg` (deg) | 74.1 | 81.6 | 67.6 | >= 60 | met, six configurations with `heal_sw` and `heal_th` themselves |
+| pm_hold_ota | `stability.pm_hold_deg` (deg) | 74.5 | 77.9 | 67.0 | >= 60 | met |
+| inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.05-0.24 | 0.09-0.24 | 0.19-0.25 | <= 1.0 | met, model |
+| dnl | `model.dnl_lsb`, the same (LSB) | 0.07-0.32 | 0.07-0.31 | 0.15-0.47 | <= 0.5 | met, model |
+| noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 541 | 499 | 574 | <= 240 | missed (pending) |
+| sfdr | `model.sfdr_db` (dB) | 82.1 | 82.1 | 82.0 | >= 70, stretch | met, model |
+| model_agreement | `agree.delta_lsb` at code 543 (LSB) | 0.34 | 0.34 | 0.52 | <= 0.3 | missed (pending) |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
-| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.38 | 0.25 | 0.42 | <= 0.5 | met; 0.51 at ff with one of three mismatch seeds |
-| history (project) | `convert.history_lsb` (LSB) | 0.074 | 0.032 | 0.003 | <= 0.1 | met; 0.123 at tt with one of three seeds |
-| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 10.6 | 23.7 | 13.1 | <= 30 | met, best reached; aim 1 mV |
-| refresh_glitch (project) | `convert.refresh_glitch_mv` (mV) | 10.6 | 11.9 | 13.1 | <= 15 | met, best reached; aim 1 mV |
+| flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 28.1, 0.11 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
+| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.09 | 0.13 | 0.12 | <= 0.5 | met |
+| history (project) | `convert.history_lsb` (LSB) | 0.110 | 0.050 | 0.018 | <= 0.1 | missed at tt since f4b68c7 (pending) |
+| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 4.4 | 9.9 | 11.2 | <= 30 | met |
+| refresh_glitch (project) | `convert.refresh_glitch_mv` (mV) | 0.91 | 0.99 | 1.51 | <= 15 | met; aim 1 mV |
 | share_residue (project) | `inject.tv_left_fc` (fC) | 0.002 | 0.002 | 0.009 | <= 0.02 | met |
 | top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.005 | 0.001 | 0.013 | <= 0.03 | met |
 | holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.004 | 0.0002 | 0.314 | <= 0.3 | missed at ff (pending) |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
-| inl, dnl, noise, sfdr, model_agreement | model | - | - | - | | not built (pending) |
-| flow_violations, setup_slack, hold_slack | OpenROAD flow | - | - | - | | not built (pending) |
 
-Both planted faults of `signoff/heal.toml` were caught in the same run
-(the 0-bit slot that skips X by `logic_bench`, the short driver delay by
-`bbm_gap`), and the layout fault of `signoff/heal_sw.toml` by its
-`plate_match` row.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures
+with the noise parts, the model's per-corner results and the layouts.
 
-The glitch areas are 15, 201 and 38 mV ns at tt, ss and ff over all
-swaps, and 15, 21 and 24 mV ns at a refresh. The largest swap glitch is
-the overshoot of a half-scale step at ss; at a refresh it is the overlap
-charge of the OUT gates, whose two halves switch 0.1 ns apart, for a
-fraction of a nanosecond.
+The three planted faults of `signoff/heal.toml` were caught in the same
+run (the 0-bit slot that skips X by `logic_bench`, the short driver delay
+by `bbm_gap`, the slow driver by the model's `dnl`, 1.09 LSB at ss), and
+the layout fault of `signoff/heal_sw.toml` by its `plate_match` row.
+
+The glitch areas are 88, 169 and 184 mV ns at tt, ss and ff over all
+swaps, and 7, 11 and 16 mV ns at a refresh. Since f4b68c7 OUT leaves the
+hold stage through 1.4 kohm into 3 pF, a band limit against OTA2's noise,
+which also smooths the swap: the refresh glitch fell from 11 to 13 mV to
+about 1 mV, and the steps now take a few ns longer to arrive.
 
 ![OUT and OUT1 against time at typical](doc/figures/convert_tt.png)
 
 The plot is the typical `convert` run of that CI run; `make convert`
 runs the main job at typical and makes it again in `build/`. The code
-list is 0, 0, 512, 512, 1023, 1023, 512, 511, 511, 575, 575: every code is refreshed once, 512 follows both 0 and 1023, and
-575 is the worst code of section 2.2.
+list is 0, 0, 512, 512, 1023, 1023, 512, 511, 511, 543, 543: every code
+is refreshed once, 512 follows both 0 and 1023, and 543 is the model's
+worst code of section 2.2.
 
 ## 2.1 Held output
 
@@ -98,13 +110,25 @@ larger (0.25 to 0.43 LSB), mostly a spike of about 0.1 mV for 1 ns at
 valid's rise, where the core returns to idle and Cr is frozen. The design
 of the hold stage is in [doc/design.md](doc/design.md), section 6.
 
-## 2.2 Worst code
+## 2.2 Worst code and the model
 
-The ten one-bit codes with 0 and 1023 were converted in one transient at
-each corner and summed by superposition (`make worst-code-runs`, runs of
-commit 10ed255 with `benches/sweeps.toml`, schematic OTA, extracted
-switches and capacitors). The worst over the corners is 575, which
-`convert` and `mismatch` now convert directly.
+The fifth code of `convert`, `mismatch` and `agree` is the model's worst
+over the three corners. `make worst-code` runs the `model` bench at each
+corner, and `model/worst_code.py` writes `model/acceptance.py` from the
+block parameters that the bench saved (run at commit 4cc39d8, whose OTA
+was the one before the noise changes of f4b68c7; not run again since).
+The model's worst codes, with nominal capacitors, are listed below.
+
+| corner | model's worst code | its error (LSB) |
+|---|---|---|
+| tt | 767 | +0.02 |
+| ss_1v08_m20 | 510 | +0.14 |
+| ff_1v32_105 | 543 | +0.18 |
+
+The transistor superposition stays as a check of the model's choice. The
+ten one-bit codes with 0 and 1023 were converted in one transient at each
+corner and summed (`make worst-code-runs`, runs of commit 10ed255 with
+`benches/sweeps.toml`, schematic OTA, extracted switches and capacitors).
 
 | corner | worst code | its error (LSB) | largest \|error\| over all codes | largest DNL |
 |---|---|---|---|---|
@@ -112,11 +136,14 @@ switches and capacitors). The worst over the corners is 575, which
 | ss_1v08_m20 | 769 | +0.59 | 0.59 | 0.61 |
 | ff_1v32_105 | 575 | +0.67 | 0.67 | 0.70 |
 
-The aim of every code within 0.5 LSB is not reached at ss and ff. At ss
-the MSB weighs 0.41 LSB too much: OTA1 has not settled from the MSB's
-transfer when that capacitor leaves X, with the drawn switches and OUT1's
-extracted load. At ff the lower bits are heavy and bits 7 and 8 light.
-Both are listed in `signoff/pending`.
+The two disagree. The transistors show a charge of about 0.2 LSB for every
+1-bit at tt that no block term of the model gives, so the model finds
+its errors smaller and elsewhere (`doc/notes/model-bit-event.md`). The aim
+of every code within 0.5 LSB on the transistors is not reached at ss and
+ff. At ss the MSB weighs 0.41 LSB too much; at ff the lower bits are heavy
+and bits 7 and 8 light. Both are listed in `signoff/pending`. The model
+and its block benches are described in [doc/design.md](doc/design.md),
+section 7.
 
 ## 2.3 Drawn blocks
 
@@ -170,8 +197,9 @@ circuit but for the switch layout's dummy pad), against the plan's 6.
 The 25.5 us run of the first circuit took 12.6; the six-device driver cut
 the time a simulated microsecond from 29 s to 7.8 s on the schematic, and
 the extracted switches' 82 finger devices added about 40 %. The whole
-`.ci/run` of 346872e took 24.9 minutes on 8 cores (149 CPU-minutes, so
-about 75 minutes on 2 cores).
+`.ci/run` of 346872e took 24.9 minutes on 8 cores (149 CPU-minutes);
+that of b3e2f64, with the model, agree and flow benches and a third
+fault, took 31.0 minutes (178 CPU-minutes, about 90 minutes on 2 cores).
 
 ## 2.6 Design review
 
@@ -184,7 +212,8 @@ way are in [doc/notes/](doc/notes/).
 
 The project needs the machine's EDA tools (ngspice 45 with its Icarus
 bridge, Icarus Verilog, Yosys, KLayout's Python module as `$PYTHON_EXE`,
-the IHP SG13G2 kit under `$PDK_ROOT`) and the `signoff` command, which is
+OpenROAD with the flow scripts in `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`) and the `signoff` command, which is
 the project's sign-off: only a last line of SIGNOFF PASS is signed off.
 The two commands below install the Python packages they use (numpy,
 pytest, matplotlib).
@@ -199,7 +228,8 @@ check):
 
     make test
 
-`make signoff` runs the whole sign-off, `make worst-code-runs` the
-superposed worst-code runs; `.ci/run` installs what it needs, builds the
+`make signoff` runs the whole sign-off, `make worst-code` the model at
+the three corners and the fifth code from it, `make worst-code-runs` the
+superposed transistor runs, `make flow` the sequencer's OpenROAD flow; `.ci/run` installs what it needs, builds the
 layouts, runs `make test` and `signoff run` on every configuration in
 `signoff/`.
