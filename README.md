@@ -105,9 +105,10 @@ OUT holds each result from valid's rise to the next swap. The held
 output's own figures, with the hold stage alone driven at the same code
 levels (`signoff sim signoff/heal.toml hold` at each corner on the hold
 stage as committed in 448e191, schematic): error 0.02 LSB, ripple 0.13 to 0.19 LSB, history 0.02
-to 0.03 LSB at the three corners. In the whole circuit the ripple is
-larger (0.25 to 0.43 LSB), mostly a spike of about 0.1 mV for 1 ns at
-valid's rise, where the core returns to idle and Cr is frozen. The design
+to 0.03 LSB at the three corners (before the OUT band limit of
+f4b68c7; not run again since). In the whole circuit the ripple was 0.25
+to 0.43 LSB before that band limit, mostly a spike of about 0.1 mV for
+1 ns at valid's rise, and is 0.09 to 0.13 LSB with it. The design
 of the hold stage is in [doc/design.md](doc/design.md), section 6.
 
 ## 2.2 Worst code and the model
