@@ -202,7 +202,14 @@ the extracted switches' 82 finger devices added about 40 %. The whole
 that of b3e2f64, with the model, agree and flow benches and a third
 fault, took 31.0 minutes (178 CPU-minutes, about 90 minutes on 2 cores).
 
-## 2.6 Design review
+## 2.6 Release
+
+`signoff run signoff/heal.toml --release` was started on commit bae1130
+and stopped by hand after 60 seconds, with only the lock check done, for
+lack of time in that session; it has not run to its end. It cannot pass
+while `signoff/pending` holds rows: twelve stand there now.
+
+## 2.7 Design review
 
 The findings of the plan's reviews and of the first circuit's review
 (V1 to V10), their fixes and the runs that show them are in
