@@ -207,7 +207,7 @@ fault, took 31.0 minutes (178 CPU-minutes, about 90 minutes on 2 cores).
 `signoff run signoff/heal.toml --release` was started on commit bae1130
 and stopped by hand after 60 seconds, with only the lock check done, for
 lack of time in that session; it has not run to its end. It cannot pass
-while `signoff/pending` holds rows: twelve stand there now.
+while `signoff/pending` holds rows: eleven stand there now.
 
 ## 2.7 Design review
 
