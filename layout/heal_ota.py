@@ -233,30 +233,27 @@ for x in (-19.56, 21.04):
 box("nwell", -19.86, 64.7, 22.34, 94.3)
 
 # --- Miller capacitor: top plate cz, bottom plate out ---------------------------
-XC, YC, WC = 25.0, 28.0, 32.66               # 1.6 pF
-cap = ly.create_cell("cmim", "SG13_dev", {"w": WC * 1e-6, "l": WC * 1e-6})
-top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(XC, YC)))
-box("tm1", 22.18, 30.08, XC + 1.5, 31.72)                   # top plate stub
-box("tv1", 22.79, 30.69, 23.21, 31.11)
-box("m5", 22.69, 30.59, 23.31, 31.21)
-via("v4", 23.0, 30.9, ["m4"])
-via("v3", 23.0, 30.9, ["m3"])
+def cmim(x, y, w, stub_y):
+    """A MIM capacitor at (x, y) and its top plate brought to Metal3 at (23.0, stub_y)."""
+    cap = ly.create_cell("cmim", "SG13_dev", {"w": w * 1e-6, "l": w * 1e-6})
+    top.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(x, y)))
+    box("tm1", 22.18, stub_y - 0.82, x + 1.5, stub_y + 0.82)   # top plate stub
+    box("tv1", 22.79, stub_y - 0.21, 23.21, stub_y + 0.21)
+    box("m5", 22.69, stub_y - 0.31, 23.31, stub_y + 0.31)
+    via("v4", 23.0, stub_y, ["m4"])
+    via("v3", 23.0, stub_y, ["m3"])
+
+
+cmim(25.0, 28.0, 32.66, 30.9)                # 1.6 pF
 via("v2", 23.0, 30.9)
 CH["r2"]["cz"][1].append(23.0)                              # cz track to the stack
 via("v4", 25.5, 60.0, ["m4"])                               # bottom plate
 via("v3", 25.5, 60.0)
 
 # --- load gate capacitor: top plate pg, bottom plate vdd ------------------------
-XG, YG, WG = 25.0, 66.5, 25.8                # 1 pF
-capg = ly.create_cell("cmim", "SG13_dev", {"w": WG * 1e-6, "l": WG * 1e-6})
-top.insert(db.DCellInstArray(capg.cell_index(), db.DTrans(XG, YG)))
-box("tm1", 22.18, 84.18, XG + 1.5, 85.82)                   # top plate stub
-box("tv1", 22.79, 84.79, 23.21, 85.21)
-box("m5", 22.69, 84.69, 23.31, 85.31)
-via("v4", 23.0, 85.0, ["m4"])
-via("v3", 23.0, 85.0, ["m3"])
+cmim(25.0, 66.5, 25.8, 85.0)                 # 1 pF
 box("m3", 21.45, 84.85, 23.15, 85.15)                       # to the pg trunk
-box("m5", 19.0, 92.5, XG, 94.0)                             # bottom plate to the ring
+box("m5", 19.0, 92.5, 25.0, 94.0)                           # bottom plate to the ring
 via("v4", 19.5, 93.5, ["m4"])
 via("v3", 19.5, 93.5, ["m3"])
 via("v2", 19.5, 93.5, ["m2"])
