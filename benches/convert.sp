@@ -13,7 +13,10 @@ HEAL conversions back to back at 200 kS/s, with refreshes
 .include "$ROOT/benches/codes_convert.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
-.option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
+* reltol 1e-3 let each swap lose some 0.2 fC of the hold capacitor's charge
+* to Newton's current tolerance (0.1 LSB after a half-scale step up at tt);
+* 3e-4 leaves 0.03 LSB, 1e-4 none, at 1.6 times the run time.
+.option method=gear reltol=3e-4 vntol=1e-6 abstol=1e-12
 
 .control
 set wr_singlescale

@@ -11,7 +11,10 @@ HEAL conversion with C2 equal to C1 and 0.5 % below it, side by side
 .include "$ROOT/benches/codes_mismatch.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])
-.option method=gear reltol=1e-3 vntol=1e-6 abstol=1e-12
+* reltol 1e-3 let each swap lose some 0.2 fC of the hold capacitor's charge
+* to Newton's current tolerance (0.1 LSB after a half-scale step up at tt);
+* 3e-4 leaves 0.03 LSB, 1e-4 none, at 1.6 times the run time.
+.option method=gear reltol=3e-4 vntol=1e-6 abstol=1e-12
 
 * --- second DAC, C2 = 0.995 C1 -------------------------------------------------
 * Same enables, its own references, so that the two DACs do not load

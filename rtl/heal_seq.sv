@@ -144,12 +144,13 @@ module heal_seq (
     word[HA +: 4] = sel ? new_hold : old_hold;
     word[HB +: 4] = sel ? old_hold : new_hold;
 
-    // Cr samples the hold stage's Vcm through the swap phase, as the hold
-    // capacitor changes, and floats while OUT is held, so that both OTA2
+    // Cr samples the hold stage's Vcm from the swap to the middle of the
+    // first valid phase, and floats while OUT is held, so that both OTA2
     // inputs droop alike. Freezing it while OTA2 still settled from the
-    // swap left 0.7 LSB of history at ss, and sampling it before the swap
-    // let the old capacitor's droop through to OUT.
-    word[HR] = !converting || phase == SWAP;
+    // swap kept part of the step: 0.7 LSB of history at ss frozen 50 ns
+    // after the swap, some 0.1 LSB frozen at 100 ns. Sampling it before the
+    // swap let the old capacitor's droop through to OUT.
+    word[HR] = !converting || phase == SWAP || (phase == VALID && !half);
 
     return word;
   endfunction

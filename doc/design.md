@@ -136,10 +136,15 @@ and switches lost 27 LSB at ff_1v32_105 (``doc/notes/top-excursion.md``).
 
 OTA2 refers OUT to vcmh, a Vcm feed of the hold stage alone, which the
 core's charge dumps do not reach. It takes vcmh through a 3 pF reference
-capacitor Cr, sampled through the swap phase and floating while OUT is
-held. Cr must freeze only once OTA2 has settled from the swap (frozen at
-46.1, it kept 0.7 LSB of the step at ss_1v08_m20), and must not be sampled
-before the swap, which would pass the old capacitor's droop to OUT.
+capacitor Cr, sampled from the swap to the middle of the first valid
+phase (46.0 to 47.1) and floating while OUT is held. Cr must freeze only
+once OTA2 has settled from the swap: frozen at 46.1 it kept 0.7 LSB of the
+step at ss_1v08_m20, and frozen at 47.0, after the OUT band limit slowed
+OTA2's tail, 30 uV of a full-scale step at ss and 10 uV at tt
+(``doc/notes/history-regression.md``). It must not be sampled before the
+swap, which would pass the old capacitor's droop to OUT. Its freeze at
+47.1 falls while valid is high; it moves OUT by the same few uV at every
+conversion, inside the ripple figure.
 Cr's top carries the same devices as a hold capacitor's top (a sampling
 switch with its dummy and an always-on 1 um device in place of the X2
 switch), so the gate currents that discharge the hold capacitor at 105 C
