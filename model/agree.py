@@ -8,6 +8,8 @@
 The block benches of this corner give the model its parameters; the whole
 circuit then converts 0, 1023 and the worst code (benches/agree.sp). Both
 errors are taken against the line through their own codes 0 and 1023.
+The model's values are refreshes; the hold stage's memory of the two steps
+of that sequence comes from the hold stage alone (benches/hold_step.sp).
 """
 
 import os
@@ -36,8 +38,16 @@ def endpoint_error(finals, code):
     return (value - zero - step * code) / step
 
 
-def model_error(p, code):
-    return endpoint_error({c: convert(c, p) for c in (0, FULL, code)}, code)
+def model_error(p, code, hold_up=0.0, hold_down=0.0):
+    """The model's error of `code` in the agreement's sequence 0, 1023, code.
+
+    hold_up and hold_down (V): the hold stage's memory of the step into
+    1023 from 0 and into `code` from 1023, each a fresh value against its
+    refresh (benches/hold_step.sp); the charge model's values are refreshes.
+    """
+    finals = {0: convert(0, p), FULL: convert(FULL, p) + hold_up,
+              code: convert(code, p) + hold_down}
+    return endpoint_error(finals, code)
 
 
 def transistor_error(table, code):
@@ -51,14 +61,20 @@ def main():
     try:
         header, netlist = corner_files()
         measured = blocks.measure(workdir, header, netlist)
+        hold = run_deck("hold_step", blocks.bench_body("benches/hold_step.sp"), workdir,
+                        header, netlist, expect=["hold_up_v", "hold_down_v"])
+        measured["hold_up"], measured["hold_down"] = hold["hold_up_v"], hold["hold_down_v"]
         blocks.save(measured, workdir / "params.json")
-        predicted = model_error(params_from_blocks(measured), code)
+        predicted = model_error(params_from_blocks(measured), code,
+                                hold["hold_up_v"], hold["hold_down_v"])
         run_deck("agree", blocks.bench_body("benches/agree.sp"), workdir, header, netlist)
         simulated = transistor_error(read_table(workdir / "agree.txt"), code)
     except (SpiceError, MeasureError, ValueError, KeyError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
     print(f"code = {code}")
+    print(f"hold_up_uv = {hold['hold_up_v'] * 1e6:.6g}")
+    print(f"hold_down_uv = {hold['hold_down_v'] * 1e6:.6g}")
     print(f"model_err_lsb = {predicted:.6g}")
     print(f"transistor_err_lsb = {simulated:.6g}")
     print(f"delta_lsb = {abs(predicted - simulated):.6g}")

@@ -8,9 +8,9 @@ import pytest
 
 from heal.measure import MeasureError
 from model import blocks
-from model.agree import endpoint_error
+from model.agree import endpoint_error, model_error
 from model.bench import FIXED_CODES, params_from_blocks, worst_code
-from model.charge import LSB, inl_dnl, transfer_curve
+from model.charge import LSB, Params, inl_dnl, transfer_curve
 from model.spectrum import sfdr_db, sine_codes
 from model.spice import SpiceError, parse_figures
 from model.worst_code import pick, render
@@ -121,6 +121,33 @@ def test_endpoint_error_known_answer():
         endpoint_error({0: 0.3, 1023: 0.8}, 575)
     with pytest.raises(MeasureError):
         endpoint_error({0: 0.8, 1023: 0.3, 575: 0.5}, 575)
+
+
+def test_hold_memory_moves_the_agreement_error():
+    # 1023 held one LSB low after 0 tilts the endpoint line: code 575 then
+    # reads 575/1023 LSB high; the worst code held one LSB high after 1023
+    # reads one LSB high. Opposite signs give opposite shifts.
+    p = Params()
+    base = model_error(p, 575)
+    lsb = LSB
+    assert model_error(p, 575, hold_up=-lsb) - base == pytest.approx(575 / 1022, abs=0.01)
+    assert model_error(p, 575, hold_up=+lsb) - base == pytest.approx(-575 / 1024, abs=0.01)
+    assert model_error(p, 575, hold_down=+lsb) - base == pytest.approx(1.0, abs=0.01)
+    assert model_error(p, 575, hold_down=-lsb) - base == pytest.approx(-1.0, abs=0.01)
+
+
+def test_hold_step_figures_must_be_printed(tmp_path, monkeypatch):
+    # the hold-step deck's two figures are required; a run without them fails
+    from model import spice
+
+    class Done:
+        returncode, stdout, stderr = 0, "fig hold_up_v = -2e-4\n", ""
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: Done())
+    with pytest.raises(SpiceError):
+        spice.run_deck("hold_step", "", tmp_path, "h", "n", expect=["hold_up_v", "hold_down_v"])
+    Done.stdout = "fig hold_up_v = -2e-4\nfig hold_down_v = 1.5e-5\n"
+    figures = spice.run_deck("hold_step", "", tmp_path, "h", "n", expect=["hold_up_v", "hold_down_v"])
+    assert figures == {"hold_up_v": -2e-4, "hold_down_v": 1.5e-5}
 
 
 def test_sfdr_of_a_known_spur():
