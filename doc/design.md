@@ -175,6 +175,7 @@ extracted.
 | holder leakage | `benches/leak.sp` | charge a holder gains while it floats, 150 ns a slot, at its level |
 | capacitor mismatch | none: the kit's 1 %/sqrt(area) for each 750 fF unit | 4, 4 and 8 units drawn for C1, C2, C3 from the run's seed, 20 draws |
 | noise | `.noise` of OTA1 in transfer and O2, OTA2 in hold | an estimate with kT/C of every sampling event (`model/noise.py`) |
+| hold stage's memory of a step | `benches/hold_step.sp`: heal_th alone, 1023 after 0 and the fifth code after 1023, each against its refresh | in `agree` only: the model's values are refreshes, the agreement's sequence has these two steps |
 
 The transfer fixture reads T's level just before its transfer, since its
 reference phase does not charge C1 fully at the lower test references, and
@@ -187,3 +188,6 @@ the model's at that corner. The fifth code is the model's worst over the
 three corners, written by `make worst-code` into `model/acceptance.py`.
 The transistors show about 0.2 LSB a 1-bit at tt that none of the block
 terms above gives (`doc/notes/model-bit-event.md`); the model misses it.
+At ff_1v32_105 the step into 1023 from 0 leaves the held 1023 208 uV below
+its refresh (`doc/notes/history-regression.md`), which tilts the endpoint
+line of both the transistors and, since the hold-step term, the model.

@@ -23,3 +23,12 @@ lower, so the figure depends on the fixture and not on the circuit.
 transfer fixture, read off the settled line of each copy. The per-bit
 term that the transistors show (about 0.2 LSB a bit at tt from the fifth
 code) stays unexplained, and `model_agreement` is judged with it missing.
+
+**Later.** At ff_1v32_105 0.23 LSB of the difference was the hold
+stage's memory of the agreement's full-scale step into 1023
+(`history-regression.md`), which tilts the transistors' endpoint line.
+With that term measured by `benches/hold_step.sp` and added to the
+model's endpoints, `agree` at 575 gives 0.278, 0.179 and 0.289 LSB at tt,
+ss_1v08_m20 and ff_1v32_105 (`signoff sim signoff/heal.toml agree`,
+commit e4899b1): met, with little margin. The per-bit term at tt is still
+unexplained.
