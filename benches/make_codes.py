@@ -23,8 +23,11 @@ FIRST = 0.35e-6             # first conversion's reference phase
 PERIOD = 5e-6               # 50 phases at 10 MHz
 EDGE = 1e-9
 
-# 512 follows 0 and later 1023, which gives the held output's history.
-CONVERT = (0, 0, 512, 512, 1023, 1023, 512, 511, 511, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
+# 512 follows 0 and later 1023, which gives the held output's history;
+# 0, 512, 1023 and the worst code are refreshed once. 511 follows 512 for
+# the mid-scale step and is not refreshed: at reltol 3e-4 a run costs 1.3
+# times as much, and one conversion less keeps CI inside its time.
+CONVERT = (0, 0, 512, 512, 1023, 1023, 512, 511, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
 MISMATCH = (0, 512, 511, 1023, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
 # Endpoints and one-bit codes, each after another code; the repeated 512
 # only closes the window of the one before it.

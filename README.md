@@ -116,15 +116,16 @@ of the hold stage is in [doc/design.md](doc/design.md), section 6.
 The fifth code of `convert`, `mismatch` and `agree` is the model's worst
 over the three corners. `make worst-code` runs the `model` bench at each
 corner, and `model/worst_code.py` writes `model/acceptance.py` from the
-block parameters that the bench saved (run at commit 4cc39d8, whose OTA
-was the one before the noise changes of f4b68c7; not run again since).
-The model's worst codes, with nominal capacitors, are listed below.
+block parameters that the bench saved (run at commit 05488e6, with the
+OTA of f4b68c7). The model's worst codes, with nominal capacitors, are
+listed below; 575 replaced 543, which the same command gave with the OTA
+before f4b68c7.
 
 | corner | model's worst code | its error (LSB) |
 |---|---|---|
-| tt | 767 | +0.02 |
-| ss_1v08_m20 | 510 | +0.14 |
-| ff_1v32_105 | 543 | +0.18 |
+| tt | 767 | +0.03 |
+| ss_1v08_m20 | 510 | +0.10 |
+| ff_1v32_105 | 575 | +0.17 |
 
 The transistor superposition stays as a check of the model's choice. The
 ten one-bit codes with 0 and 1023 were converted in one transient at each
@@ -137,14 +138,17 @@ corner and summed (`make worst-code-runs`, runs of commit 10ed255 with
 | ss_1v08_m20 | 769 | +0.59 | 0.59 | 0.61 |
 | ff_1v32_105 | 575 | +0.67 | 0.67 | 0.70 |
 
-The two disagree. The transistors show a charge of about 0.2 LSB for every
-1-bit at tt that no block term of the model gives, so the model finds
-its errors smaller and elsewhere (`doc/notes/model-bit-event.md`). The aim
-of every code within 0.5 LSB on the transistors is not reached at ss and
-ff. At ss the MSB weighs 0.41 LSB too much; at ff the lower bits are heavy
-and bits 7 and 8 light. Both are listed in `signoff/pending`. The model
-and its block benches are described in [doc/design.md](doc/design.md),
-section 7.
+The model's choice, 575, is also the superposition's worst code at ff.
+The transistors show a charge of about 0.2 LSB for every 1-bit at tt
+that no block term of the model gives, so at tt and ss the model finds
+its errors smaller and elsewhere (`doc/notes/model-bit-event.md`). The
+agreement at 575 is met at all three corners since the model takes the
+hold stage's memory of the `agree` sequence's full-scale step
+(`benches/hold_step.sp`), but with little margin. The aim of every code
+within 0.5 LSB on the transistors is not reached at ss and ff. At ss the
+MSB weighs 0.41 LSB too much; at ff the lower bits are heavy and bits 7
+and 8 light. Both are listed in `signoff/pending`. The model and its
+block benches are described in [doc/design.md](doc/design.md), section 7.
 
 ## 2.3 Drawn blocks
 
