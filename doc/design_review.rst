@@ -225,10 +225,14 @@ words as in section 1.
      - Code 1023 read 0.39 LSB apart after 0 and after 511.
      - medium
      - As V5; the reference capacitor freezes only once OTA2 has settled
-       from the swap (0.7 LSB of history at ss when it froze earlier).
+       from the swap (0.7 LSB of history at ss when it froze 50 ns after
+       it; since 05488e6 it freezes 150 ns after it). The conversion
+       benches run at reltol 3e-4, since at 1e-3 the swap's charge error
+       read as 0.11 LSB of history (``doc/notes/history-regression.md``).
      - ``convert`` converts 512 after 0 and after 1023 and prints
-       ``history_lsb``; project row ``history``: 0.014 to 0.074 LSB
-       (shown; 0.115 LSB at tt with one of three mismatch seeds).
+       ``history_lsb``; project row ``history``: 0.010, 0.017 and 0.022 LSB at tt,
+       ss_1v08_m20 and ff_1v32_105 (shown, CI of 8d3e3f3). A full-scale
+       step up at ff still leaves 0.43 LSB (hold stage alone; listed).
    * - V7
      - Codes other than the five reached three times their error (a
        negative mid-code bow at ss).

@@ -45,36 +45,38 @@ switches and capacitors extracted (capacitance only) and the OTAs, drivers
 and hold stage as schematics. Model figures come from the `model` bench,
 whose block parameters are simulated at the same corner. Unless a row
 says otherwise they come from one whole `.ci/run` on a fresh clone of
-commit b3e2f64 with an empty HOME (8 cores, 31.0 minutes, 178
-CPU-minutes, so about 90 minutes on 2 cores). That run ended SIGNOFF
-FAIL on `signoff/heal.toml` because the history row, met before, was
-missed at tt; it is now listed in `signoff/pending` as a regression.
+commit 8d3e3f3 with an empty HOME (8 cores, 47.6 minutes, 298
+CPU-minutes; at that rate about 150 minutes on 2 cores, over CI's
+120-minute limit, which is listed in `signoff/pending` as `ci_time`).
+That run ended
+SIGNOFF OPEN on `signoff/heal.toml`, with the faults check passing, and
+SIGNOFF PASS on the three drawn blocks' configurations.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.23 | 0.49 | 0.47 | <= 1.0 | met |
-| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.20-0.27 | 0.44-0.53 | 0.34-0.58 | <= 1.0 | met |
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.29 | 0.42 | 0.50 | <= 1.0 | met |
+| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.29-0.33 | 0.42-0.47 | 0.49-0.58 | <= 1.0 | met |
 | conversion_time | `convert.t_conv_us` (us), through a refresh | 4.68 | 4.69 | 4.68 | <= 5.0 | met |
 | power | `convert.power_mw` (mW), 200 kS/s | 0.82 | - | - | <= 1.2 | met |
-| raw_offset | `convert.raw_offset_lsb` (LSB) | -37.7 | -16.0 | -70.2 | reported | |
-| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.58 | -2.29 | -1.37 | reported | |
-| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0034 | - | - | <= 0.25 | met |
+| raw_offset | `convert.raw_offset_lsb` (LSB) | -37.7 | -16.1 | -70.2 | reported | |
+| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.68 | -2.33 | -1.39 | reported | |
+| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0035 | - | - | <= 0.25 | met |
 | pm_dac_ota | `stability.pm_dac_deg` (deg) | 74.1 | 81.6 | 67.6 | >= 60 | met, six configurations with `heal_sw` and `heal_th` themselves |
 | pm_hold_ota | `stability.pm_hold_deg` (deg) | 74.5 | 77.9 | 67.0 | >= 60 | met |
 | inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.05-0.24 | 0.09-0.24 | 0.19-0.25 | <= 1.0 | met, model |
 | dnl | `model.dnl_lsb`, the same (LSB) | 0.07-0.32 | 0.07-0.31 | 0.15-0.47 | <= 0.5 | met, model |
 | noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 541 | 499 | 574 | <= 240 | missed (pending) |
 | sfdr | `model.sfdr_db` (dB) | 82.1 | 82.1 | 82.0 | >= 70, stretch | met, model |
-| model_agreement | `agree.delta_lsb` at code 543 (LSB) | 0.34 | 0.34 | 0.52 | <= 0.3 | missed (pending) |
+| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.28 | 0.18 | 0.29 | <= 0.3 | met, with the hold-step term (`benches/hold_step.sp`) |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
-| flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 28.1, 0.11 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
-| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.09 | 0.13 | 0.12 | <= 0.5 | met |
-| history (project) | `convert.history_lsb` (LSB) | 0.110 | 0.050 | 0.018 | <= 0.1 | missed at tt since f4b68c7 (pending) |
-| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 4.4 | 9.9 | 11.2 | <= 30 | met |
-| refresh_glitch (project) | `convert.refresh_glitch_mv` (mV) | 0.91 | 0.99 | 1.51 | <= 15 | met; aim 1 mV |
+| flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 28.2, 0.10 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
+| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.09 | 0.12 | 0.13 | <= 0.5 | met |
+| history (project) | `convert.history_lsb` (LSB) | 0.010 | 0.017 | 0.022 | <= 0.1 | met; missed at tt from f4b68c7 until 05488e6 |
+| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 4.2 | 9.8 | 10.9 | <= 30 | met |
+| refresh_glitch (project) | `convert.refresh_glitch_mv` (mV) | 0.90 | 0.98 | 1.50 | <= 15 | met; aim 1 mV |
 | share_residue (project) | `inject.tv_left_fc` (fC) | 0.002 | 0.002 | 0.009 | <= 0.02 | met |
 | top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.005 | 0.001 | 0.013 | <= 0.03 | met |
-| holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.004 | 0.0002 | 0.314 | <= 0.3 | missed at ff (pending) |
+| holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0038 | 0.0002 | 0.3140 | <= 0.3 | missed at ff (pending) |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures
@@ -85,8 +87,8 @@ run (the 0-bit slot that skips X by `logic_bench`, the short driver delay
 by `bbm_gap`, the slow driver by the model's `dnl`, 1.09 LSB at ss), and
 the layout fault of `signoff/heal_sw.toml` by its `plate_match` row.
 
-The glitch areas are 88, 169 and 184 mV ns at tt, ss and ff over all
-swaps, and 7, 11 and 16 mV ns at a refresh. Since f4b68c7 OUT leaves the
+The glitch areas are 86, 167 and 183 mV ns at tt, ss and ff over all
+swaps, and 9, 11 and 18 mV ns at a refresh. Since f4b68c7 OUT leaves the
 hold stage through 1.4 kohm into 3 pF, a band limit against OTA2's noise,
 which also smooths the swap: the refresh glitch fell from 11 to 13 mV to
 about 1 mV, and the steps now take a few ns longer to arrive.
@@ -95,9 +97,12 @@ about 1 mV, and the steps now take a few ns longer to arrive.
 
 The plot is the typical `convert` run of that CI run; `make convert`
 runs the main job at typical and makes it again in `build/`. The code
-list is 0, 0, 512, 512, 1023, 1023, 512, 511, 511, 543, 543: every code
-is refreshed once, 512 follows both 0 and 1023, and 543 is the model's
-worst code of section 2.2.
+list is 0, 0, 512, 512, 1023, 1023, 512, 511, 575, 575: every code but
+511 is refreshed once, 512 follows both 0 and 1023, 511 follows 512, and
+575 is the model's worst code of section 2.2. The benches run at reltol
+3e-4: at 1e-3 each swap lost about 0.2 fC of the fresh hold capacitor's
+charge to Newton's tolerance, which read as 0.11 LSB of history at tt
+(`doc/notes/history-regression.md`).
 
 ## 2.1 Held output
 
@@ -110,6 +115,16 @@ f4b68c7; not run again since). In the whole circuit the ripple was 0.25
 to 0.43 LSB before that band limit, mostly a spike of about 0.1 mV for
 1 ns at valid's rise, and is 0.09 to 0.13 LSB with it. The design
 of the hold stage is in [doc/design.md](doc/design.md), section 6.
+
+The hold stage alone at reltol 1e-4 (scratch runs of `benches/hold.sp`
+with 0, 1023 and 512 stepped in turn, commit 05488e6's sequencer, this
+session) holds 1023 after 512, a half-scale step up, within 7 uV of its
+refresh at tt, ss_1v08_m20 and ff_1v32_105, and 0 after 1023, a
+full-scale step down, within 17 uV. A full-scale step up at ff_1v32_105 leaves
+the held 1023 208 uV (0.43 LSB) below its refresh: X2 and the fresh top
+dip to -0.11 V and the off top switches conduct. It is listed in
+`signoff/pending` (`full_step_history`); `agree` takes it into the
+model through `benches/hold_step.sp`.
 
 ## 2.2 Worst code and the model
 
@@ -196,22 +211,26 @@ ends 1 ns before valid falls, since both come from the same clock edge.
 
 ## 2.5 Run time
 
-One `convert` run (55 us, eleven conversions) takes 9.6 to 10.7
-CPU-minutes on one ngspice thread (`signoff run` of 4fc3f73, the same
-circuit but for the switch layout's dummy pad), against the plan's 6.
-The 25.5 us run of the first circuit took 12.6; the six-device driver cut
-the time a simulated microsecond from 29 s to 7.8 s on the schematic, and
-the extracted switches' 82 finger devices added about 40 %. The whole
-`.ci/run` of 346872e took 24.9 minutes on 8 cores (149 CPU-minutes);
-that of b3e2f64, with the model, agree and flow benches and a third
-fault, took 31.0 minutes (178 CPU-minutes, about 90 minutes on 2 cores).
+One `convert` run (50 us, ten conversions, reltol 3e-4) took 12.2 to
+16.3 minutes of one ngspice thread in the CI run of 8d3e3f3, twelve runs
+side by side on 8 cores, against the plan's 6 CPU-minutes. Before
+05488e6 (55 us, eleven conversions, reltol 1e-3) a run took 9.6 to 10.7
+CPU-minutes; reltol 3e-4 costs 1.3 times as much on its own (scratch runs
+of 40 us at tt, two side by side), and the conversion dropped from the
+list pays back about a tenth. The 25.5 us run of the first circuit took
+12.6; the six-device driver cut the time a simulated microsecond from
+29 s to 7.8 s on the schematic, and the extracted switches' 82 finger
+devices added about 40 %. The whole `.ci/run` of b3e2f64 took 31.0
+minutes on 8 cores (178 CPU-minutes); that of 8d3e3f3 took 47.6
+minutes (298 CPU-minutes).
 
 ## 2.6 Release
 
 `signoff run signoff/heal.toml --release` was started on commit bae1130
 and stopped by hand after 60 seconds, with only the lock check done, for
-lack of time in that session; it has not run to its end. It cannot pass
-while `signoff/pending` holds rows: eleven stand there now.
+lack of time in that session. It has not been run to its end since: the
+session of 8d3e3f3 spent its time on CI. It cannot pass while
+`signoff/pending` holds rows: eleven stand there now.
 
 ## 2.7 Design review
 
