@@ -6,7 +6,7 @@
 
 .subckt heal_dac out vr vcm vcmh ib1 ib2
 + rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v
-+ hav hax hai hao hbv hbx hbi hbo hr
++ hav hax hai hao hbv hbx hbi hbo hr cs cx wo wi
 + vdd vss
 
 * --- DAC core -----------------------------------------------------------------
@@ -32,9 +32,11 @@ xdb1o   b1o  g_b1o  gb_b1o  vdd vss  heal_drv
 xdb2o   b2o  g_b2o  gb_b2o  vdd vss  heal_drv
 xdb3o   b3o  g_b3o  gb_b3o  vdd vss  heal_drv
 xdb3v   b3v  g_b3v  gb_b3v  vdd vss  heal_drv
+xdcs    cs   g_cs   gb_cs   vdd vss  heal_drv
+xdcx    cx   g_cx   gb_cx   vdd vss  heal_drv
 
 * --- track-and-hold -----------------------------------------------------------
-xth    out1 out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo hr vdd vss  heal_th
+xth    out1 out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo hr wo wi vdd vss  heal_th
 
 * --- estimated wiring between blocks -------------------------------------------
 cwout1 out1 vss  40f

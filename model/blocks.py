@@ -85,9 +85,6 @@ def ota_gain_table(figures):
 # ---------------------------------------------------------------------------
 # transfer through the core
 # ---------------------------------------------------------------------------
-CORE_ENABLES = ("rst", "t1v", "t2v", "t1x", "t2x", "tj", "b1r", "b2r", "b1v",
-                "b2v", "b1o", "b2o", "b3o", "b3v")
-HOLD_ENABLES = ("hav", "hax", "hai", "hao", "hbv", "hbx", "hbi", "hbo", "hr")
 
 
 def transfer_schedule():
@@ -145,7 +142,7 @@ def transfer_body(levels=TRANSFER_LEVELS):
     ]
     steps = transfer_schedule()
     ports = []
-    for enable in CORE_ENABLES + HOLD_ENABLES:
+    for enable in sequence.ENABLES:            # heal_dac's port order
         lines.append(f"v{enable} {enable}s 0 {pwl(steps, enable, marks['end'])}")
         lines.append(f"r{enable} {enable}s {enable} 100")
         ports.append(enable)

@@ -10,7 +10,7 @@ exactly this set, and the model walks the same table.
 """
 
 # ---------------------------------------------------------------------------
-# Enable bits, in the order of heal_seq's en[22:0]
+# Enable bits, in the order of heal_seq's en[26:0]
 # ---------------------------------------------------------------------------
 ENABLES = (
     "rst",                                  # X to OUT1: C3 shorted, OTA1 follower
@@ -24,6 +24,8 @@ ENABLES = (
     "hav", "hax", "hai", "hao",             # Cha top Vcm / X2, bottom IN / OUT
     "hbv", "hbx", "hbi", "hbo",             # Chb likewise
     "hr",                                   # Cr top to the hold stage's Vcm
+    "cs", "cx",                             # OTA1 chopper straight / crossed
+    "wo", "wi",                             # bypass of the OUT and the tracking input band limits
 )
 BIT = {name: index for index, name in enumerate(ENABLES)}
 
@@ -40,6 +42,14 @@ FREEZE = 45                 # tracking top frozen
 SWAP = 46                   # the fresh hold capacitor takes over OUT
 BUSY_PHASES = 47            # phases 0..46 belong to the conversion
 VALID_PHASE = 47            # OUT holds the new value from here on
+
+# OTA1's chopper is crossed from the share of pass-2 slot 3 until the core
+# is idle again, so that the offset weights of the conversion sum to about
+# zero: +1 for RE, pass 1 and pass-2 slots 1-2, -1 for slots 3-10 and O2.
+CROSS_FROM = (BASE2 + 4, 1)     # pass-2 slot 3, quarter 2 (share)
+CROSS_UNTIL = (VALID_PHASE, 1)  # back to straight in the idle phase after the swap
+TRACK_FAST = (O1, O2[0])        # tracking input bypass closed; OUT1 filtered from O2's second phase
+BAND_FAST = (FREEZE, SWAP, VALID_PHASE)   # OUT band limit bypassed around the swap
 
 # Idle also closes t1x and t2x, so the middle nodes of their stacks sit at
 # X's level before the first conversion after reset.
@@ -97,7 +107,17 @@ def _core_pass(pass_number, phase_in_pass, half, code):
     return on
 
 
+def _chop(phase, half):
+    """OTA1's chopper: cx from pass-2 slot 3's share to the idle phase's second half."""
+    crossed = CROSS_FROM <= (phase, half) < CROSS_UNTIL
+    return {"cx"} if crossed else {"cs"}
+
+
 def _core(phase, half, code):
+    return _core_switches(phase, half, code) | _chop(phase, half)
+
+
+def _core_switches(phase, half, code):
     if phase == RE1 or BASE1 <= phase < RE2:
         return _core_pass(1, phase - RE1, half, code)
     if phase == RE2 or BASE2 <= phase < O1:
@@ -112,7 +132,15 @@ def _core(phase, half, code):
 
 
 def _hold(phase, half, sel):
-    """Track-and-hold switches; sel = 0 while Cha holds OUT.
+    """Hold-stage switches, with the bypasses of the two band limits."""
+    fast = {"wi"} if phase in TRACK_FAST else set()
+    if phase in BAND_FAST:
+        fast.add("wo")
+    return _hold_switches(phase, half, sel) | fast
+
+
+def _hold_switches(phase, half, sel):
+    """Track-and-hold capacitor switches; sel = 0 while Cha holds OUT.
 
     The tracking capacitor's top freezes a phase before the swap. At the
     swap its bottom moves from IN to OUT and its top joins X2 together,
@@ -152,12 +180,12 @@ def enables(phase, half, code, sel, converting=True):
     if not converting:
         old = "a" if sel == 0 else "b"
         new = "b" if sel == 0 else "a"
-        return frozenset(IDLE_CORE | {f"h{old}x", f"h{old}o", f"h{new}v", "hr"})
+        return frozenset(IDLE_CORE | {"cs", f"h{old}x", f"h{old}o", f"h{new}v", "hr"})
     return frozenset(_core(phase, half, code) | _hold(phase, half, sel))
 
 
 def word(closed):
-    """Pack a set of closed switches into the en[22:0] integer."""
+    """Pack a set of closed switches into the en[26:0] integer."""
     value = 0
     for name in closed:
         value |= 1 << BIT[name]

@@ -18,7 +18,7 @@ module heal_seq (
     input  logic        rst_n,
     input  logic        start,
     input  logic [9:0]  code,
-    output logic [22:0] en,
+    output logic [26:0] en,
     output logic        busy,
     output logic        valid
 );
@@ -38,8 +38,13 @@ module heal_seq (
   localparam int HA  = 14;                // hav hax hai hao
   localparam int HB  = 18;                // hbv hbx hbi hbo
   localparam int HR  = 22;                // Cr to the hold stage's Vcm
+  localparam int CS  = 23;                // OTA1 chopper straight
+  localparam int CX  = 24;                // OTA1 chopper crossed
+  localparam int WO  = 25;                // OUT band-limit bypass
+  localparam int WI  = 26;                // tracking input bypass
 
   localparam logic [5:0] RE2    = 6'd21;
+  localparam logic [5:0] CROSS  = 6'd26;  // pass-2 slot 3
   localparam logic [5:0] O1     = 6'd42;
   localparam logic [5:0] O2     = 6'd43;
   localparam logic [5:0] FREEZE = 6'd45;
@@ -54,27 +59,28 @@ module heal_seq (
   localparam logic [3:0] FROZEN = 4'b0100;
   localparam logic [3:0] LEAVING = 4'b1001;
 
-  localparam logic [22:0] IDLE_WORD =
-      (23'd1 << RST) | (23'd3 << T1V) | (23'd3 << T1X) | (23'd3 << B1V) | (23'd1 << B3O)
-      | (23'(HOLDS) << HA) | (23'(RESETS) << HB) | (23'd1 << HR);
+  localparam logic [26:0] IDLE_WORD =
+      (27'd1 << RST) | (27'd3 << T1V) | (27'd3 << T1X) | (27'd3 << B1V) | (27'd1 << B3O)
+      | (27'(HOLDS) << HA) | (27'(RESETS) << HB) | (27'd1 << HR) | (27'd1 << CS);
+  localparam logic [26:0] CORE_BITS = 27'h0003fff;
 
   // ==========================================================================
   // Closed switches of one half-phase
   // ==========================================================================
   // Capacitors are coded 0 for C1 and 1 for C2, so that T1V + cap is the
   // index of the matching C2 bit.
-  function automatic logic [22:0] enables(
+  function automatic logic [26:0] enables(
       input logic [5:0] phase,
       input logic       half,
       input logic [9:0] bits,
       input logic       sel,
       input logic       converting);
-    logic [22:0] word;
+    logic [26:0] word;
     logic [3:0]  old_hold, new_hold;
     logic [4:0]  step;
     logic [3:0]  slot;                    // slot - 1
     logic [1:0]  quarter;                 // quarter - 1
-    logic        cap_a, cap_b, transfer, emptied, bit_one;
+    logic        cap_a, cap_b, transfer, emptied, bit_one, crossed;
 
     word = '0;
 
@@ -82,7 +88,7 @@ module heal_seq (
     // The core keeps O2 through the swap: its move to idle dumps charge
     // into Vcm, which the old hold capacitor's top meets in the swap.
     if (!converting || phase > SWAP) begin
-      word = IDLE_WORD & 23'h003fff;
+      word = IDLE_WORD & CORE_BITS;
     end else if (phase == O1) begin
       word[T1V] = 1'b1;  word[T1V + 1] = 1'b1;
       word[B1V] = 1'b1;  word[B1V + 1] = 1'b1;
@@ -125,6 +131,15 @@ module heal_seq (
       end
     end
 
+    // --- OTA1 chopper ---------------------------------------------------------
+    // Crossed from the share of pass-2 slot 3, while X holds C3 alone, to
+    // the idle phase after the swap, so that OTA1's offset enters the
+    // conversion with weights that sum to about zero.
+    crossed = converting && ((phase == CROSS && half) || (phase > CROSS && phase < VALID)
+                             || (phase == VALID && !half));
+    word[CS] = !crossed;
+    word[CX] = crossed;
+
     // --- track-and-hold -------------------------------------------------------
     // The old capacitor holds OUT until the swap. The new one's top freezes
     // a phase earlier; at the swap its bottom meets OUT and its top X2,
@@ -151,6 +166,13 @@ module heal_seq (
     // after the swap, some 0.1 LSB frozen at 100 ns. Sampling it before the
     // swap let the old capacitor's droop through to OUT.
     word[HR] = !converting || phase == SWAP || (phase == VALID && !half);
+
+    // The tracking capacitor sees OUT1 through the input band limit alone
+    // for O2's last phase, and OUT sees OTA2 through its band limit alone
+    // from the second valid phase to the next freeze: each bypass is closed
+    // only while its signal moves.
+    word[WI] = converting && (phase == O1 || phase == O2);
+    word[WO] = converting && (phase >= FREEZE && phase <= VALID);
 
     return word;
   endfunction
@@ -223,7 +245,7 @@ module heal_seq (
   // ==========================================================================
   // Enables, dual-edge register
   // ==========================================================================
-  logic [22:0] en_rise, en_fall;
+  logic [26:0] en_rise, en_fall;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) en_rise <= IDLE_WORD;

@@ -114,7 +114,7 @@ def write(path=DEFAULT, halves=HALVES):
     lines = [f"heal_seq_vectors {len(rows)}"]
     for (rst_n, start, code), (en, busy, valid) in zip(rows, vectors(rows)):
         code_text = "xxx" if code is None else f"{code:03x}"
-        lines.append(f"{rst_n} {start} {code_text} {en:06x} {busy} {valid}")
+        lines.append(f"{rst_n} {start} {code_text} {en:07x} {busy} {valid}")
     lines.append("end")
     path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

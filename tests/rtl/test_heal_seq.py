@@ -58,7 +58,7 @@ def test_every_half_phase_matches_the_model(bench):
 def test_a_wrong_enable_bit_is_caught(bench, tmp_path):
     lines = make_vectors(tmp_path / "good.vec").read_text().splitlines()
     rst_n, start, code, en, busy, valid = lines[1 + 321].split()     # phase 2 of a conversion
-    lines[1 + 321] = " ".join((rst_n, start, code, f"{int(en, 16) ^ (1 << 4):06x}", busy, valid))
+    lines[1 + 321] = " ".join((rst_n, start, code, f"{int(en, 16) ^ (1 << 4):07x}", busy, valid))
     wrong = tmp_path / "wrong.vec"
     wrong.write_text("\n".join(lines) + "\n")
     assert bench(wrong)["failures"] > 0
@@ -96,9 +96,9 @@ FLOPS = ",".join(f"$_DFF{enable}_{edge}N{level}{suffix}_"
                  for edge in "PN" for level in "01")
 STRUCTURE = (
     # each enable is one XOR of two flops, one of them on the falling edge
-    "select -assert-count 23 o:en %ci1 t:$_XOR_ t:$_XNOR_ %u %i",
+    "select -assert-count 27 o:en %ci1 t:$_XOR_ t:$_XNOR_ %u %i",
     "select -assert-none o:en %ci3 o:en %ci1 %d t:* %i t:$_DFF* %d",
-    "select -assert-count 23 o:en %ci3 t:$_DFF_NN0_ %i",
+    "select -assert-count 27 o:en %ci3 t:$_DFF_NN0_ %i",
     "select -assert-none o:busy o:valid %u %ci1 t:* %i t:$_DFF* %d",
     # no path from start or code to an output except through a flop
     f"select -assert-none i:start i:code %u %co*:-{FLOPS} o:* %i",
