@@ -25,7 +25,7 @@ rin    in_s    in  500
 cin    in      0   40f
 
 * --- hold stage and its load ---------------------------------------------------------
-xth    in out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo hr wo wi vdd 0  heal_th
+xth    in out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo hr wi vdd 0  heal_th
 cload  out 0  150f
 
 .control

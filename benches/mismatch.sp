@@ -32,7 +32,7 @@ iib22  ib22    0  10u
 cib22  ib22    0  1p
 xdac2  out2 vr2 vcm2 vcmh2 ib21 ib22
 +      rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v
-+      hav hax hai hao hbv hbx hbi hbo hr cs cx wo wi
++      hav hax hai hao hbv hbx hbi hbo hr cs cx wi
 +      vdd 0  heal_dac
 cload2 out2 0  150f
 

@@ -19,7 +19,6 @@ heal stability: loop gain of OTA1 and OTA2 in each feedback configuration
 *   7 hold    Cha from X2 to OUT, Chb's top at Vcm, its bottom floating
 *   8 swapped as hold, with Chb from OUT to Vcm: the old capacitor in the
 *             swap's first half
-*   9 quiet   as hold, OUT's band-limit bypass open
 * Each runs twice, with its output at 0.3 V and at 0.8 V, and prints its
 * least margin. A 100 Mohm path from X to a level source stands for the
 * charge that reset and the passes left on X; it sets the DC point only
@@ -39,8 +38,7 @@ vvss   vss   0  0
 * --- OTA1 in the core -----------------------------------------------------------
 * Gate levels: 1 closes a switch. gb is the driver's complement.
 .subckt stb_core p x vdd vss rst=0 t1v=0 t2v=0 t1x=0 t2x=0 tj=0 b1r=0 b2r=0
-+ b1v=0 b2v=0 b1o=0 b2o=0 b3o=0 b3v=0 hav=0 hax=0 hai=0 hao=0 hbv=0 hbx=0 hbi=0 hbo=0 hr=1
-+ wo=1 wi=1
++ b1v=0 b2v=0 b1o=0 b2o=0 b3o=0 b3v=0 hav=0 hax=0 hai=0 hao=0 hbv=0 hbx=0 hbi=0 hbo=0 hr=1 wi=1
 vcms   vcms  0    {vcm}
 rcm    vcms  vcm  100
 vcmhs  vcmhs 0    {vcm}
@@ -57,7 +55,7 @@ xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj
 +      g_b1r gb_b1r g_b2r gb_b2r g_b1v g_b2v
 +      g_b1o gb_b1o g_b2o gb_b2o g_b3o gb_b3o g_b3v vdd vss  heal_sw
-xth    out1 out vcm vcmh ib2 ehav ehax ehai ehao ehbv ehbx ehbi ehbo ehr ewo ewi vdd vss  heal_th
+xth    out1 out vcm vcmh ib2 ehav ehax ehai ehao ehbv ehbx ehbi ehbo ehr ewi vdd vss  heal_th
 cload  out   0    150f
 cwout1 out1  vss  40f
 cwx    x     vss  15f
@@ -95,7 +93,6 @@ vehbx  ehbx   0 {hbx*vdd}
 vehbi  ehbi   0 {hbi*vdd}
 vehbo  ehbo   0 {hbo*vdd}
 vehr   ehr    0 {hr*vdd}
-vewo   ewo    0 {wo*vdd}
 vewi   ewi    0 {wi*vdd}
 .ends stb_core
 
@@ -122,7 +119,7 @@ xk6    p6 x6 vdd vss stb_core t1x=1 t2x=1 b1o=1 b2o=1 b3v=1 hav=1 hai=1 hbx=1 hb
 * heal_th's devices, gates tied by DC. Cha holds OUT; Chb's top sits at
 * Vcm with its bottom floating, or (swp = 1) on OUT, as the old capacitor
 * in the swap's first half.
-.subckt stb_hold p x vdd vss swp=0 wo=1
+.subckt stb_hold p x vdd vss swp=0
 vcms   vcms  0    {vcm}
 rcm    vcms  vcm  100
 vcmhs  vcmhs 0    {vcm}
@@ -151,15 +148,9 @@ xnbv  tb on  vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xnbo  bb gp  oh  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpbo  bb gpb oh  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 rbb   bb    vcm  1G
-* heal_th's output band limit, its bypass closed (wo = 1) or open, and wire loads
-vgw   gw    0    {wo*vdd}
-vgwb  gwb   0    {(1-wo)*vdd}
-xrf    oh  out vss  rhigh w=0.5u l=5.1u
-xnwo   oh  gw  no  vss  sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xpwo   oh  gwb no  vdd  sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrfw   no  out vss  rppd w=1u l=2.6u
+* heal_th's output band limit and wire loads
+xrf    oh  out vss  rppd w=1u l=5.3u
 xcf    out vss  cap_cmim w=44.72u l=44.72u
-cwno   no  vss  15f
 cwoh   oh  vss  40f
 cwx2   x   vss  20f
 cwout  out vss  40f
@@ -175,16 +166,13 @@ xk7    p7 x7 vdd vss stb_hold
 vprb8  p8 x8 dc 0 ac 0
 iprb8  0  p8 dc 0 ac 0
 xk8    p8 x8 vdd vss stb_hold swp=1
-vprb9  p9 x9 dc 0 ac 0
-iprb9  0  p9 dc 0 ac 0
-xk9    p9 x9 vdd vss stb_hold wo=0
 
 .control
 set units=degrees
 * --- results plot: pmK stays 1000 until measured, okK 0 on a missing crossover
 setplot new
 set rp = $curplot
-foreach k 1 2 3 4 5 6 7 8 9
+foreach k 1 2 3 4 5 6 7 8
   let pm$k = 1000
   let fc$k = 0
   let ok$k = 1
@@ -195,18 +183,18 @@ foreach lv 0 0.5
   alterparam lvl = $lv
   reset
   op
-  foreach k 1 2 3 4 5 6 7 8 9
+  foreach k 1 2 3 4 5 6 7 8
     alter @vprb{$k}[acmag] = 1
     alter @iprb{$k}[acmag] = 0
   end
   ac dec 40 100k 10g
   set vplot = $curplot
-  foreach k 1 2 3 4 5 6 7 8 9
+  foreach k 1 2 3 4 5 6 7 8
     alter @vprb{$k}[acmag] = 0
     alter @iprb{$k}[acmag] = 1
   end
   ac dec 40 100k 10g
-  foreach k 1 2 3 4 5 6 7 8 9
+  foreach k 1 2 3 4 5 6 7 8
     let tv = -{$vplot}.v(x$k) / {$vplot}.v(p$k)
     let iy = i(vprb$k)
     let ti = iy / (1 - iy)
@@ -233,8 +221,8 @@ end
 
 * --- figures -------------------------------------------------------------------
 setplot $rp
-set names = ( re tr sh o1 o2a o2b th_hold th_swapped th_quiet )
-foreach k 1 2 3 4 5 6 7 8 9
+set names = ( re tr sh o1 o2a o2b th_hold th_swapped )
+foreach k 1 2 3 4 5 6 7 8
   let okk = ok$k & (pm$k lt 1000)
   let pmk = pm$k
   let fck = fc$k
@@ -257,12 +245,10 @@ if ok1 & ok2 & ok3 & ok4 & ok5 & ok6
 else
   echo "stability: pm_dac_deg not printed, a configuration has no crossover"
 end
-if ok7 & ok8 & ok9
+if ok7 & ok8
   let pmth = pm7
-  foreach k 8 9
-    if pm$k < pmth
-      let pmth = pm$k
-    end
+  if pm8 < pmth
+    let pmth = pm8
   end
   echo "pm_hold_deg = $&pmth"
 else

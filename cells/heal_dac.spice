@@ -6,7 +6,7 @@
 
 .subckt heal_dac out vr vcm vcmh ib1 ib2
 + rst t1v t2v t1x t2x tj b1r b2r b1v b2v b1o b2o b3o b3v
-+ hav hax hai hao hbv hbx hbi hbo hr cs cx wo wi
++ hav hax hai hao hbv hbx hbi hbo hr cs cx wi
 + vdd vss
 
 * --- DAC core -----------------------------------------------------------------
@@ -36,7 +36,7 @@ xdcs    cs   g_cs   gb_cs   vdd vss  heal_drv
 xdcx    cx   g_cx   gb_cx   vdd vss  heal_drv
 
 * --- track-and-hold -----------------------------------------------------------
-xth    out1 out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo hr wo wi vdd vss  heal_th
+xth    out1 out vcm vcmh ib2 hav hax hai hao hbv hbx hbi hbo hr wi vdd vss  heal_th
 
 * --- estimated wiring between blocks -------------------------------------------
 cwout1 out1 vss  40f

@@ -13,7 +13,7 @@
 * referred to vcmh, a Vcm feed of the hold stage alone, which the core's
 * charge dumps never reach.
 
-.subckt heal_th in out vcm vcmh ib hav hax hai hao hbv hbx hbi hbo hr wo wi vdd vss
+.subckt heal_th in out vcm vcmh ib hav hax hai hao hbv hbx hbi hbo hr wi vdd vss
 
 * --- OTA2 and its reference capacitor -------------------------------------------
 * At 105 C the gate current of the on X2 switch, of the top's dummy and of
@@ -83,22 +83,12 @@ xpbo  bb gbob oh  vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 
 * --- output band limit ----------------------------------------------------------
 * Above its loop's crossover OTA2's output stage and Miller resistor see
-* only OUT's load, so its noise stays flat to 200 MHz; a band limit
-* outside the loop takes it off OUT. From the freeze through the first
-* valid phase the bypass gives about 1.4 kohm and 3 pF (4 ns), so that OUT
-* follows the swap's step; while OUT holds, it sees OTA2 through 14 kohm
-* (42 ns). The bypass's gates ramp through 200 kohm and 0.1 pF (20 ns),
-* so that its channel charge leaves through OTA2's output rather than
-* onto OUT.
-xrf    oh  out vss  rhigh    w=0.5u l=5.1u                                            ; 14 kohm, quiet
-xnwo   oh  gwr  no  vss      sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xpwo   oh  gwrb no  vdd      sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-xrfw   no  out vss  rppd     w=1u l=2.6u                                              ; 0.7 kohm, with the gate's 0.7
+* only OUT's 0.2 pF, so its noise stayed flat to 200 MHz. 1.4 kohm and
+* 3 pF outside the loop (4 ns) take the hold stage's part of the held
+* output noise from 424 to 197 uV at ff, 105 C, and halve the swap
+* glitch; 8 ns left OUT 0.4 LSB off when valid rose at ss.
+xrf    oh  out vss  rppd w=1u l=5.3u
 xcf    out vss  cap_cmim w=44.72u l=44.72u
-xrgw   gwo  gwr  vss rhigh   w=0.5u l=74u                                             ; 200 kohm
-xcgw   gwr  vss  cap_cmim    w=6.3u l=6.3u                                            ; 60 fF
-xrgwb  gwob gwrb vss rhigh   w=0.5u l=74u
-xcgwb  gwrb vss  cap_cmim    w=6.3u l=6.3u
 
 * --- drivers, break-before-make ------------------------------------------------
 xdav_  hav gav gavb vdd vss  heal_drv
@@ -111,7 +101,6 @@ xdbi_  hbi gbi gbib vdd vss  heal_drv
 xdbo_  hbo gbo gbob vdd vss  heal_drv
 xdr_   hr  grv grvb vdd vss  heal_drv
 xdwi_  wi  gwi gwib vdd vss  heal_drv
-xdwo_  wo  gwo gwob vdd vss  heal_drv
 
 * --- estimated wiring ----------------------------------------------------------
 cwx2   x2  vss  20f
@@ -122,7 +111,6 @@ cwout  out vss  40f
 cwta   ta  vss  10f
 cwtb   tb  vss  10f
 cwvf   vf  vss  15f
-cwno   no  vss  15f
 cwba   ba  vss  25f
 cwbb   bb  vss  25f
 

@@ -267,7 +267,7 @@ def group_rms(frequency, devices, member, low, high):
 # Decks
 # ---------------------------------------------------------------------------
 CORE_ENABLES = sequence.ENABLES[:14]
-HOLD_ENABLES = sequence.ENABLES[14:23] + ("wo", "wi")   # heal_th's port order
+HOLD_ENABLES = sequence.ENABLES[14:23] + ("wi",)       # heal_th's port order
 PROBES = ("x2", "xr", "ta", "tb", "ba", "bb")
 
 # A plate floats when none of its own switches is closed.

@@ -10,7 +10,7 @@ exactly this set, and the model walks the same table.
 """
 
 # ---------------------------------------------------------------------------
-# Enable bits, in the order of heal_seq's en[26:0]
+# Enable bits, in the order of heal_seq's en[25:0]
 # ---------------------------------------------------------------------------
 ENABLES = (
     "rst",                                  # X to OUT1: C3 shorted, OTA1 follower
@@ -25,7 +25,7 @@ ENABLES = (
     "hbv", "hbx", "hbi", "hbo",             # Chb likewise
     "hr",                                   # Cr top to the hold stage's Vcm
     "cs", "cx",                             # OTA1 chopper straight / crossed
-    "wo", "wi",                             # bypass of the OUT and the tracking input band limits
+    "wi",                                   # tracking band-limit bypass
 )
 BIT = {name: index for index, name in enumerate(ENABLES)}
 
@@ -48,8 +48,7 @@ VALID_PHASE = 47            # OUT holds the new value from here on
 # zero: +1 for RE, pass 1 and pass-2 slots 1-2, -1 for slots 3-10 and O2.
 CROSS_FROM = (BASE2 + 4, 1)     # pass-2 slot 3, quarter 2 (share)
 CROSS_UNTIL = (VALID_PHASE, 1)  # back to straight in the idle phase after the swap
-TRACK_FAST = (O1, O2[0])        # tracking input bypass closed; OUT1 filtered from O2's second phase
-BAND_FAST = (FREEZE, SWAP, VALID_PHASE)   # OUT band limit bypassed around the swap
+TRACK_FAST = (O1, O2[0])        # tracking band limit bypassed; OUT1 filtered in O2's second phase
 
 # Idle also closes t1x and t2x, so the middle nodes of their stacks sit at
 # X's level before the first conversion after reset.
@@ -132,10 +131,8 @@ def _core_switches(phase, half, code):
 
 
 def _hold(phase, half, sel):
-    """Hold-stage switches, with the bypasses of the two band limits."""
+    """Hold-stage switches, with the tracking band limit's bypass."""
     fast = {"wi"} if phase in TRACK_FAST else set()
-    if phase in BAND_FAST:
-        fast.add("wo")
     return _hold_switches(phase, half, sel) | fast
 
 
@@ -185,7 +182,7 @@ def enables(phase, half, code, sel, converting=True):
 
 
 def word(closed):
-    """Pack a set of closed switches into the en[26:0] integer."""
+    """Pack a set of closed switches into the en[25:0] integer."""
     value = 0
     for name in closed:
         value |= 1 << BIT[name]

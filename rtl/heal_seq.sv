@@ -18,7 +18,7 @@ module heal_seq (
     input  logic        rst_n,
     input  logic        start,
     input  logic [9:0]  code,
-    output logic [26:0] en,
+    output logic [25:0] en,
     output logic        busy,
     output logic        valid
 );
@@ -40,8 +40,7 @@ module heal_seq (
   localparam int HR  = 22;                // Cr to the hold stage's Vcm
   localparam int CS  = 23;                // OTA1 chopper straight
   localparam int CX  = 24;                // OTA1 chopper crossed
-  localparam int WO  = 25;                // OUT band-limit bypass
-  localparam int WI  = 26;                // tracking input bypass
+  localparam int WI  = 25;                // tracking band-limit bypass
 
   localparam logic [5:0] RE2    = 6'd21;
   localparam logic [5:0] CROSS  = 6'd26;  // pass-2 slot 3
@@ -59,23 +58,23 @@ module heal_seq (
   localparam logic [3:0] FROZEN = 4'b0100;
   localparam logic [3:0] LEAVING = 4'b1001;
 
-  localparam logic [26:0] IDLE_WORD =
-      (27'd1 << RST) | (27'd3 << T1V) | (27'd3 << T1X) | (27'd3 << B1V) | (27'd1 << B3O)
-      | (27'(HOLDS) << HA) | (27'(RESETS) << HB) | (27'd1 << HR) | (27'd1 << CS);
-  localparam logic [26:0] CORE_BITS = 27'h0003fff;
+  localparam logic [25:0] IDLE_WORD =
+      (26'd1 << RST) | (26'd3 << T1V) | (26'd3 << T1X) | (26'd3 << B1V) | (26'd1 << B3O)
+      | (26'(HOLDS) << HA) | (26'(RESETS) << HB) | (26'd1 << HR) | (26'd1 << CS);
+  localparam logic [25:0] CORE_BITS = 26'h0003fff;
 
   // ==========================================================================
   // Closed switches of one half-phase
   // ==========================================================================
   // Capacitors are coded 0 for C1 and 1 for C2, so that T1V + cap is the
   // index of the matching C2 bit.
-  function automatic logic [26:0] enables(
+  function automatic logic [25:0] enables(
       input logic [5:0] phase,
       input logic       half,
       input logic [9:0] bits,
       input logic       sel,
       input logic       converting);
-    logic [26:0] word;
+    logic [25:0] word;
     logic [3:0]  old_hold, new_hold;
     logic [4:0]  step;
     logic [3:0]  slot;                    // slot - 1
@@ -167,12 +166,9 @@ module heal_seq (
     // swap let the old capacitor's droop through to OUT.
     word[HR] = !converting || phase == SWAP || (phase == VALID && !half);
 
-    // The tracking capacitor sees OUT1 through the input band limit alone
-    // for O2's last phase, and OUT sees OTA2 through its band limit alone
-    // from the second valid phase to the next freeze: each bypass is closed
-    // only while its signal moves.
+    // The tracking capacitor follows OUT1's steps through the bypass and
+    // sees it through the band limit alone for O2's last phase.
     word[WI] = converting && (phase == O1 || phase == O2);
-    word[WO] = converting && (phase >= FREEZE && phase <= VALID);
 
     return word;
   endfunction
@@ -245,7 +241,7 @@ module heal_seq (
   // ==========================================================================
   // Enables, dual-edge register
   // ==========================================================================
-  logic [26:0] en_rise, en_fall;
+  logic [25:0] en_rise, en_fall;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) en_rise <= IDLE_WORD;

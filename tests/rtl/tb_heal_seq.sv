@@ -23,7 +23,7 @@ module tb_heal_seq;
   logic        rst_n = 1'b1;
   logic        start = 1'b0;
   logic [9:0]  code  = 'x;
-  logic [26:0] en;
+  logic [25:0] en;
   logic        busy, valid;
 
   heal_seq dut (.clk, .rst_n, .start, .code, .en, .busy, .valid);
@@ -40,7 +40,7 @@ module tb_heal_seq;
   string       path, line;
   logic        v_rst_n, v_start, v_busy, v_valid;
   logic [9:0]  v_code;
-  logic [26:0] v_en;
+  logic [25:0] v_en;
 
   initial begin
     if (!$value$plusargs("vectors=%s", path)) path = "build/rtl/heal_seq.vec";

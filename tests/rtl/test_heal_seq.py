@@ -96,9 +96,9 @@ FLOPS = ",".join(f"$_DFF{enable}_{edge}N{level}{suffix}_"
                  for edge in "PN" for level in "01")
 STRUCTURE = (
     # each enable is one XOR of two flops, one of them on the falling edge
-    "select -assert-count 27 o:en %ci1 t:$_XOR_ t:$_XNOR_ %u %i",
+    "select -assert-count 26 o:en %ci1 t:$_XOR_ t:$_XNOR_ %u %i",
     "select -assert-none o:en %ci3 o:en %ci1 %d t:* %i t:$_DFF* %d",
-    "select -assert-count 27 o:en %ci3 t:$_DFF_NN0_ %i",
+    "select -assert-count 26 o:en %ci3 t:$_DFF_NN0_ %i",
     "select -assert-none o:busy o:valid %u %ci1 t:* %i t:$_DFF* %d",
     # no path from start or code to an output except through a flop
     f"select -assert-none i:start i:code %u %co*:-{FLOPS} o:* %i",
