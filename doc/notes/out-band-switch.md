@@ -25,6 +25,16 @@ moved to the tracking capacitor's top, which sits at Vcm whatever the
 code: 15 kohm from vcm to the tops' Vcm switches, bypassed by a 2 um NMOS
 through O1 and O2's first phase (`wi`). Its opening charge is the same in
 every conversion. The `noise` estimate at ff_1v32_105, 105 C, went from
-574 to 527 uVrms (OTA1's part at O2 from 253 to 115 uV); the `hold`
-bench's ripple, history and glitch figures at tt, ss_1v08_m20 and
-ff_1v32_105 stayed within 0.03 LSB and 1 mV of their values before.
+574 to 527 uVrms (OTA1's part at O2 from 253 to 115 uV). The `hold`
+bench (`signoff sim signoff/heal.toml hold`, schematic hold stage) gave,
+before and after:
+
+| figure | tt before | tt after | ss_1v08_m20 before | ss_1v08_m20 after | ff_1v32_105 after |
+|---|---|---|---|---|---|
+| err_max_lsb | 0.031 | 0.046 | 0.013 | 0.011 | 0.011 |
+| hold_ripple_lsb | 0.084 | 0.097 | 0.117 | 0.102 | 0.107 |
+| history_lsb | 0.038 | 0.032 | 0.005 | 0.004 | 0.022 |
+| swap_glitch_mv | 4.47 | 2.61 | 11.9 | 8.9 | 4.7 |
+| refresh_glitch_mv | 0.70 | 0.97 | 0.73 | 0.86 | 1.46 |
+
+The ff_1v32_105 run before the change was not repeated here.
