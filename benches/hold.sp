@@ -2,7 +2,7 @@ HEAL hold stage alone, the acceptance codes' levels back to back
 * ============================================================================
 * hold.sp : heal_th from the sequencer, IN from a source at OUT1's levels
 * ============================================================================
-* The same code list and phase timing as convert.sp, with IN stepped to
+* The same code list and phase timing as held.sp, with IN stepped to
 * each code's ideal level in its first pass (hold_input.inc) through
 * OTA1's closed-loop output resistance and wire load. It gives the hold
 * stage's own share of the held-output figures in a fraction of the run
@@ -10,7 +10,7 @@ HEAL hold stage alone, the acceptance codes' levels back to back
 
 .include "$ROOT/cells/heal_th.spice"
 .include "$ROOT/benches/seq.inc"
-.include "$ROOT/benches/codes_convert.inc"
+.include "$ROOT/benches/codes_held.inc"
 .include "$ROOT/benches/hold_input.inc"
 .model seq d_cosim(simulation="ivlng" delay=0.1n
 +                  sim_args=["$ROOT/build/rtl/heal_seq_cosim.vvp"])

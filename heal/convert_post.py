@@ -1,7 +1,13 @@
 # ---------------------------------------------------------------------------
 # convert_post.py : figures of the conversion bench after its run
 # ---------------------------------------------------------------------------
-"""Reads $SIGNOFF_DIR/convert.txt (or the table named) and prints `name = number` lines."""
+"""Reads $SIGNOFF_DIR/convert.txt (or the table named) and prints `name = number` lines.
+
+    python3 -m heal.convert_post [TABLE] [--history]
+
+--history also prints history_lsb, for a table that converts a code fresh
+twice.
+"""
 
 import os
 import sys
@@ -12,10 +18,14 @@ from heal.measure import BITS, LSB, MeasureError, figures, first_finals, read_ta
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.3"))
-    name = argv[1] if len(argv) > 1 else "convert.txt"
+    words = [word for word in argv[1:] if word != "--history"]
+    if len(words) > 1 or any(word.startswith("--") for word in words):
+        print(f"convert_post: usage: convert_post [TABLE] [--history], not {argv[1:]}", file=sys.stderr)
+        return 2
+    name = words[0] if words else "convert.txt"
     try:
         table = read_table(os.path.join(folder, name))
-        values, runs, _ = figures(table, vcm=vcm, history=True)
+        values, runs, _ = figures(table, vcm=vcm, history="--history" in argv[1:])
     except MeasureError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1

@@ -206,3 +206,30 @@ def test_mismatch_delta_takes_the_largest_change(order):
     assert delta_worst(equal, skewed) == pytest.approx(0.3)
     with pytest.raises(MeasureError):
         delta_worst(equal, {0: 0.0, 1023: 0.0})
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+def _write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows))
+
+
+def test_convert_post_prints_history_only_when_asked(tmp_path, monkeypatch, capsys):
+    from heal import convert_post
+    _write_table(tmp_path / "held.txt", synthetic({}, history=0.2, step=2e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert_post.main(["convert_post", "held.txt", "--history"]) == 0
+    printed = capsys.readouterr().out
+    assert "history_lsb = 0.2" in printed
+    assert convert_post.main(["convert_post", "held.txt"]) == 0
+    assert "history_lsb" not in capsys.readouterr().out
+
+
+def test_convert_post_fails_on_a_missing_table_or_a_wrong_word(tmp_path, monkeypatch):
+    from heal import convert_post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert_post.main(["convert_post"]) == 1                      # no convert.txt
+    assert convert_post.main(["convert_post", "held.txt", "--histroy"]) == 2
