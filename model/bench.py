@@ -40,6 +40,9 @@ def params_from_blocks(measured):
         gain_table=gain,
         gain2_table=gain,
         vos1=measured["vos1"],
+        # OTA1's offset with its chopper crossed; the OTA deck of blocks.py
+        # has no chopper state yet, and without it the crossed state keeps vos1.
+        vos1_crossed=measured.get("vos1_crossed"),
         vos2=measured["vos2"],
         q_share=measured["q_share"],
         q_top1=measured["q_top_diff"],

@@ -8,12 +8,21 @@ charge of OTA1's summing node X without the capacitor that transfers,
 Z = (C3 + Cx) * (Vx - Vcm) - C3 * u, with u = OUT1 - Vcm and
 Vx - Vcm = Vos - u / A(OUT1).
 
+OTA1's chopper (cs straight, cx crossed in model/sequence.py) gives Vos
+the value of its state.  X floats from RE to the end of O2, so Z is
+conserved across a toggle while X moves to Vcm + Vos of the new state;
+Vos counts only where a freeze takes X's charge: at RE, at the end of
+each transfer and at the end of O2, each with the state of its
+half-phase.
+
 Every function takes one code or an array of codes.
 """
 
 from dataclasses import dataclass
 
 import numpy as np
+
+from model import sequence
 
 BITS = 10
 CODES = 2 ** BITS
@@ -31,7 +40,8 @@ class Params:
     cx: float = 0.3e-12                 # parasitic on X
     gain: float = 1e9                   # OTA1 DC gain where no table is given
     gain_table: tuple = ()              # ((OUT1 level, gain), ...) of OTA1
-    vos1: float = 0.0                   # OTA1 input offset
+    vos1: float = 0.0                   # OTA1 input offset, chopper straight (cs)
+    vos1_crossed: float | None = None   # chopper crossed (cx); None: vos1, as an OTA without a chopper
     vos2: float = 0.0                   # OTA2 input offset
     gain2_table: tuple = ()             # ((OUT level, gain), ...) of OTA2
     hold_feedback: float = 1.0          # C_hold / (C_hold + C_X2)
@@ -91,9 +101,38 @@ def holder_leak(p, level):
 
 
 # ---------------------------------------------------------------------------
+# OTA1's chopper, read from the sequence
+# ---------------------------------------------------------------------------
+RE_FREEZE = (sequence.RE1, 1)           # rst opens at the end of RE
+O2_FREEZE = (sequence.O2[1], 1)         # OUT1 is taken at the end of O2
+
+
+def transfer_end(pass_number, slot):
+    """Half-phase at whose end T leaves X: quarter 4 of the slot."""
+    base = sequence.BASE1 if pass_number == 1 else sequence.BASE2
+    return base + 2 * (slot - 1) + 1, 1
+
+
+def chopper_sign(phase, half):
+    """+1 where the sequence closes cs, -1 where it closes cx."""
+    on = sequence.enables(phase, half, 0, 0) & {"cs", "cx"}
+    if len(on) != 1:
+        raise ValueError(f"OTA1's chopper is {sorted(on) or 'open'} at half-phase {phase}.{half}")
+    return 1 if on == {"cs"} else -1
+
+
+def ota1_offset(p, at):
+    """Vos of OTA1 in the chopper state of half-phase at."""
+    vos = p.vos1 if chopper_sign(*at) > 0 or p.vos1_crossed is None else p.vos1_crossed
+    if not isinstance(vos, (int, float)) or not np.isfinite(vos):
+        raise ValueError(f"OTA1 offset {vos!r} at half-phase {at[0]}.{at[1]}")
+    return vos
+
+
+# ---------------------------------------------------------------------------
 # X node
 # ---------------------------------------------------------------------------
-def _solve_u(p, z_target, c_extra, c_feedback=None, iterations=4):
+def _solve_u(p, vos, z_target, c_extra, c_feedback=None, iterations=4):
     """u such that the X node, with c_extra on it too, holds z_target.
 
     (C3 + Cx + c_extra)(Vos - u/A(u)) - Cf u = z_target, Cf = C3 during
@@ -101,18 +140,21 @@ def _solve_u(p, z_target, c_extra, c_feedback=None, iterations=4):
     """
     c_feedback = p.c3 if c_feedback is None else c_feedback
     c_node = p.c3 + p.cx + c_extra
-    u = (c_node * p.vos1 - z_target) / c_feedback
+    u = (c_node * vos - z_target) / c_feedback
     for _ in range(iterations):
-        u = (c_node * p.vos1 - z_target) / (c_node / ota1_gain(p, u) + c_feedback)
+        u = (c_node * vos - z_target) / (c_node / ota1_gain(p, u) + c_feedback)
     return u
 
 
-def _z_of(p, u):
-    return (p.c3 + p.cx) * (p.vos1 - u / ota1_gain(p, u)) - p.c3 * u
+def _z_of(p, vos, u):
+    return (p.c3 + p.cx) * (vos - u / ota1_gain(p, u)) - p.c3 * u
 
 
 def _pass(p, z, bits, swapped):
-    """One reference phase and ten bit slots; returns the new Z."""
+    """One reference phase and ten bit slots; returns the new Z.
+
+    A chopper toggle in a share leaves Z as it is: X holds C3 + Cx alone.
+    """
     cap = {"A": p.c2 if swapped else p.c1, "B": p.c1 if swapped else p.c2}
     total = cap["A"] + cap["B"]
     shape = np.shape(z)
@@ -134,8 +176,9 @@ def _pass(p, z, bits, swapped):
         level = charge[transfer] / cap[transfer]
         delivered = charge[transfer] * (1 - transfer_residue(p, level))
         q = np.where(bit == 1, delivered + p.q_top1, p.q_top0)
-        u = _solve_u(p, z - q, cap[transfer])
-        z = _z_of(p, u)
+        vos = ota1_offset(p, transfer_end(2 if swapped else 1, slot))
+        u = _solve_u(p, vos, z - q, cap[transfer])
+        z = _z_of(p, vos, u)
 
         # the holder floats until the next share
         charge[holder] = charge[holder] + holder_leak(p, charge[holder] / cap[holder])
@@ -150,8 +193,9 @@ def core_output(code, p=Params()):
     shape = np.shape(code)
 
     # RE: OTA1 a follower, C3 shorted, u = Vx - Vcm
-    gain_re = ota1_gain(p, p.vos1)
-    u_re = p.vos1 * gain_re / (1 + gain_re)
+    vos = ota1_offset(p, RE_FREEZE)
+    gain_re = ota1_gain(p, vos)
+    u_re = vos * gain_re / (1 + gain_re)
     z = np.full(shape, (p.c3 + p.cx) * u_re - p.c3 * u_re)
 
     z = _pass(p, z, bits, swapped=False)
@@ -160,7 +204,7 @@ def core_output(code, p=Params()):
 
     # O2: C3 to Vcm, C1 || C2 from X to OUT1
     s = p.c1 + p.c2
-    u = _solve_u(p, z, s, c_feedback=s)
+    u = _solve_u(p, ota1_offset(p, O2_FREEZE), z, s, c_feedback=s)
     return u if p.passes == 2 else u * s / p.c3
 
 

@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from model import sequence
 from model.charge import LSB, Params, convert, core_output, endpoint_error_lsb, ideal_output, inl_dnl, transfer_curve
 from model.bench import FIXED_CODES, worst_code
 
@@ -26,6 +27,47 @@ def test_offset_is_code_independent():
     curve = transfer_curve(Params(vos1=2e-3))
     assert inl_dnl(curve)[0] < 0.05
     assert curve[0] / LSB == pytest.approx(12 * 2e-3 / LSB, rel=0.05)     # 12 Vos1
+
+
+# ---------------------------------------------------------------------------
+# OTA1's chopper
+# ---------------------------------------------------------------------------
+# Offset weights at Cx = 0.3 pF, S = C1 + C2 = 6 pF: RE -Cx/S = -0.05, each
+# transfer 0.5, O2 1 + (C3 + Cx)/S = 2.05. Straight: RE, pass 1, pass-2
+# slots 1-2 (5.95); crossed: pass-2 slots 3-10 and O2 (6.05).
+def test_chopper_takes_the_offset_to_a_tenth():
+    curve = transfer_curve(Params(vos1=2e-3, vos1_crossed=-2e-3))
+    assert inl_dnl(curve)[0] < 0.05
+    assert curve[0] == pytest.approx(-0.1 * 2e-3, rel=1e-3)             # -0.41 LSB
+
+
+def test_crossed_offset_equal_to_the_straight_one_is_no_chopper():
+    assert convert(0, Params(vos1=2e-3, vos1_crossed=2e-3)) == pytest.approx(12 * 2e-3, rel=1e-6)
+    assert convert(0, Params(vos1=2e-3)) == pytest.approx(12 * 2e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("straight, crossed", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_each_state_has_its_own_weight(straight, crossed):
+    out = convert(0, Params(vos1=straight, vos1_crossed=crossed))
+    assert out == pytest.approx(5.95 * straight + 6.05 * crossed, rel=1e-6)
+
+
+def test_crossing_a_slot_late_moves_the_offset(monkeypatch):
+    # from pass-2 slot 4's share: slot 3 straight, -0.1 + 2 * 0.5 = 0.9 Vos1
+    monkeypatch.setattr(sequence, "CROSS_FROM", (sequence.BASE2 + 6, 1))
+    assert convert(0, Params(vos1=2e-3, vos1_crossed=-2e-3)) == pytest.approx(0.9 * 2e-3, rel=1e-3)
+
+
+def test_straight_again_before_o2_ends_moves_the_offset(monkeypatch):
+    # back to straight for O2's last half-phase: -0.1 + 2 * 2.05 = 4.0 Vos1
+    monkeypatch.setattr(sequence, "CROSS_UNTIL", (sequence.O2[1], 1))
+    assert convert(0, Params(vos1=2e-3, vos1_crossed=-2e-3)) == pytest.approx(4.0 * 2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("crossed", [float("nan"), float("inf"), "2e-3"])
+def test_garbled_crossed_offset_fails(crossed):
+    with pytest.raises(ValueError):
+        convert(0, Params(vos1=2e-3, vos1_crossed=crossed))
 
 
 @pytest.mark.parametrize("gain_db, dnl", [(60, 0.51), (70, 0.16), (80, 0.05)])

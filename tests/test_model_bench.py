@@ -77,6 +77,8 @@ def test_saved_parameters_load_and_garbled_ones_fail(tmp_path):
 def test_parameters_reach_the_model():
     p = params_from_blocks(MEASURED)
     assert p.vos2 == -2e-3 and p.q_top1 == 0.005e-15
+    assert p.vos1_crossed is None
+    assert params_from_blocks({**MEASURED, "vos1_crossed": -0.9e-3}).vos1_crossed == -0.9e-3
     assert p.leak[0] == (0.25, -0.3e-15)
     incomplete = dict(MEASURED)
     incomplete.pop("leak")
