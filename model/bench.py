@@ -109,7 +109,7 @@ def main():
         blocks.save(measured, workdir / "params.json")
         values = figures(params_from_blocks(measured), seed)
         heard = noise.measure(workdir, header, netlist)
-        values.update(noise.combine(heard, temp_c, heard["cap_scale"]))
+        values.update(noise.estimate(heard, temp_c))
     except (SpiceError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -11,9 +11,14 @@ of that configuration integrates across the capacitor.  The parts are
 referred to OUT through the charge equations of charge.py and added in
 power.
 
-Below F_SPLIT an OTA's noise is the same at every sample of a conversion,
-so it reaches OUT as the OTA's offset does (12 Vos1, 1 Vos2) and its
-samples add in amplitude.  Above, the samples are independent.
+Below F_SPLIT OTA1's input noise v(t) is frozen as its offset is, at RE,
+at the end of each transfer and at the end of O2, each with the sign of
+OTA1's chopper then, and reaches OUT as sum_k s_k w_k v(t_k).  Its power
+is the integral of v's density times the sampling comb
+|sum_k s_k w_k exp(-j 2 pi f t_k)|^2, which tends to the offset gain
+squared as f -> 0 (12^2 without the chopper, 0.1^2 with it).  OTA2's
+noise below F_SPLIT reaches OUT at weight 1, as Vos2 does.  Above
+F_SPLIT the samples are independent.
 """
 
 import math
@@ -34,13 +39,15 @@ ZERO_CELSIUS = 273.15
 # ---------------------------------------------------------------------------
 # Bands
 # ---------------------------------------------------------------------------
-# F_LOW is one second of observation. OTA1's flicker noise reaches OUT at
-# 12 times its input level down to there, so it is not cut at the
-# conversion rate.
+# F_LOW is one second of observation. The sampling comb is flat below
+# the conversion rate, so OTA1's flicker noise is not cut there. With the
+# chopper the comb peaks at 81 near 160 kHz (57 at F_SPLIT) against its
+# mean of 9.2, so the part of that lobe above F_SPLIT is taken at the mean.
 F_LOW = 1.0
-F_SPLIT = 1e5               # the sampling comb gives 70 kHz for 1/f; 100 kHz is 3 % high
+F_SPLIT = 1e5               # the comb below, its mean (the samples' sum of squares) above
 F_HIGH = 1e10
 POINTS_PER_DECADE = 40
+PHASE_S = 100e-9            # 10 MHz phase clock
 
 # ---------------------------------------------------------------------------
 # Hold stage
@@ -137,25 +144,65 @@ def transfer_weights(p=charge.Params()):
 
 
 def offset_gain(p=charge.Params()):
-    """OUT1 per volt of a slow OTA1 input error: (20 Cu + C1 + C2 + C3)/(C1 + C2)."""
+    """OUT1 per volt of a slow OTA1 input error without the chopper: (20 Cu + C1 + C2 + C3)/(C1 + C2)."""
     # Cx enters at RE and at O2 with opposite signs.
     return transfer_weights(p).sum() + 1 + p.c3 / (p.c1 + p.c2)
 
 
-def band_rms(frequency, density, low, high):
-    """sqrt of the integral of density^2 from low to high, both on the grid."""
+def offset_events(p=charge.Params()):
+    """(t, w, s) of the freezes of OTA1's input error in a conversion.
+
+    t: end of the freeze's half-phase, from the start of RE; w: OUT1 per
+    volt of the error there, from charge.py (RE -Cx/S, a transfer C_T/S,
+    O2 1 + (C3 + Cx)/S, S = C1 + C2); s: the chopper's sign there.  The
+    toggle freezes nothing, as X holds C3 + Cx alone.
+    """
+    s = p.c1 + p.c2
+    points = ([charge.RE_FREEZE]
+              + [charge.transfer_end(n, slot) for n in (1, 2) for slot in range(1, charge.BITS + 1)]
+              + [charge.O2_FREEZE])
+    times = np.array([(phase + (half + 1) / 2) * PHASE_S for phase, half in points])
+    weights = np.concatenate([[-p.cx / s], transfer_weights(p), [1 + (p.c3 + p.cx) / s]])
+    signs = np.array([charge.chopper_sign(*point) for point in points])
+    return times, weights, signs
+
+
+def comb(frequency, p=charge.Params(), chopper=True):
+    """|sum_k s_k w_k exp(-j 2 pi f t_k)|^2, OUT1 power per input power at f."""
+    times, weights, signs = offset_events(p)
+    amplitude = weights * signs if chopper else weights
+    turns = np.multiply.outer(np.asarray(frequency, dtype=float), times)
+    return np.abs(np.exp(-2j * np.pi * turns) @ amplitude) ** 2
+
+
+def _band(frequency, density, low, high):
+    """(frequency, density^2) from low to high, both on the grid."""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if frequency.shape != density.shape or frequency.size < 2:
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
         raise ValueError("frequency and density differ in length")
-    if not (np.all(np.isfinite(density)) and np.all(np.diff(frequency) > 0)):
-        raise ValueError("density not finite or frequency not rising")
+    if not (np.all(np.isfinite(density)) and np.all(density >= 0) and np.all(np.diff(frequency) > 0)):
+        raise ValueError("density not finite or negative, or frequency not rising")
     edges = [np.flatnonzero(np.isclose(frequency, edge, rtol=1e-6)) for edge in (low, high)]
     if not all(edge.size == 1 for edge in edges):
         raise ValueError(f"band {low:g}..{high:g} Hz is not on the frequency grid")
     band = slice(edges[0][0], edges[1][0] + 1)
-    power = density[band] ** 2
-    return math.sqrt(np.sum(np.diff(frequency[band]) * (power[1:] + power[:-1]) / 2))
+    return frequency[band], density[band] ** 2
+
+
+def _trapezoid(x, y):
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2))
+
+
+def band_rms(frequency, density, low, high):
+    """sqrt of the integral of density^2 from low to high, both on the grid."""
+    return math.sqrt(_trapezoid(*_band(frequency, density, low, high)))
+
+
+def comb_rms(frequency, density, low, high, p=charge.Params(), chopper=True):
+    """sqrt of the integral of density^2 * comb from low to high: OUT1's rms."""
+    frequency, power = _band(frequency, density, low, high)
+    return math.sqrt(_trapezoid(frequency, power * comb(frequency, p, chopper)))
 
 
 # ---------------------------------------------------------------------------
@@ -168,6 +215,9 @@ FIGURES = (
     "hold_ota2_uv",             # OTA2 at OUT in hold, F_SPLIT..F_HIGH
     "hold_switch_uv",           # hold-loop switches at OUT, F_SPLIT..F_HIGH
 )
+# (Hz, V/sqrt(Hz)) of OTA1 across T on the grid from F_LOW to F_SPLIT,
+# whose rms is transfer_ota1_low_uv
+LOW_DENSITY = "transfer_ota1_low_density"
 
 
 def _volts(figures):
@@ -185,9 +235,28 @@ def _volts(figures):
     return volts
 
 
-def combine(figures, temp_c, cap_scale=1.0):
-    """Held-output noise and its parts in uVrms from measure()'s figures, at temp_c."""
+def _low_density(figures, low_v):
+    """(frequency, density) of OTA1's low band, checked against its rms."""
+    if LOW_DENSITY not in figures:
+        raise ValueError(f"noise density {LOW_DENSITY} is missing")
+    try:
+        frequency, density = (np.asarray(column, dtype=float) for column in figures[LOW_DENSITY])
+    except (TypeError, ValueError):
+        raise ValueError(f"noise density {LOW_DENSITY} is not (frequency, density)") from None
+    rms = band_rms(frequency, density, F_LOW, F_SPLIT)
+    if not math.isclose(rms, low_v, rel_tol=1e-3, abs_tol=1e-12):
+        raise ValueError(f"{LOW_DENSITY} integrates to {rms * 1e6:.4g} uV, "
+                         f"transfer_ota1_low_uv is {low_v * 1e6:.4g}")
+    return frequency, density
+
+
+def combine(figures, temp_c, cap_scale=1.0, chopper=True):
+    """Held-output noise and its parts in uVrms from measure()'s figures, at temp_c.
+
+    chopper=False gives the flicker part of the same OTA1 without its chopper.
+    """
     volts = _volts(figures)
+    frequency, density = _low_density(figures, volts["transfer_ota1_low_uv"])
     p = scaled(cap_scale)
 
     # core kT/C, worst code
@@ -205,9 +274,10 @@ def combine(figures, temp_c, cap_scale=1.0):
         volts["hold_switch_uv"],
     )
 
-    # Both OTAs are one cell at one bias and output level, so OTA2's input
-    # noise below F_SPLIT is taken from OTA1's.
-    flicker = volts["transfer_ota1_low_uv"] * rss(offset_gain(p), 1.0)
+    # OTA1's flicker through the sampling comb of its freezes. Both OTAs
+    # are one cell at one bias and output level, so OTA2's input noise
+    # below F_SPLIT is taken from OTA1's, at weight 1.
+    flicker = rss(comb_rms(frequency, density, F_LOW, F_SPLIT, p, chopper), volts["transfer_ota1_low_uv"])
 
     parts = {
         "noise_ktc_uvrms": math.sqrt(ktc_variance),
@@ -427,6 +497,11 @@ def measure(workdir, header, netlist):
     figures = {}
     frequency, devices = spectra["transfer"]
     figures["transfer_ota1_low_uv"] = group_rms(frequency, devices, ota1, F_LOW, F_SPLIT)
+    low = (frequency >= F_LOW * (1 - 1e-6)) & (frequency <= F_SPLIT * (1 + 1e-6))
+    power = [spectrum[low] ** 2 for name, spectrum in devices.items() if ota1(name)]
+    if not power:
+        raise SpiceError("no device of OTA1 in the transfer run")
+    low_density = (frequency[low], np.sqrt(np.sum(power, axis=0)))
     figures["transfer_ota1_high_uv"] = group_rms(frequency, devices, ota1, F_SPLIT, F_HIGH)
     figures["transfer_switch_uv"] = group_rms(frequency, devices, others, F_SPLIT, F_HIGH)
     # The kit's rppd is an r3_cmc instance nr1. Its body thermal and 1/f
@@ -452,7 +527,16 @@ def measure(workdir, header, netlist):
 
     figures = {name: value * 1e6 for name, value in figures.items()}
     figures["cap_scale"] = cap_scale
+    figures[LOW_DENSITY] = low_density
     return figures
+
+
+def estimate(figures, temp_c):
+    """combine()'s figures, and the flicker part without the chopper as a check."""
+    values = combine(figures, temp_c, figures["cap_scale"])
+    unchopped = combine(figures, temp_c, figures["cap_scale"], chopper=False)
+    values["noise_flicker_unchopped_uvrms"] = unchopped["noise_flicker_uvrms"]
+    return values
 
 
 # ---------------------------------------------------------------------------
@@ -466,13 +550,13 @@ def main():
         start = time.perf_counter()
         figures = measure(workdir, header, netlist)
         seconds = time.perf_counter() - start
-        estimate = combine(figures, temp_c, figures["cap_scale"])
+        values = estimate(figures, temp_c)
     except (SpiceError, KeyError, ValueError, OSError) as failure:
         print(f"noise: {failure}", file=sys.stderr)
         return 1
-    lines = [f"{name} = {value:.4g}" for name, value in {**figures, **estimate}.items()]
+    lines = [f"{name} = {value:.4g}" for name, value in {**figures, **values}.items() if name != LOW_DENSITY]
     (workdir / "noise.txt").write_text("\n".join(lines) + f"\nngspice_s = {seconds:.1f}\n")
-    for name, value in estimate.items():
+    for name, value in values.items():
         print(f"{name} = {value:.1f}")
     return 0
 

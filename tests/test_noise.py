@@ -17,7 +17,8 @@ CASES = Path(__file__).parent / "cases"
 UNITS = charge.Params(cx=0.0)               # C1 = C2 = Cu, C3 = 2 Cu, no wiring
 KT_CU = noise.BOLTZMANN * 300 / 3e-12       # kT/Cu at 300 K
 AT_300K = 300 - noise.ZERO_CELSIUS
-QUIET = dict.fromkeys(noise.FIGURES, 0.0)
+GRID = np.logspace(0, 5, 201)               # the decks' 40 points a decade, F_LOW..F_SPLIT
+QUIET = {**dict.fromkeys(noise.FIGURES, 0.0), noise.LOW_DENSITY: (GRID, np.zeros_like(GRID))}
 
 
 # ---------------------------------------------------------------------------
@@ -69,6 +70,18 @@ def test_offset_gain_matches_the_charge_model():
     assert gain == pytest.approx(noise.offset_gain(p), rel=1e-3)
 
 
+@pytest.mark.parametrize("cross_from", [sequence.CROSS_FROM, (sequence.BASE2 + 6, 1)])
+def test_chopped_weights_match_the_charge_model(monkeypatch, cross_from):
+    # sum s_k w_k = -0.1 with the sequence, 0.9 crossing from pass-2 slot 4
+    monkeypatch.setattr(sequence, "CROSS_FROM", cross_from)
+    p = charge.Params()
+    times, weights, signs = noise.offset_events(p)
+    chopped = dataclasses.replace(p, vos1=1e-3, vos1_crossed=-1e-3)
+    gain = (charge.convert(512, chopped) - charge.convert(512, p)) / 1e-3
+    assert gain == pytest.approx(np.sum(signs * weights), abs=1e-6)
+    assert math.sqrt(noise.comb(1e-3, p)) == pytest.approx(abs(gain), rel=1e-5)
+
+
 def test_split_band_matches_the_sampling_comb_for_flicker():
     # OTA1's input error at the 20 transfer ends, at the freeze and at RE
     p = charge.Params()
@@ -90,6 +103,67 @@ def test_split_band_matches_the_sampling_comb_for_flicker():
     split = (noise.offset_gain(p) ** 2 * math.log(noise.F_SPLIT / noise.F_LOW)
              + np.sum(weights ** 2) * math.log(noise.F_HIGH / noise.F_SPLIT))
     assert 1.0 < split / exact < 1.05
+
+
+def test_freezes_of_the_sequence():
+    # RE, 20 transfer ends, O2, each at the end of its half-phase; chopper
+    # crossed from pass-2 slot 3 through O2
+    times, weights, signs = noise.offset_events(charge.Params())
+    transfers = np.concatenate([np.arange(300, 2101, 200), np.arange(2400, 4201, 200)])
+    assert times * 1e9 == pytest.approx(np.concatenate([[100], transfers, [4500]]))
+    assert weights == pytest.approx([-0.05] + [0.5] * 20 + [2.05])
+    assert list(signs) == [1] * 13 + [-1] * 9
+    assert weights.sum() == pytest.approx(12.0)
+    assert np.sum(signs * weights) == pytest.approx(-0.1)
+    assert np.sum(weights ** 2) == pytest.approx(9.205)
+
+
+def test_comb_at_low_frequency_is_the_offset_gain_squared():
+    p = charge.Params()
+    assert noise.comb(1e-3, p, chopper=False) == pytest.approx(noise.offset_gain(p) ** 2, rel=1e-9)
+    assert noise.comb(1e-3, p) == pytest.approx(0.1 ** 2, rel=1e-6)
+
+
+def test_comb_at_lines_of_the_phase_clock():
+    # 10 MHz: every freeze in phase; 5 MHz: odd multiples of 100 ns (RE,
+    # pass 1, O2) against even ones (pass 2)
+    assert noise.comb(10e6, chopper=False) == pytest.approx(12.0 ** 2)
+    assert noise.comb(10e6) == pytest.approx(0.1 ** 2, rel=1e-6)
+    assert noise.comb(5e6, chopper=False) == pytest.approx((0.05 - 5 + 5 - 2.05) ** 2)
+    assert noise.comb(5e6) == pytest.approx((0.05 - 5 + 1 - 4 + 2.05) ** 2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_comb_of_two_freezes_over_a_flat_density(monkeypatch, sign):
+    # |1 + 2 s exp(-j 2 pi f T)|^2 = 5 + 4 s cos(2 pi f T); 2 pi F_SPLIT T = pi / 2
+    spacing = 2.5e-6
+    monkeypatch.setattr(noise, "offset_events", lambda p: (np.array([0.0, spacing]), np.array([1.0, 2.0]),
+                                                            np.array([1, sign])))
+    frequency = np.linspace(1.0, 1e5, 100000)
+    density = np.full_like(frequency, 1e-9)
+    turn = 2 * np.pi * spacing
+    power = 5 * (1e5 - 1) + 4 * sign * (math.sin(turn * 1e5) - math.sin(turn)) / turn
+    assert noise.comb_rms(frequency, density, 1.0, 1e5) == pytest.approx(1e-9 * math.sqrt(power), rel=1e-6)
+
+
+def test_comb_of_flicker_on_the_decks_grid():
+    # 1/f over F_LOW..F_SPLIT, against 1e4 points a decade: 1611.3 without the
+    # chopper (the flat offset gain gave 144 ln 1e5 = 1658), 34.81 with it
+    density = np.sqrt(1 / GRID)
+    assert noise.comb_rms(GRID, density, 1.0, 1e5, chopper=False) ** 2 == pytest.approx(1611.3, rel=2e-3)
+    assert noise.comb_rms(GRID, density, 1.0, 1e5) ** 2 == pytest.approx(34.81, rel=2e-3)
+
+
+def test_chopper_sign_from_the_sequence(monkeypatch):
+    assert charge.chopper_sign(*charge.RE_FREEZE) == 1
+    assert [charge.chopper_sign(26, half) for half in (0, 1)] == [1, -1]
+    assert [charge.chopper_sign(47, half) for half in (0, 1)] == [-1, 1]
+    monkeypatch.setattr(sequence, "_chop", lambda phase, half: {"cs", "cx"})
+    with pytest.raises(ValueError):
+        charge.chopper_sign(10, 0)
+    monkeypatch.setattr(sequence, "_chop", lambda phase, half: set())
+    with pytest.raises(ValueError):
+        noise.offset_events()
 
 
 def test_white_density_over_a_known_band():
@@ -119,9 +193,25 @@ def test_transfers_add_in_power_at_half_weight():
     assert parts["noise_ota1_uvrms"] == pytest.approx(10.0 * math.sqrt(20 * 0.25))
 
 
+def slow(figures, rms_uv=math.sqrt(1.5)):
+    """1 uV/sqrt(Hz) from 1 to 2 Hz, none from 3 Hz: 1.5 uV^2, where the comb is its f -> 0 value."""
+    frequency = np.array([1.0, 2.0, 3.0, 1e5])
+    density = np.array([1e-6, 1e-6, 0.0, 0.0])
+    return {**figures, "transfer_ota1_low_uv": rms_uv, noise.LOW_DENSITY: (frequency, density)}
+
+
 def test_slow_noise_moves_out_as_offsets_do():
-    parts = noise.combine({**QUIET, "transfer_ota1_low_uv": 1.0}, AT_300K)
-    assert parts["noise_flicker_uvrms"] == pytest.approx(math.sqrt(12 ** 2 + 1))
+    # OTA1 at 12 without the chopper, at -0.1 with it; OTA2 at 1
+    unchopped = noise.combine(slow(QUIET), AT_300K, chopper=False)["noise_flicker_uvrms"]
+    chopped = noise.combine(slow(QUIET), AT_300K)["noise_flicker_uvrms"]
+    assert unchopped == pytest.approx(math.sqrt(1.5 * (12 ** 2 + 1)), rel=1e-6)
+    assert chopped == pytest.approx(math.sqrt(1.5 * (0.1 ** 2 + 1)), rel=1e-6)
+
+
+def test_estimate_gives_the_unchopped_flicker_beside_the_parts():
+    values = noise.estimate({**slow(QUIET), "cap_scale": 1.0}, AT_300K)
+    assert values["noise_flicker_unchopped_uvrms"] == pytest.approx(math.sqrt(1.5 * 145), rel=1e-6)
+    assert values["noise_uvrms"] == pytest.approx(noise.combine(slow(QUIET), AT_300K)["noise_uvrms"])
 
 
 def test_hold_stage_freezes_two_capacitors():
@@ -131,6 +221,7 @@ def test_hold_stage_freezes_two_capacitors():
 
 def test_total_is_the_rss_of_the_parts():
     figures = dict(zip(noise.FIGURES, (5.0, 40.0, 60.0, 70.0, 20.0)))
+    figures[noise.LOW_DENSITY] = (GRID, np.full_like(GRID, 5e-6 / math.sqrt(1e5 - 1)))
     parts = noise.combine(figures, 105.0, cap_scale=0.9)
     total = parts.pop("noise_uvrms")
     assert total == pytest.approx(noise.rss(*parts.values()))
@@ -142,6 +233,33 @@ def test_total_is_the_rss_of_the_parts():
 def test_garbled_figure_fails(value):
     with pytest.raises(ValueError):
         noise.combine({**QUIET, "o2_ota1_uv": value}, AT_300K)
+
+
+def test_missing_low_density_fails():
+    figures = dict(QUIET)
+    del figures[noise.LOW_DENSITY]
+    with pytest.raises(ValueError):
+        noise.combine(figures, AT_300K)
+
+
+@pytest.mark.parametrize("density", [
+    None,                                                       # not a pair
+    0.0,
+    (GRID, np.full_like(GRID, math.nan)),                       # NaN
+    (GRID, np.full_like(GRID, -1e-9)),                          # negative
+    (GRID, np.zeros(GRID.size - 1)),                            # lengths differ
+    (GRID[:-1], np.zeros(GRID.size - 1)),                       # stops short of F_SPLIT
+    (GRID[::-1], np.zeros_like(GRID)),                          # falling
+])
+def test_garbled_low_density_fails(density):
+    with pytest.raises(ValueError):
+        noise.combine({**QUIET, noise.LOW_DENSITY: density}, AT_300K)
+
+
+@pytest.mark.parametrize("rms_uv", [2 * math.sqrt(1.5), math.sqrt(1.5) / 2])
+def test_low_density_unlike_its_rms_fails(rms_uv):
+    with pytest.raises(ValueError):
+        noise.combine(slow(QUIET, rms_uv), AT_300K)
 
 
 def test_missing_figure_fails():
