@@ -41,10 +41,11 @@ ZERO_CELSIUS = 273.15
 # ---------------------------------------------------------------------------
 # F_LOW is one second of observation. The sampling comb is flat below
 # the conversion rate, so OTA1's flicker noise is not cut there. With the
-# chopper the comb peaks at 81 near 160 kHz (57 at F_SPLIT) against its
-# mean of 9.2, so the part of that lobe above F_SPLIT is taken at the mean.
+# chopper the comb peaks at 81 near 160 kHz against its mean of 9.2; the
+# split lies above that lobe (a split at 100 kHz took 0.76 of a 1/f
+# spectrum's whole comb, one at 1 MHz 1.03).
 F_LOW = 1.0
-F_SPLIT = 1e5               # the comb below, its mean (the samples' sum of squares) above
+F_SPLIT = 1e6               # the comb below, its mean (the samples' sum of squares) above
 F_HIGH = 1e10
 POINTS_PER_DECADE = 40
 PHASE_S = 100e-9            # 10 MHz phase clock

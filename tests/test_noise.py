@@ -17,7 +17,7 @@ CASES = Path(__file__).parent / "cases"
 UNITS = charge.Params(cx=0.0)               # C1 = C2 = Cu, C3 = 2 Cu, no wiring
 KT_CU = noise.BOLTZMANN * 300 / 3e-12       # kT/Cu at 300 K
 AT_300K = 300 - noise.ZERO_CELSIUS
-GRID = np.logspace(0, 5, 201)               # the decks' 40 points a decade, F_LOW..F_SPLIT
+GRID = np.logspace(0, 6, 241)               # the decks' 40 points a decade, F_LOW..F_SPLIT
 QUIET = {**dict.fromkeys(noise.FIGURES, 0.0), noise.LOW_DENSITY: (GRID, np.zeros_like(GRID))}
 
 
@@ -82,26 +82,22 @@ def test_chopped_weights_match_the_charge_model(monkeypatch, cross_from):
     assert math.sqrt(noise.comb(1e-3, p)) == pytest.approx(abs(gain), rel=1e-5)
 
 
-def test_split_band_matches_the_sampling_comb_for_flicker():
-    # OTA1's input error at the 20 transfer ends, at the freeze and at RE
+@pytest.mark.parametrize("chopper", [False, True])
+def test_split_band_matches_the_sampling_comb_for_flicker(chopper):
+    # 1/f at the freezes: the comb itself up to 100 MHz, its mean above,
+    # against the estimate's comb below F_SPLIT and its mean above. With
+    # the chopper the comb's lobe near 160 kHz must lie below F_SPLIT: a
+    # split at 100 kHz gave 0.76 of the whole.
     p = charge.Params()
-    phase = 100e-9
-    slots = np.arange(1, charge.BITS + 1)
-    times = np.concatenate([(sequence.BASE1 + 2 * slots) * phase, (sequence.BASE2 + 2 * slots) * phase,
-                            [(sequence.O2[1] + 1) * phase, (sequence.RE1 + 1) * phase]])
-    freeze = 1 + (p.c3 + p.cx) / (p.c1 + p.c2)
-    weights = np.concatenate([noise.transfer_weights(p), [freeze, -p.cx / (p.c1 + p.c2)]])
-
-    # exact up to 100 MHz on a fine grid, the comb's mean above
+    _, weights, signs = noise.offset_events(p)
+    mean = np.sum(weights ** 2)
     frequency = np.logspace(0, 8, 200001)
-    comb = np.empty_like(frequency)
-    for start in range(0, frequency.size, 20000):
-        part = frequency[start:start + 20000]
-        comb[start:start + 20000] = np.abs(np.exp(-2j * np.pi * np.outer(part, times)) @ weights) ** 2
-    exact = np.trapezoid(comb / frequency, frequency) + np.sum(weights ** 2) * math.log(noise.F_HIGH / 1e8)
-
-    split = (noise.offset_gain(p) ** 2 * math.log(noise.F_SPLIT / noise.F_LOW)
-             + np.sum(weights ** 2) * math.log(noise.F_HIGH / noise.F_SPLIT))
+    comb = np.concatenate([noise.comb(part, p, chopper=chopper)
+                           for part in np.array_split(frequency, 10)])
+    exact = np.trapezoid(comb / frequency, frequency) + mean * math.log(noise.F_HIGH / 1e8)
+    below = frequency <= noise.F_SPLIT
+    split = (np.trapezoid(comb[below] / frequency[below], frequency[below])
+             + mean * math.log(noise.F_HIGH / noise.F_SPLIT))
     assert 1.0 < split / exact < 1.05
 
 
@@ -195,7 +191,7 @@ def test_transfers_add_in_power_at_half_weight():
 
 def slow(figures, rms_uv=math.sqrt(1.5)):
     """1 uV/sqrt(Hz) from 1 to 2 Hz, none from 3 Hz: 1.5 uV^2, where the comb is its f -> 0 value."""
-    frequency = np.array([1.0, 2.0, 3.0, 1e5])
+    frequency = np.array([1.0, 2.0, 3.0, 1e6])
     density = np.array([1e-6, 1e-6, 0.0, 0.0])
     return {**figures, "transfer_ota1_low_uv": rms_uv, noise.LOW_DENSITY: (frequency, density)}
 
@@ -221,7 +217,7 @@ def test_hold_stage_freezes_two_capacitors():
 
 def test_total_is_the_rss_of_the_parts():
     figures = dict(zip(noise.FIGURES, (5.0, 40.0, 60.0, 70.0, 20.0)))
-    figures[noise.LOW_DENSITY] = (GRID, np.full_like(GRID, 5e-6 / math.sqrt(1e5 - 1)))
+    figures[noise.LOW_DENSITY] = (GRID, np.full_like(GRID, 5e-6 / math.sqrt(1e6 - 1)))
     parts = noise.combine(figures, 105.0, cap_scale=0.9)
     total = parts.pop("noise_uvrms")
     assert total == pytest.approx(noise.rss(*parts.values()))
