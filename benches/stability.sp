@@ -150,7 +150,7 @@ xpbo  bb gpb oh  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u p
 rbb   bb    vcm  1G
 * heal_th's output band limit and wire loads
 xrf    oh  out vss  rppd w=1u l=5.3u
-xcf    out vss  cap_cmim w=44.72u l=44.72u
+xcf    out vss  cap_cmim w=77.46u l=77.46u
 cwoh   oh  vss  40f
 cwx2   x   vss  20f
 cwout  out vss  40f

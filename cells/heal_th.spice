@@ -83,12 +83,13 @@ xpbo  bb gbob oh  vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 
 * --- output band limit ----------------------------------------------------------
 * Above its loop's crossover OTA2's output stage and Miller resistor see
-* only OUT's 0.2 pF, so its noise stayed flat to 200 MHz. 1.4 kohm and
-* 3 pF outside the loop (4 ns) take the hold stage's part of the held
-* output noise from 424 to 197 uV at ff, 105 C, and halve the swap
-* glitch; 8 ns left OUT 0.4 LSB off when valid rose at ss.
+* only OUT's load, so its noise stays flat to 200 MHz. 1.4 kohm and 9 pF
+* outside the loop (13 ns) take it off OUT: the hold stage's part of the
+* held-output noise at ff, 105 C was 424 uV with no band limit, 197 uV at
+* 3 pF and 136 uV at 9 pF. valid rises two phases after the swap, so
+* that OUT settles through it.
 xrf    oh  out vss  rppd w=1u l=5.3u
-xcf    out vss  cap_cmim w=44.72u l=44.72u
+xcf    out vss  cap_cmim w=77.46u l=77.46u
 
 * --- drivers, break-before-make ------------------------------------------------
 xdav_  hav gav gavb vdd vss  heal_drv

@@ -41,13 +41,14 @@ O2 = (43, 44)
 FREEZE = 45                 # tracking top frozen
 SWAP = 46                   # the fresh hold capacitor takes over OUT
 BUSY_PHASES = 47            # phases 0..46 belong to the conversion
-VALID_PHASE = 47            # OUT holds the new value from here on
+SETTLE = 47                 # OUT settles through its band limit, valid still low
+VALID_PHASE = 48            # OUT holds the new value from here on
 
 # OTA1's chopper is crossed from the share of pass-2 slot 3 until the core
 # is idle again, so that the offset weights of the conversion sum to about
 # zero: +1 for RE, pass 1 and pass-2 slots 1-2, -1 for slots 3-10 and O2.
 CROSS_FROM = (BASE2 + 4, 1)     # pass-2 slot 3, quarter 2 (share)
-CROSS_UNTIL = (VALID_PHASE, 1)  # back to straight in the idle phase after the swap
+CROSS_UNTIL = (SETTLE, 1)       # back to straight in the idle phase after the swap
 TRACK_FAST = (O1, O2[0])        # tracking band limit bypassed; OUT1 filtered in O2's second phase
 
 # Idle also closes t1x and t2x, so the middle nodes of their stacks sit at
@@ -143,7 +144,7 @@ def _hold_switches(phase, half, sel):
     swap its bottom moves from IN to OUT and its top joins X2 together,
     while the old capacitor's top leaves X2 for Vcm with its bottom still
     on OUT; no top plate is ever left floating while its bottom moves.
-    Cr samples vcmh from the swap to the middle of the first valid phase,
+    Cr samples vcmh from the swap to the middle of the phase after it,
     once OTA2 has settled from the step.
     """
     old, new = ("a", "b") if sel == 0 else ("b", "a")
@@ -158,7 +159,7 @@ def _hold_switches(phase, half, sel):
         return {f"h{new}x", f"h{new}o", f"h{old}v", f"h{old}o", "hr"}
     if phase == SWAP:
         return {f"h{new}x", f"h{new}o", f"h{old}v", "hr"}   # old bottom leaves OUT
-    if phase == VALID_PHASE and half == 0:
+    if phase == SETTLE and half == 0:
         return {f"h{new}x", f"h{new}o", f"h{old}v", "hr"}   # Cr still samples
     return {f"h{new}x", f"h{new}o", f"h{old}v"}
 
@@ -190,7 +191,7 @@ def word(closed):
 
 
 def status(phase, converting=True, valid_before=False):
-    """(busy, valid) during a phase; valid is low in the swap phase."""
+    """(busy, valid) during a phase; valid is low in the swap phase and the next."""
     if not converting:
         return 0, int(valid_before)
     busy = int(phase < BUSY_PHASES)

@@ -48,7 +48,8 @@ module heal_seq (
   localparam logic [5:0] O2     = 6'd43;
   localparam logic [5:0] FREEZE = 6'd45;
   localparam logic [5:0] SWAP   = 6'd46;
-  localparam logic [5:0] VALID  = 6'd47;
+  localparam logic [5:0] SETTLE = 6'd47;  // OUT settles, valid still low
+  localparam logic [5:0] VALID  = 6'd48;
   localparam logic [5:0] LAST   = 6'd49;
 
   // hold capacitor switch groups, {o, i, x, v}
@@ -134,8 +135,8 @@ module heal_seq (
     // Crossed from the share of pass-2 slot 3, while X holds C3 alone, to
     // the idle phase after the swap, so that OTA1's offset enters the
     // conversion with weights that sum to about zero.
-    crossed = converting && ((phase == CROSS && half) || (phase > CROSS && phase < VALID)
-                             || (phase == VALID && !half));
+    crossed = converting && ((phase == CROSS && half) || (phase > CROSS && phase < SETTLE)
+                             || (phase == SETTLE && !half));
     word[CS] = !crossed;
     word[CX] = crossed;
 
@@ -159,12 +160,12 @@ module heal_seq (
     word[HB +: 4] = sel ? old_hold : new_hold;
 
     // Cr samples the hold stage's Vcm from the swap to the middle of the
-    // first valid phase, and floats while OUT is held, so that both OTA2
+    // phase after it, and floats while OUT is held, so that both OTA2
     // inputs droop alike. Freezing it while OTA2 still settled from the
     // swap kept part of the step: 0.7 LSB of history at ss frozen 50 ns
     // after the swap, some 0.1 LSB frozen at 100 ns. Sampling it before the
     // swap let the old capacitor's droop through to OUT.
-    word[HR] = !converting || phase == SWAP || (phase == VALID && !half);
+    word[HR] = !converting || phase == SWAP || (phase == SETTLE && !half);
 
     // The tracking capacitor follows OUT1's steps through the bypass and
     // sees it through the band limit alone for O2's last phase.
@@ -232,7 +233,7 @@ module heal_seq (
       busy  <= 1'b0;
       valid <= 1'b0;
     end else if (running_next) begin
-      busy  <= (phase_next < VALID);
+      busy  <= (phase_next < SETTLE);
       if (phase_next == SWAP)       valid <= 1'b0;
       else if (phase_next >= VALID) valid <= 1'b1;
     end
