@@ -71,13 +71,24 @@ In slot 1 the reference capacitor's bottom moves from Vr to Vcm in quarter
 | 22-41 | pass 2 | ten bit slots, C1 and C2 exchanged |
 | 42 | O1 | C1 and C2 emptied; the free hold capacitor starts tracking OUT1 |
 | 43 | O2 | C1 and C2 between X and OUT1 (first half), C3 bottom to Vcm (second half) |
-| 44 | O2 | settles; the tracking capacitor's top opens at the end |
+| 44 | O2 | settles; the tracking capacitor sees OUT1 through its band limit; its top opens at the end |
 | 45 | freeze | no core switch moves; the tracking capacitor's top is frozen |
 | 46 | swap | no core switch moves; the hold capacitors exchange, the old bottom leaves OUT (second half) |
-| 47-49 | idle | OTA1 a follower, C1 and C2 empty, their tops on X and Vcm |
+| 47 | settle | OTA1 a follower again; OUT settles through its band limit |
+| 48-49 | idle | OTA1 a follower, C1 and C2 empty, their tops on X and Vcm |
 
-valid is low in the swap phase and rises 4.7 us after the reference
-phase; busy is high from RE to the end of the swap.
+valid is low in the swap phase and the next, and rises 4.8 us after the
+reference phase; busy is high from RE to the end of the swap.
+
+OTA1's input offset reaches OUT1 once at every freeze of X: with weight
+-Cx/(C1 + C2) at RE, 0.5 at each of the 20 transfers and
+1 + (C3 + Cx)/(C1 + C2) at the end of O2, 12 in all. A chopper crosses
+OTA1's inputs and the two branches of its first stage from the share of
+pass-2 slot 3 (26.1) until the settle phase (47.1), which flips the sign
+of every first-stage offset for the last eight transfers and O2: the
+weights then sum to -2Cx/(C1 + C2), about -0.1. The toggle comes while X
+holds C3 alone, so no capacitor samples it, and it comes at the same
+place in every conversion.
 
 After the first `start`, conversions repeat every 50 phases (200 kS/s) on
 the last code loaded, so the held output is refreshed every 5 us. `start`
@@ -88,7 +99,7 @@ the reference for `rtl/heal_seq.sv`.
 
 ## 5. Enables
 
-The sequencer drives en[22:0] in this order. Every enable is active high
+The sequencer drives en[25:0] in this order. Every enable is active high
 and is registered on the rising or the falling edge of the phase clock.
 
 | bit | name | switch |
@@ -104,6 +115,8 @@ and is registered on the rising or the falling edge of the phase clock.
 | 14-17 | hav, hax, hai, hao | Cha top to Vcm, top to X2, bottom to IN, bottom to OUT |
 | 18-21 | hbv, hbx, hbi, hbo | Chb likewise |
 | 22 | hr | Cr (OTA2's reference input) to the hold stage's Vcm |
+| 23, 24 | cs, cx | OTA1's chopper straight, crossed |
+| 25 | wi | bypass of the tracking band limit |
 
 Each switch has its own driver (`heal_drv`): an enable that falls opens the
 switch within 0.5 ns, an enable that rises closes it about 2 ns later, so
@@ -116,6 +129,16 @@ Chb. One sits in OTA2's feedback, top on X2 and bottom on OUT, while the
 other rests with its top on Vcm. From O1 the free one tracks OUT1 with its
 top on the core's Vcm, so it samples OUT1 against the level that OTA1
 refers OUT1 to, and a slow error of Vcm at the freeze cancels.
+
+The tops meet Vcm through 15 kohm (rhigh), bypassed by a 2 um NMOS (`wi`)
+through O1 and O2's first phase, while the bottom follows OUT1's steps.
+For O2's last phase the tracking capacitor sees OUT1 through 45 ns, so
+the sample takes OTA1's noise through that band rather than through
+OTA1's own loop: OTA1's part at O2 fell from 253 to 115 uV at ff, 105 C.
+The filter sits on the top side, at Vcm whatever the code, so the
+bypass's opening charge is the same in every conversion. A switched
+filter at OUT was tried first and kicked OUT by up to 1.8 mV
+(`doc/notes/out-band-switch.md`).
 
 The swap is made so that OTA2's loop is never opened while a wide gate
 moves on OUT, and so that no top plate floats while its bottom moves.
@@ -136,26 +159,28 @@ and switches lost 27 LSB at ff_1v32_105 (``doc/notes/top-excursion.md``).
 
 OTA2 refers OUT to vcmh, a Vcm feed of the hold stage alone, which the
 core's charge dumps do not reach. It takes vcmh through a 3 pF reference
-capacitor Cr, sampled from the swap to the middle of the first valid
-phase (46.0 to 47.1) and floating while OUT is held. Cr must freeze only
+capacitor Cr, sampled from the swap to the middle of the phase
+after it (46.0 to 47.1) and floating while OUT is held. Cr must freeze only
 once OTA2 has settled from the swap: frozen at 46.1 it kept 0.7 LSB of the
 step at ss_1v08_m20, and frozen at 47.0, after the OUT band limit slowed
 OTA2's tail, 30 uV of a full-scale step at ss and 10 uV at tt
 (``doc/notes/history-regression.md``). It must not be sampled before the
 swap, which would pass the old capacitor's droop to OUT. Its freeze at
-47.1 falls while valid is high; it moves OUT by the same few uV at every
-conversion, inside the ripple figure.
+47.1 falls before valid rises and moves OUT by the same few uV at every
+conversion.
 Cr's top carries the same devices as a hold capacitor's top (a sampling
 switch with its dummy and an always-on 1 um device in place of the X2
 switch), so the gate currents that discharge the hold capacitor at 105 C
 discharge Cr at the same rate and OUT does not droop.
 
-OTA2 drives OUT through 1.4 kohm, with 3 pF from OUT to ground, outside
+OTA2 drives OUT through 1.4 kohm, with 9 pF from OUT to ground, outside
 its loop. Above the loop's crossover OTA2's output stage sees little
-load, and its noise reached OUT up to some 200 MHz. The 4 ns band limit
-takes the hold stage's part of the held-output noise to less than half,
-and the swap glitch with it (``doc/notes/ota-noise.md``). A longer time
-constant leaves OUT short of its value when valid rises.
+load, and its noise reached OUT up to some 200 MHz. The 13 ns band limit
+takes the hold stage's part of the held-output noise from 424 to 136 uV
+at ff, 105 C (4 ns, 3 pF gave 197 uV; ``doc/notes/ota-noise.md``), and
+the swap glitch with it. valid rises two phases after the swap, so that
+OUT has settled through it: the hold stage alone holds each value within
+0.02 LSB from valid's rise to the next swap at the three corners.
 
 ## 7. Behavioural model
 
