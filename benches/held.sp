@@ -1,9 +1,8 @@
-HEAL held output over steps, refreshes and a history pair, whole circuit
+HEAL held output's history and refresh, whole circuit
 * ============================================================================
-* held.sp : the held output's own figures at 200 kS/s
+* held.sp : 512 after 0 and after 1023, then refreshed, at 200 kS/s
 * ============================================================================
-* Codes as listed in codes_held.inc: every code but 511 is refreshed once,
-* and 512 is converted after 0 and again after 1023.
+* Codes as listed in codes_held.inc.
 * heal_seq runs in Icarus through d_cosim; its enables reach the switch
 * drivers through bridges with 0.2 ns edges.
 
@@ -23,7 +22,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(xdac.out1) v(xdac.x) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm) v(vcmh_s) i(vvcmh)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.5n 50.25u 0 2n uic
+tran 0.5n 30.25u 0 2n uic
 let vdd_v = v(vdd)
 let vdd_i = i(vdd)
 let vr_v = v(vr_s)

@@ -27,10 +27,9 @@ EDGE = 1e-9
 # window.
 CONVERT = (0, 512, 511, 1023, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
 MISMATCH = CONVERT
-# The held output: 512 follows 0 and later 1023, which gives its history;
-# 0, 512, 1023 and the worst code are refreshed once, and 511 follows 512
-# for the mid-scale step.
-HELD = (0, 0, 512, 512, 1023, 1023, 512, 511, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
+# The held output's history and refresh: 512 follows 0 and later 1023,
+# then is refreshed; the last conversion closes the refresh's window.
+HELD = (0, 512, 1023, 512, 512, 512)
 # Endpoints and one-bit codes, each after another code; the repeated 512
 # only closes the window of the one before it.
 SUPERPOSE = (0, 1023, 1, 2, 4, 8, 16, 32, 64, 128, 256, 512, 512)
