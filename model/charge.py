@@ -104,7 +104,7 @@ def holder_leak(p, level):
 # OTA1's chopper, read from the sequence
 # ---------------------------------------------------------------------------
 RE_FREEZE = (sequence.RE1, 1)           # rst opens at the end of RE
-O2_FREEZE = (sequence.O2[1], 1)         # OUT1 is taken at the end of O2
+O2_FREEZE = (sequence.O2[-1], 1)        # OUT1 is taken at the end of O2
 
 
 def transfer_end(pass_number, slot):

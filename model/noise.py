@@ -351,7 +351,7 @@ PLATES = {
 
 STATES = {
     "transfer": sequence.enables(2, 1, 1023, 0),    # slot 1, quarter 4: C2 on X, Cha holds OUT
-    "o2": sequence.enables(44, 0, 1023, 0),         # O2: C1 || C2 in feedback, Chb tracks OUT1
+    "o2": sequence.enables(sequence.O2[-1], 0, 1023, 0),         # O2: C1 || C2 in feedback, Chb tracks OUT1
 }
 
 

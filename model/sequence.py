@@ -37,19 +37,19 @@ PHASES = 50                 # 200 kS/s at 10 MHz
 RE1, BASE1 = 0, 1           # pass 1 reference phase, first slot phase
 RE2, BASE2 = 21, 22         # pass 2 (C1 and C2 exchanged)
 O1 = 42
-O2 = (43, 44)
-FREEZE = 45                 # tracking top frozen
-SWAP = 46                   # the fresh hold capacitor takes over OUT
-BUSY_PHASES = 47            # phases 0..46 belong to the conversion
-SETTLE = 47                 # OUT settles through its band limit, valid still low
-VALID_PHASE = 48            # OUT holds the new value from here on
+O2 = (43, 44, 45)
+FREEZE = 46                 # tracking top frozen
+SWAP = 47                   # the fresh hold capacitor takes over OUT
+BUSY_PHASES = 48            # phases 0..47 belong to the conversion
+SETTLE = 48                 # OUT settles through its band limit, valid still low
+VALID_PHASE = 49            # OUT holds the new value from here on
 
 # OTA1's chopper is crossed from the share of pass-2 slot 3 until the core
 # is idle again, so that the offset weights of the conversion sum to about
 # zero: +1 for RE, pass 1 and pass-2 slots 1-2, -1 for slots 3-10 and O2.
 CROSS_FROM = (BASE2 + 4, 1)     # pass-2 slot 3, quarter 2 (share)
 CROSS_UNTIL = (SETTLE, 1)       # back to straight in the idle phase after the swap
-TRACK_FAST = (O1, O2[0])        # tracking band limit bypassed; OUT1 filtered in O2's second phase
+TRACK_FAST = (O1, O2[0], O2[1]) # tracking band limit bypassed; OUT1 filtered in O2's last phase
 
 # Idle also closes t1x and t2x, so the middle nodes of their stacks sit at
 # X's level before the first conversion after reset.

@@ -46,10 +46,11 @@ module heal_seq (
   localparam logic [5:0] CROSS  = 6'd26;  // pass-2 slot 3
   localparam logic [5:0] O1     = 6'd42;
   localparam logic [5:0] O2     = 6'd43;
-  localparam logic [5:0] FREEZE = 6'd45;
-  localparam logic [5:0] SWAP   = 6'd46;
-  localparam logic [5:0] SETTLE = 6'd47;  // OUT settles, valid still low
-  localparam logic [5:0] VALID  = 6'd48;
+  localparam logic [5:0] O2_END = 6'd45;  // O2 takes three phases
+  localparam logic [5:0] FREEZE = 6'd46;
+  localparam logic [5:0] SWAP   = 6'd47;
+  localparam logic [5:0] SETTLE = 6'd48;  // OUT settles, valid still low
+  localparam logic [5:0] VALID  = 6'd49;
   localparam logic [5:0] LAST   = 6'd49;
 
   // hold capacitor switch groups, {o, i, x, v}
@@ -169,7 +170,7 @@ module heal_seq (
 
     // The tracking capacitor follows OUT1's steps through the bypass and
     // sees it through the band limit alone for O2's last phase.
-    word[WI] = converting && (phase == O1 || phase == O2);
+    word[WI] = converting && phase >= O1 && phase < O2_END;
 
     return word;
   endfunction

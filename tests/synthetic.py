@@ -5,7 +5,7 @@ import numpy as np
 
 T0 = 0.35e-6                # first reference phase
 TAU = 10e-9                 # OUT's settling after a swap
-SWAP = 4.6e-6               # valid low for two phases from here
+SWAP = 4.7e-6               # valid low for two phases from here
 
 
 def conversion_table(codes, levels, step=1e-9):
@@ -15,7 +15,7 @@ def conversion_table(codes, levels, step=1e-9):
     each swap phase, busy from each reference phase to the swap's end, and
     the code bits change 2.5 us before the conversion that takes them.
     """
-    time = np.arange(0.0, T0 + (len(codes) - 1) * 5e-6 + 4.9e-6, step)
+    time = np.arange(0.0, T0 + (len(codes) - 1) * 5e-6 + 4.95e-6, step)
     out = np.full_like(time, 0.31)
     busy = np.zeros_like(time)
     valid = np.zeros_like(time)
@@ -23,7 +23,7 @@ def conversion_table(codes, levels, step=1e-9):
     old = 0.31
     for index, (code, new) in enumerate(zip(codes, levels)):
         start = T0 + index * 5e-6
-        busy[(time >= start) & (time < start + 4.7e-6)] = 1.2
+        busy[(time >= start) & (time < start + 4.8e-6)] = 1.2
         valid[time >= start + SWAP + 0.2e-6] = 1.2
         valid[(time >= start + SWAP) & (time < start + SWAP + 0.2e-6)] = 0.0
         after = time >= start + SWAP

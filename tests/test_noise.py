@@ -106,7 +106,7 @@ def test_freezes_of_the_sequence():
     # crossed from pass-2 slot 3 through O2
     times, weights, signs = noise.offset_events(charge.Params())
     transfers = np.concatenate([np.arange(300, 2101, 200), np.arange(2400, 4201, 200)])
-    assert times * 1e9 == pytest.approx(np.concatenate([[100], transfers, [4500]]))
+    assert times * 1e9 == pytest.approx(np.concatenate([[100], transfers, [4600]]))
     assert weights == pytest.approx([-0.05] + [0.5] * 20 + [2.05])
     assert list(signs) == [1] * 13 + [-1] * 9
     assert weights.sum() == pytest.approx(12.0)
@@ -122,11 +122,11 @@ def test_comb_at_low_frequency_is_the_offset_gain_squared():
 
 def test_comb_at_lines_of_the_phase_clock():
     # 10 MHz: every freeze in phase; 5 MHz: odd multiples of 100 ns (RE,
-    # pass 1, O2) against even ones (pass 2)
+    # pass 1) against even ones (pass 2, O2)
     assert noise.comb(10e6, chopper=False) == pytest.approx(12.0 ** 2)
     assert noise.comb(10e6) == pytest.approx(0.1 ** 2, rel=1e-6)
-    assert noise.comb(5e6, chopper=False) == pytest.approx((0.05 - 5 + 5 - 2.05) ** 2)
-    assert noise.comb(5e6) == pytest.approx((0.05 - 5 + 1 - 4 + 2.05) ** 2)
+    assert noise.comb(5e6, chopper=False) == pytest.approx((0.05 - 5 + 5 + 2.05) ** 2)
+    assert noise.comb(5e6) == pytest.approx((0.05 - 5 + 1 - 4 - 2.05) ** 2)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -144,16 +144,16 @@ def test_comb_of_two_freezes_over_a_flat_density(monkeypatch, sign):
 
 def test_comb_of_flicker_on_the_decks_grid():
     # 1/f over F_LOW..F_SPLIT, against 1e4 points a decade: 1611.3 without the
-    # chopper (the flat offset gain gave 144 ln 1e5 = 1658), 34.81 with it
+    # chopper (the flat offset gain gave 144 ln 1e5 = 1658), 35.52 with it
     density = np.sqrt(1 / GRID)
     assert noise.comb_rms(GRID, density, 1.0, 1e5, chopper=False) ** 2 == pytest.approx(1611.3, rel=2e-3)
-    assert noise.comb_rms(GRID, density, 1.0, 1e5) ** 2 == pytest.approx(34.81, rel=2e-3)
+    assert noise.comb_rms(GRID, density, 1.0, 1e5) ** 2 == pytest.approx(35.52, rel=2e-3)
 
 
 def test_chopper_sign_from_the_sequence(monkeypatch):
     assert charge.chopper_sign(*charge.RE_FREEZE) == 1
     assert [charge.chopper_sign(26, half) for half in (0, 1)] == [1, -1]
-    assert [charge.chopper_sign(47, half) for half in (0, 1)] == [-1, 1]
+    assert [charge.chopper_sign(48, half) for half in (0, 1)] == [-1, 1]
     monkeypatch.setattr(sequence, "_chop", lambda phase, half: {"cs", "cx"})
     with pytest.raises(ValueError):
         charge.chopper_sign(10, 0)

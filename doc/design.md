@@ -71,20 +71,25 @@ In slot 1 the reference capacitor's bottom moves from Vr to Vcm in quarter
 | 22-41 | pass 2 | ten bit slots, C1 and C2 exchanged |
 | 42 | O1 | C1 and C2 emptied; the free hold capacitor starts tracking OUT1 |
 | 43 | O2 | C1 and C2 between X and OUT1 (first half), C3 bottom to Vcm (second half) |
-| 44 | O2 | settles; the tracking capacitor sees OUT1 through its band limit; its top opens at the end |
-| 45 | freeze | no core switch moves; the tracking capacitor's top is frozen |
-| 46 | swap | no core switch moves; the hold capacitors exchange, the old bottom leaves OUT (second half) |
-| 47 | settle | OTA1 a follower again; OUT settles through its band limit |
-| 48-49 | idle | OTA1 a follower, C1 and C2 empty, their tops on X and Vcm |
+| 44 | O2 | settles |
+| 45 | O2 | the tracking capacitor sees OUT1 through its band limit; its top opens at the end |
+| 46 | freeze | no core switch moves; the tracking capacitor's top is frozen |
+| 47 | swap | no core switch moves; the hold capacitors exchange, the old bottom leaves OUT (second half) |
+| 48 | settle | OTA1 a follower again; OUT settles through its band limit |
+| 49 | idle | OTA1 a follower, C1 and C2 empty, their tops on X and Vcm |
 
-valid is low in the swap phase and the next, and rises 4.8 us after the
-reference phase; busy is high from RE to the end of the swap.
+valid is low in the swap phase and the next, and rises 4.9 us after the
+reference phase; busy is high from RE to the end of the swap. O2 takes
+three phases so that OUT1 has settled from C3's charge before the tracking
+capacitor sees it through its band limit: with two, the band limit met
+OUT1 still 1.4 mV from its value at ss_1v08_m20 and lost 1.5 % of the
+span.
 
 OTA1's input offset reaches OUT1 once at every freeze of X: with weight
 -Cx/(C1 + C2) at RE, 0.5 at each of the 20 transfers and
 1 + (C3 + Cx)/(C1 + C2) at the end of O2, 12 in all. A chopper crosses
 OTA1's inputs and the two branches of its first stage from the share of
-pass-2 slot 3 (26.1) until the settle phase (47.1), which flips the sign
+pass-2 slot 3 (26.1) until the settle phase (48.1), which flips the sign
 of every first-stage offset for the last eight transfers and O2: the
 weights then sum to -2Cx/(C1 + C2), about -0.1. The toggle comes while X
 holds C3 alone, so no capacitor samples it, and it comes at the same
@@ -131,7 +136,7 @@ top on the core's Vcm, so it samples OUT1 against the level that OTA1
 refers OUT1 to, and a slow error of Vcm at the freeze cancels.
 
 The tops meet Vcm through 15 kohm (rhigh), bypassed by a 2 um NMOS (`wi`)
-through O1 and O2's first phase, while the bottom follows OUT1's steps.
+through O1 and O2's first two phases, while the bottom follows OUT1's steps.
 For O2's last phase the tracking capacitor sees OUT1 through 45 ns, so
 the sample takes OTA1's noise through that band rather than through
 OTA1's own loop: OTA1's part at O2 fell from 253 to 115 uV at ff, 105 C.
@@ -145,11 +150,11 @@ moves on OUT, and so that no top plate floats while its bottom moves.
 
 | half-phase | fresh capacitor | old capacitor |
 |---|---|---|
-| 45.0 | top leaves Vcm: the sample is frozen | holds OUT |
-| 46.0 | bottom from IN to OUT, top joins X2 | top from X2 to Vcm, bottom stays on OUT |
-| 46.1 | holds OUT | bottom leaves OUT |
+| 46.0 | top leaves Vcm: the sample is frozen | holds OUT |
+| 47.0 | bottom from IN to OUT, top joins X2 | top from X2 to Vcm, bottom stays on OUT |
+| 47.1 | holds OUT | bottom leaves OUT |
 
-At 46.0 the fresh capacitor enters the loop whole, with the charge it
+At 47.0 the fresh capacitor enters the loop whole, with the charge it
 froze, and OUT goes from the old to the new value under the loop's own
 control. The old capacitor, its top now on Vcm, is only a load on OUT
 until it leaves inside the closed loop. A first version moved the fresh
@@ -160,13 +165,14 @@ and switches lost 27 LSB at ff_1v32_105 (``doc/notes/top-excursion.md``).
 OTA2 refers OUT to vcmh, a Vcm feed of the hold stage alone, which the
 core's charge dumps do not reach. It takes vcmh through a 3 pF reference
 capacitor Cr, sampled from the swap to the middle of the phase
-after it (46.0 to 47.1) and floating while OUT is held. Cr must freeze only
-once OTA2 has settled from the swap: frozen at 46.1 it kept 0.7 LSB of the
-step at ss_1v08_m20, and frozen at 47.0, after the OUT band limit slowed
-OTA2's tail, 30 uV of a full-scale step at ss and 10 uV at tt
+after it (47.0 to 48.1) and floating while OUT is held. Cr must freeze only
+once OTA2 has settled from the swap: frozen 50 ns after the swap it kept
+0.7 LSB of the step at ss_1v08_m20, and frozen 100 ns after it, once the
+OUT band limit had slowed OTA2's tail, 30 uV of a full-scale step at ss
+and 10 uV at tt
 (``doc/notes/history-regression.md``). It must not be sampled before the
 swap, which would pass the old capacitor's droop to OUT. Its freeze at
-47.1 falls before valid rises and moves OUT by the same few uV at every
+48.1 falls before valid rises and moves OUT by the same few uV at every
 conversion.
 Cr's top carries the same devices as a hold capacitor's top (a sampling
 switch with its dummy and an always-on 1 um device in place of the X2
