@@ -12,6 +12,9 @@ heal ota: DC gain, offset, loop gain in O2, slew, settling and power
 * t_tr_ns, t_o2_ns: time from the source edge until OUT1 stays within
 * e^-10 of the step around its final value (10 tau), worse of both edges.
 * offset_mv: magnitude of inp - inn that puts out at 0.55 V.
+* kick_L_mv, back_L_ns: largest deviation of the OTA's bias line L in the
+* transfer transient (either edge) from its level before the edge, and the
+* time from the edge until L stays within 0.1 mV of its level 290 ns later.
 * Switch stand-ins as in stability.sp (sized at ss, 1.08 V, -20 C).
 
 vdd    vdd   0  {vdd}
@@ -102,6 +105,7 @@ cxt    xt    0      0.3p
 clt    ot    0      0.5p
 
 .save v(outd) v(innd) v(vcmd) v(oo) v(ot) v(xa) v(pa) v(oa) v(vdda) i(vddac) i(vprba)
+.save v(xtr.ibl) v(xtr.ul) v(xtr.pg) v(xtr.t)
 
 .control
 set units=degrees
@@ -235,6 +239,31 @@ end
 if tok
   echo "t_o2_ns = $&to2"
   echo "t_tr_ns = $&ttr"
+end
+
+* --- bias lines in the transfer: kick and recovery ---------------------------------
+foreach ln ibl ul pg t
+  meas tran la1 find v(xtr.$ln) at=19n
+  meas tran lb1 find v(xtr.$ln) at=310n
+  meas tran la2 find v(xtr.$ln) at=319n
+  meas tran lb2 find v(xtr.$ln) at=610n
+  let kv = vecmax(w1 * abs(v(xtr.$ln) - la1))
+  let kv2 = vecmax(w2 * abs(v(xtr.$ln) - la2))
+  if kv2 > kv
+    let kv = kv2
+  end
+  let kmv = kv * 1000
+  let bk1 = vecmax(w1 * (abs(v(xtr.$ln) - lb1) gt 1e-4) * time) - 20n
+  let bk2 = vecmax(w2 * (abs(v(xtr.$ln) - lb2) gt 1e-4) * time) - 320n
+  if bk2 > bk1
+    let bk1 = bk2
+  end
+  let bns = bk1 * 1e9
+  if bns < 0
+    let bns = 0
+  end
+  echo "kick_{$ln}_mv = $&kmv"
+  echo "back_{$ln}_ns = $&bns"
 end
 .endc
 .end

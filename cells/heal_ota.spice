@@ -12,33 +12,39 @@
 .subckt heal_ota inp inn out ib vdd vss
 
 * --- bias ---------------------------------------------------------------------
-* The NMOS bias string runs 24 uA so that t and u (1/gm about 2.5 kohm)
-* recover fast from the kick they take when the input pair slews.
+* Each bias diode drives its gate line through 100 kohm, with 2 pF on the
+* line: the diodes' noise stops at 0.8 MHz, below the loop's band. pg is the
+* exception (see below).
 xmb   ib  ib  vdd vdd  sg13_lv_pmos w=20u  l=1u   ng=2  as=6.8p   ad=3.8p   ps=41.36u  pd=20.76u   ; 10 uA in, 10u fingers as xmt
-xmbn  t   ib  vdd vdd  sg13_lv_pmos w=48u  l=1u   ng=5  as=10.56p ad=10.56p ps=59.8u   pd=59.8u    ; 24 uA string
+xrib  ib  ibl vss      rppd         w=0.5u l=195u                                                   ; 100 kohm
+xcib  ibl vdd          cap_cmim     w=36.5u  l=36.5u                                                ; 2 pF
+xmbn  t   ibl vdd vdd  sg13_lv_pmos w=48u  l=1u   ng=5  as=10.56p ad=10.56p ps=59.8u   pd=59.8u    ; 24 uA string
 xr2   t   u   vss      rppd         w=0.5u l=12u                                                    ; 6 kohm, 0.15 V
 xmdn  u   u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink gate diode
+xru   u   ul  vss      rppd         w=0.5u l=195u                                                   ; 100 kohm
+xcu   ul  vss          cap_cmim     w=36.5u  l=36.5u                                                ; 2 pF
 * The load gate pg must not sit on ib: the 240u load would make ib a node
 * of some 20 ns, and its Cgd to out then leaves a slow tail in every step.
-xm7n  n7  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; 24 uA for pg
+xm7n  n7  ul  vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; 24 uA for pg
 xm7c  pg  t   n7  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; holds n7 at sink Vds
 xm7d  pg  pg  vdd vdd  sg13_lv_pmos w=24u  l=0.5u ng=3  as=5.76p  ad=5.76p  ps=33.44u  pd=33.44u   ; load gate diode
 * Noise on pg reaches out through xm7 at ten times the diode's current;
-* 1 pF on pg halves that power. More slows the tail of every step, as pg
-* recovers from the kick out gives it through xm7's Cgd.
+* 1 pF on pg halves that power. pg stays on its diode: behind 100 kohm,
+* xm7's Cgd makes out's every step a 1.6 MHz doublet in the second stage
+* (195 ns settling at ss, doc/notes/pg-line-filter.md).
 xcg   pg  vdd          cap_cmim     w=25.8u  l=25.8u                                                ; 1 pF
 
 * --- input pair ---------------------------------------------------------------
 * Each half sits in its own n-well tied to ts: no body effect, and the tail
 * keeps 0.34 V at ss, 1.08 V with the inputs at 0.3 V.
-xmt   ts  ib  vdd vdd  sg13_lv_pmos w=60u  l=1u   ng=6  as=14.4p  ad=11.4p  ps=82.88u  pd=62.28u   ; tail 30 uA
+xmt   ts  ibl vdd vdd  sg13_lv_pmos w=60u  l=1u   ng=6  as=14.4p  ad=11.4p  ps=82.88u  pd=62.28u   ; tail 30 uA
 xm1   fr  inp ts  ts   sg13_lv_pmos w=120u l=1u   ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u  ; weak inversion, gm/Id 22
 xm2   fl  inn ts  ts   sg13_lv_pmos w=120u l=1u   ng=12 as=25.8p  ad=22.8p  ps=145.16u pd=124.56u  ; weak inversion, gm/Id 22
 
 * --- fold sinks and NMOS cascodes ---------------------------------------------
 * NMOS intrinsic gain is only 25..30 here, so this side sets stage-1 gain.
-xm3   fl  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink 24 uA
-xm4   fr  u   vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink 24 uA
+xm3   fl  ul  vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink 24 uA
+xm4   fr  ul  vss vss  sg13_lv_nmos w=32u  l=2u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; sink 24 uA
 xm5   nd  t   fl  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; weak inversion, low Vdsat
 xm6c  o1  t   fr  vss  sg13_lv_nmos w=32u  l=1u   ng=4  as=8.48p  ad=6.08p  ps=50.12u  pd=33.52u   ; weak inversion, low Vdsat
 
