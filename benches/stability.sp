@@ -32,8 +32,12 @@ vdd    vdd   0  {vdd}
 vvss   vss   0  0
 .param lvl = 0
 * The default sparse solver lost the operating point at ss, -20 C (a
-* singular Miller node); KLU finds it.
+* singular Miller node); KLU finds it. With the OTA's filtered bias lines
+* the first operating point still failed now and then (tt, ss); 1 Tohm
+* from every node to ground lets Newton through and is far below any
+* conductance of the loops measured here.
 .option klu
+.option rshunt=1e12
 
 * --- OTA1 in the core -----------------------------------------------------------
 * Gate levels: 1 closes a switch. gb is the driver's complement.
