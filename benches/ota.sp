@@ -16,10 +16,22 @@ heal ota: DC gain, offset, loop gain in O2, slew, settling and power
 * transfer transient (either edge) from its level before the edge, and the
 * time from the edge until L stays within 0.1 mV of its level 290 ns later.
 * Switch stand-ins as in stability.sp (sized at ss, 1.08 V, -20 C).
+* Every figure is taken in both chopper states, the same instances switched
+* by chx (0 straight, 1 crossed) between two passes; the crossed state's
+* figures carry _x (gain_x_db_min, t_tr_x_ns, ...). vos_mv and vos_x_mv are
+* the signed offsets: a mismatch offset changes sign between them, the
+* systematic part (the diode and output sides' unequal drains) does not.
 
 vdd    vdd   0  {vdd}
 vvss   vss   0  0
 vddac  vdda  0  {vdd}
+
+* --- chopper state -------------------------------------------------------------
+.param chx = 0
+vcs    cs    0  {vdd*(1-chx)}
+vcsb   csb   0  {vdd*chx}
+vcx    cx    0  {vdd*chx}
+vcxb   cxb   0  {vdd*(1-chx)}
 
 * --- switch stand-ins ----------------------------------------------------------
 .subckt ota_tg a b en enb vdd vss w=10u ng=2
@@ -44,7 +56,7 @@ vd     innds vcmds  0
 rnd    innds innd   100
 ibd    ibd   0      10u
 cibd   ibd   0      1p
-xdc    vcmd  innd   outd ibd  vdd vss  heal_ota
+xdc    vcmd  innd   outd ibd  cs csb cx cxb  vdd vss  heal_ota
 cld    outd  0      0.5p
 
 * --- xac: O2 loop, probe at inn ---------------------------------------------------
@@ -52,7 +64,7 @@ vcma   vcmas 0      {vcm}
 rcma   vcmas vcma   100
 iba    iba   0      10u
 ciba   iba   0      1p
-xac    vcma  pa     oa   iba  vdda vss  heal_ota
+xac    vcma  pa     oa   iba  cs csb cx cxb  vdda vss  heal_ota
 vprba  pa    xa     dc 0 ac 0
 iprba  0     pa     dc 0 ac 0
 rdca   xa    oa     100Meg                                       ; DC point only
@@ -76,7 +88,7 @@ vsto   stos  0      pulse({vcm+0.25} {vcm} 20n 1n 1n 300n 2)
 rsto   stos  sto    100
 ibo    ibo   0      10u
 cibo   ibo   0      1p
-xo2    vcmo  xo     oo   ibo  vdd vss  heal_ota
+xo2    vcmo  xo     oo   ibo  cs csb cx cxb  vdd vss  heal_ota
 xrsto  xo    oo     rstg vss            ota_sn w=3.2u ng=2       ; rst, 1 kohm
 xc1o   xo    c1bo   cap_cmim w=44.72u l=44.72u
 xb1oo  c1bo  oo     vdd  vss  vdd vss   ota_tg w=150u ng=30
@@ -95,7 +107,7 @@ vstt   stts  0      pulse({vcm+0.25} {vcm} 20n 1n 1n 300n 2)
 rstt   stts  stt    100
 ibt    ibt   0      10u
 cibt   ibt   0      1p
-xtr    vcmt  xt     ot   ibt  vdd vss  heal_ota
+xtr    vcmt  xt     ot   ibt  cs csb cx cxb  vdd vss  heal_ota
 xrstt  xt    ot     rstg vss            ota_sn w=3.2u ng=2       ; rst, 1 kohm
 xc3t   xt    c3bt   cap_cmim w=63.25u l=63.25u                   ; C3 6 pF
 xb3ot  c3bt  ot     vdd  vss  vdd vss   ota_tg w=240u ng=48      ; b3o, 500 ohm
@@ -109,6 +121,16 @@ clt    ot    0      0.5p
 
 .control
 set units=degrees
+foreach chs 0 1
+alterparam chx = $chs
+reset
+* the DC and AC parts at ngspice's default tolerances in both passes
+option reltol=1e-3 vntol=1e-6 abstol=1e-12 method=trap
+if $chs = 0
+  set sx = ""
+else
+  set sx = "_x"
+end
 
 * --- DC gain and offset ---------------------------------------------------------
 dc vd -3m 3m 0.5u
@@ -129,10 +151,12 @@ if omx > 0.85 & omn < 0.25
     let gmin = abs(ghi)
   end
   let gdb = db(gmin)
-  echo "gain_db_min = $&gdb"
+  echo "gain{$sx}_db_min = $&gdb"
   meas dc vos find vin when v(outd)=0.55
   let vosmv = abs(vos) * 1000
-  echo "offset_mv = $&vosmv"
+  let vossmv = vos * 1000
+  echo "offset{$sx}_mv = $&vosmv"
+  echo "vos{$sx}_mv = $&vossmv"
 else
   echo "ota: out does not span 0.25..0.85 V in the sweep; no gain, no offset"
 end
@@ -140,7 +164,9 @@ end
 * --- O2 loop: margin, crossover, open-loop UGB, power ------------------------
 op
 let pw = -i(vddac) * v(vdda) * 1e6
-echo "power_uw = $&pw"
+if $chs = 0
+  echo "power_uw = $&pw"
+end
 alter @vprba[acmag] = 1
 alter @iprba[acmag] = 0
 ac dec 40 100k 10g
@@ -160,9 +186,9 @@ if tmx > 0 & tmn < 0
   meas ac fct when tdb=0 fall=1
   meas ac pct find tph at=fct
   let pmo2 = 180 + pct
-  echo "pm_o2_deg = $&pmo2"
+  echo "pm_o2{$sx}_deg = $&pmo2"
   let fco2 = fct / 1e6
-  echo "fc_o2_mhz = $&fco2"
+  echo "fc_o2{$sx}_mhz = $&fco2"
 else
   echo "ota: no loop-gain crossover in O2; no pm_o2_deg"
 end
@@ -172,7 +198,7 @@ let amn = vecmin(aol)
 if amx > 0 & amn < 0
   meas ac fu when aol=0 fall=1
   let fumhz = fu / 1e6
-  echo "ugb_mhz = $&fumhz"
+  echo "ugb{$sx}_mhz = $&fumhz"
 else
   echo "ota: open-loop gain does not cross 0 dB; no ugb_mhz"
 end
@@ -190,7 +216,7 @@ if srup < slew
   let slew = srup
 end
 let slew = slew / 1e6
-echo "slew_vus = $&slew"
+echo "slew{$sx}_vus = $&slew"
 * Settling: the last instant the error exceeds e^-10 of the step, in each
 * edge's window. The final value is a line through OUT1 at 250 and 310 ns
 * after the edge, so the slow droop of X by junction and gate leakage (about
@@ -237,8 +263,8 @@ if to2 > 220 | ttr > 220
   let tok = 0
 end
 if tok
-  echo "t_o2_ns = $&to2"
-  echo "t_tr_ns = $&ttr"
+  echo "t_o2{$sx}_ns = $&to2"
+  echo "t_tr{$sx}_ns = $&ttr"
 end
 
 * --- bias lines in the transfer: kick and recovery ---------------------------------
@@ -262,8 +288,9 @@ foreach ln ibl ul pg t
   if bns < 0
     let bns = 0
   end
-  echo "kick_{$ln}_mv = $&kmv"
-  echo "back_{$ln}_ns = $&bns"
+  echo "kick_{$ln}{$sx}_mv = $&kmv"
+  echo "back_{$ln}{$sx}_ns = $&bns"
+end
 end
 .endc
 .end

@@ -15,6 +15,7 @@ heal stability: loop gain of OTA1 and OTA2 in each feedback configuration
 *   4 o1    C3 alone in feedback, Cha tracking OUT1
 *   5 o2a   first half of O2: C3 and C1 || C2 in feedback, Cha tracking
 *   6 o2b   O2: C1 || C2 in feedback, C3 from X to Vcm, Cha tracking
+* Configurations 9 to 14 repeat 1 to 6 with OTA1's chopper crossed (chx=1).
 * OTA2 with heal_th's devices and wire loads:
 *   7 hold    Cha from X2 to OUT, Chb's top at Vcm, its bottom floating
 *   8 swapped as hold, with Chb from OUT to Vcm: the old capacitor in the
@@ -42,7 +43,7 @@ vvss   vss   0  0
 * --- OTA1 in the core -----------------------------------------------------------
 * Gate levels: 1 closes a switch. gb is the driver's complement.
 .subckt stb_core p x vdd vss rst=0 t1v=0 t2v=0 t1x=0 t2x=0 tj=0 b1r=0 b2r=0
-+ b1v=0 b2v=0 b1o=0 b2o=0 b3o=0 b3v=0 hav=0 hax=0 hai=0 hao=0 hbv=0 hbx=0 hbi=0 hbo=0 hr=1
++ b1v=0 b2v=0 b1o=0 b2o=0 b3o=0 b3v=0 hav=0 hax=0 hai=0 hao=0 hbv=0 hbx=0 hbi=0 hbo=0 hr=1 chx=0
 vcms   vcms  0    {vcm}
 rcm    vcms  vcm  100
 vcmhs  vcmhs 0    {vcm}
@@ -53,7 +54,11 @@ ib1    ib1   0    10u
 cib1   ib1   0    1p
 ib2    ib2   0    10u
 cib2   ib2   0    1p
-xota1  vcm   p    out1 ib1 vdd vss  heal_ota
+vcs    cs    0    {(1-chx)*vdd}
+vcsb   csb   0    {chx*vdd}
+vcx    cx    0    {chx*vdd}
+vcxb   cxb   0    {(1-chx)*vdd}
+xota1  vcm   p    out1 ib1 cs csb cx cxb vdd vss  heal_ota
 xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
 xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj
@@ -118,6 +123,26 @@ vprb6  p6 x6 dc 0 ac 0
 iprb6  0  p6 dc 0 ac 0
 xk6    p6 x6 vdd vss stb_core t1x=1 t2x=1 b1o=1 b2o=1 b3v=1 hav=1 hai=1 hbx=1 hbo=1
 
+* --- the same six with OTA1's chopper crossed --------------------------------------
+vprb9  p9 x9 dc 0 ac 0
+iprb9  0  p9 dc 0 ac 0
+xk9    p9 x9 vdd vss stb_core chx=1 rst=1 b3o=1 t1v=1 b1r=1 t2v=1 b2v=1 hav=1 hai=1 hbx=1 hbo=1
+vprb10 p10 x10 dc 0 ac 0
+iprb10 0  p10 dc 0 ac 0
+xk10   p10 x10 vdd vss stb_core chx=1 b3o=1 t2x=1 b2v=1 b1v=1 hav=1 hai=1 hbx=1 hbo=1
+vprb11 p11 x11 dc 0 ac 0
+iprb11 0  p11 dc 0 ac 0
+xk11   p11 x11 vdd vss stb_core chx=1 b3o=1 tj=1 b1v=1 b2v=1 hav=1 hai=1 hbx=1 hbo=1
+vprb12 p12 x12 dc 0 ac 0
+iprb12 0  p12 dc 0 ac 0
+xk12   p12 x12 vdd vss stb_core chx=1 b3o=1 t1v=1 t2v=1 b1v=1 b2v=1 hav=1 hai=1 hbx=1 hbo=1
+vprb13 p13 x13 dc 0 ac 0
+iprb13 0  p13 dc 0 ac 0
+xk13   p13 x13 vdd vss stb_core chx=1 t1x=1 t2x=1 b1o=1 b2o=1 b3o=1 hav=1 hai=1 hbx=1 hbo=1
+vprb14 p14 x14 dc 0 ac 0
+iprb14 0  p14 dc 0 ac 0
+xk14   p14 x14 vdd vss stb_core chx=1 t1x=1 t2x=1 b1o=1 b2o=1 b3v=1 hav=1 hai=1 hbx=1 hbo=1
+
 * --- OTA2 in the hold stage ------------------------------------------------------
 * heal_th's devices, gates tied by DC. Cha holds OUT; Chb's top sits at
 * Vcm with its bottom floating, or (swp = 1) on OUT, as the old capacitor
@@ -129,7 +154,7 @@ vcmhs  vcmhs 0    {vcm}
 rcmh   vcmhs vcmh 100
 ib     ib    0    10u
 cib    ib    0    1p
-xota   xr    p    oh  ib vdd vss  heal_ota
+xota   xr    p    oh  ib vdd vss vss vdd  vdd vss  heal_ota    ; chopper straight, as in heal_th
 xcr    xr    vss  cap_cmim w=44.72u l=44.72u
 rxr    vcmh  xr   1k                                           ; Cr, AC-grounded
 rdc    x     lv   100Meg
@@ -175,7 +200,7 @@ set units=degrees
 * --- results plot: pmK stays 1000 until measured, okK 0 on a missing crossover
 setplot new
 set rp = $curplot
-foreach k 1 2 3 4 5 6 7 8
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let pm$k = 1000
   let fc$k = 0
   let ok$k = 1
@@ -186,18 +211,18 @@ foreach lv 0 0.5
   alterparam lvl = $lv
   reset
   op
-  foreach k 1 2 3 4 5 6 7 8
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     alter @vprb{$k}[acmag] = 1
     alter @iprb{$k}[acmag] = 0
   end
   ac dec 40 100k 10g
   set vplot = $curplot
-  foreach k 1 2 3 4 5 6 7 8
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     alter @vprb{$k}[acmag] = 0
     alter @iprb{$k}[acmag] = 1
   end
   ac dec 40 100k 10g
-  foreach k 1 2 3 4 5 6 7 8
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     let tv = -{$vplot}.v(x$k) / {$vplot}.v(p$k)
     let iy = i(vprb$k)
     let ti = iy / (1 - iy)
@@ -224,8 +249,8 @@ end
 
 * --- figures -------------------------------------------------------------------
 setplot $rp
-set names = ( re tr sh o1 o2a o2b th_hold th_swapped )
-foreach k 1 2 3 4 5 6 7 8
+set names = ( re tr sh o1 o2a o2b th_hold th_swapped re_x tr_x sh_x o1_x o2a_x o2b_x )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let okk = ok$k & (pm$k lt 1000)
   let pmk = pm$k
   let fck = fc$k
@@ -237,12 +262,24 @@ foreach k 1 2 3 4 5 6 7 8
     let ok$k = 0
   end
 end
-if ok1 & ok2 & ok3 & ok4 & ok5 & ok6
+* pm_dac_deg is the least over both chopper states
+if ok1 & ok2 & ok3 & ok4 & ok5 & ok6 & ok9 & ok10 & ok11 & ok12 & ok13 & ok14
   let pmdac = pm1
   foreach k 2 3 4 5 6
     if pm$k < pmdac
       let pmdac = pm$k
     end
+  end
+  let pmdacx = pm9
+  foreach k 10 11 12 13 14
+    if pm$k < pmdacx
+      let pmdacx = pm$k
+    end
+  end
+  echo "pm_dac_s_deg = $&pmdac"
+  echo "pm_dac_x_deg = $&pmdacx"
+  if pmdacx < pmdac
+    let pmdac = pmdacx
   end
   echo "pm_dac_deg = $&pmdac"
 else

@@ -10,7 +10,8 @@
 + vdd vss
 
 * --- DAC core -----------------------------------------------------------------
-xota1  vcm x out1 ib1 vdd vss  heal_ota
+* OTA1's chopper is tied straight until the sequencer drives it.
+xota1  vcm x out1 ib1 vdd vss vss vdd vdd vss  heal_ota
 xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
 xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj

@@ -326,7 +326,7 @@ ib2    ib2   0     10u
 cib2   ib2   0     1p
 
 * --- core and hold stage, as in heal_dac ---------------------------------------
-xota1  vcm   x     out1  ib1  vdd vss  heal_ota
+xota1  vcm   x     out1  ib1  vdd vss vss vdd  vdd vss  heal_ota
 xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
 xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      {' '.join('e_' + name for name in CORE_ENABLES)} vdd vss  core_sw

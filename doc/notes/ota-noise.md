@@ -140,3 +140,89 @@ With core kT/C at 146 uV the three OTA parts must add to 190 uV, against
   The RC rows point to a time constant of some 80 ns, which a valid
   signal 100 ns after the swap does not allow; an OTA2 with a sixteenth
   of its noise power, or a later valid, is needed.
+
+## Quiet bias, a stronger first stage and chopper switches
+
+Three further steps, each kept in its own commit. Figures: noise parts
+(uVrms) from `signoff sim build/scratch/noise.toml noise --corner C --at
+temp=105 --samples 0`, where `build/scratch/noise.toml` lists the cells
+of `signoff/heal.toml` and the `python3 -m model.noise` bench alone; the
+OTA figures from `signoff sim signoff/heal.toml ota --corner C --samples
+0`, phase margins from `signoff sim signoff/heal.toml stability --corner
+C --samples 0`. Supply current is the `ota` bench's power_uw at tt over
+1.2 V, one OTA.
+
+1. Bias lines: ib and u each drive their gate lines through 100 kohm of
+   rppd with 2 pF of cap_cmim (tail, string and fold sinks behind them);
+   pg stays on its diode with 1 pF. The same with pg behind 100 kohm and
+   1 pF as well reached 503 uVrms but settled O2 in 195 ns at ss
+   (`doc/notes/pg-line-filter.md`).
+2. First stage: tail 30 to 100 uA, pair 120 to 300 um, sinks at 67 uA
+   (70/2 um, 5 um fingers as their diode), mirror at 17 uA (27/1 um),
+   Miller capacitor 1.6 to 5.2 pF with 4.5 to 1.17 kohm; bias string 24
+   to 10 uA with 2 pF on t; second stage 234 to 227 uA, xm6 at l=0.5u for
+   o1's headroom at ff; 2 pF on pg.
+3. Chopper switches (ports cs csb cx cxb), one r1/r1b chain a branch;
+   pg string and second stage 227 to 250 uA; Miller resistor 1.33 kohm
+   and 5.2 pF; side switches at l=0.5u (`doc/notes/chopper-switch-threshold.md`).
+
+| figure | corner | before (c18f902) | step 1 | step 2 | step 3 |
+|---|---|---|---|---|---|
+| transfer_ota1_high_uv | ff, 105 C | 157.3 | 144.1 | 73.0 | 74.8 |
+| o2_ota1_uv | ff, 105 C | 253.2 | 226.4 | 127.0 | 129.7 |
+| hold_ota2_uv | ff, 105 C | 180.9 | 163.2 | 103.4 | 105.3 |
+| transfer_ota1_low_uv | ff, 105 C | 23.7 | 23.7 | 12.2 | 12.2 |
+| noise_uvrms | ff, 105 C | 573.6 | 538.8 | 319.5 | 323.4 |
+| transfer_ota1_high_uv | tt, 105 C | 143.8 | 131.4 | 66.7 | 68.8 |
+| noise_uvrms | tt, 105 C | 541.4 | 509.9 | 303.2 | 307.5 |
+| supply current (uA) | tt | 345 | 345 | 410 | 435 |
+| gain_db_min | tt / ss / ff | 78.5 / 80.4 / 70.8 | 78.5 / 80.4 / 70.8 | 78.0 / 80.6 / 70.7 | 77.8 / 80.3 / 70.6 |
+| vos_mv (signed) | tt / ss / ff | 0.18 / -0.19 / 0.75 | 0.18 / -0.19 / 0.75 | 0.24 / -0.12 / 0.89 | 0.23 / -0.13 / 0.88 |
+| t_o2_ns / t_tr_ns | tt | 119.4 / 105.7 | 110.4 / 106.8 | 118.2 / 87.7 | 91.7 / 96.9 |
+| t_o2_ns / t_tr_ns | ss | 125.2 / 108.4 | 132.6 / 124.2 | 123.3 / 108.6 | 119.4 / 114.8 |
+| t_o2_ns / t_tr_ns | ff | 120.2 / 114.2 | 96.7 / 84.8 | 114.0 / 100.3 | 113.0 / 95.6 |
+| pm_dac_deg / pm_hold_deg | tt | 74.1 / 74.5 | 73.8 / 73.1 | 72.7 / 65.8 | 71.8 / 68.5 |
+| pm_dac_deg / pm_hold_deg | ss | 81.6 / 77.9 | no operating point | 79.9 / 67.3 | 77.3 / 66.6 |
+| pm_dac_deg / pm_hold_deg | ff | 67.6 / 67.0 | 66.9 / 65.8 | 63.4 / 61.7 | 63.9 / 62.8 |
+
+The "before" margins at tt and ss are those of the table above; the
+rest of that column was run again on c18f902 here. Step 1's stability
+run at ss lost its first operating point, which led to the bench's
+rshunt (`doc/notes/stability-op.md`). In step 3 every `ota` and
+`stability` figure is taken in both chopper states and agrees between
+them to the printed digits (pm_dac_deg is the least of both); t_tr_ns
+at ss reads 114.7 ns crossed against 114.8 straight.
+
+Offsets with mismatch (`signoff sim signoff/heal.toml ota --corner tt
+--samples 3`, step 3): vos_mv straight / crossed +0.743 / -0.284,
++1.083 / -0.640, +0.486 / +0.006. The mismatch part, half their
+difference, changes sign between the states (0.51, 0.86, 0.24 mV);
+their mean, 0.22 to 0.25 mV, is the systematic offset of the sides'
+unequal drain levels, which the exchange leaves as it is.
+
+Step 3's parts across T at ff_1v32_105, 105 C (above 100 kHz, uV):
+xm7d 28.1, xm2 28.0, xm1 26.7, Miller resistor 25.1, xm7 22.6, xm4
+20.9, xm3 18.9, xm7n 18.7, xm9 16.7, xm6 15.4, xm8 15.4, xmt 9.9, input
+switches xsi2 7.2 and xsi1 7.0 (0.7 uV of the 74.8). The second stage
+with its load gate and Miller resistor gives 50 uV of the 74.8, the
+first stage 55.
+
+**Not reached: transfer_ota1_high_uv <= 65.** The first stage now
+scales as planned, but the rest is noise at OUT1 above the loop's
+crossover, set by the second stage's noise against gm6 and OUT1's load.
+Second-stage current does not buy it down: 182 to 300 uA in the second
+stage moved the transfer part from 73.7 to 73.5 uV. What would: taking
+the Miller resistor out (cascode compensation into the fold node, whose
+chopper exchange needs its own switch pair) and the pg string's noise
+at 10 to 100 MHz (a filtered pg line would need some 50 pF to keep its
+doublet out of the settling, about 33,000 um^2 of MIM an OTA, or a
+class-AB second stage that drives xm7 from o1). Without those two the
+same parts add to 61 uV. A first stage 1.25 times stronger again costs
+about 40 uA an OTA, over the 440 uA budget.
+
+OTA2 from a 7 uA bias (scratch runs of this step with ib2 at 7 uA in the
+noise deck and the stability bench's hold stage): 297 uA from vdd at
+tt against 428 uA (operating point), hold_ota2_uv 107.7 against 105.3
+and noise_uvrms 323.9 against 323.4 at ff, 105 C, pm_hold_deg 62.4 at
+ff and 65.0 at ss against 62.8 and 66.6. The hold bench (ripple,
+glitches) was not run at 7 uA.

@@ -17,3 +17,13 @@ point only; in every OTA1 configuration one hold capacitor tracks OUT1
 (the heavier load), so that no hold-stage node floats; the hold-stage
 configurations are built without floating nodes; and the bench uses KLU,
 which finds the operating point at all three corners.
+
+**Seen again.** With heal_ota's bias lines behind 100 kohm and 2 pF
+(the quiet-bias step of `doc/notes/ota-noise.md`), the first operating
+point of the `stability` bench failed once at ss_1v08_m20 and once at tt
+("Transient op failed, timestep too small"), the second pass finding
+its point. A scratch copy with `.option rshunt=1e12` found both.
+
+**Fix.** The bench sets rshunt=1e12: 1 pS from every node to ground,
+far below any conductance of the loops it measures (X's DC path is
+already 100 Mohm).
