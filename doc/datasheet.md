@@ -32,7 +32,7 @@ Vcm ---+--S--+  C1, C2 (3 pF)  |                 |
 
 | block | function |
 |---|---|
-| `heal_ota` | two-stage Miller OTA, PMOS folded-cascode input; OTA1 and OTA2 |
+| `heal_ota` | two-stage Miller OTA, PMOS folded-cascode input, chopper switches (both OTAs tied straight for now); OTA1 and OTA2 |
 | `heal_sw` | core switches: NMOS on the top plates, transmission gates on the bottom plates |
 | `heal_caps` | C1, C2 (3 pF) and C3 (6 pF) from sixteen 750 fF cap_cmim units, common centroid |
 | `heal_drv` | break-before-make switch driver |

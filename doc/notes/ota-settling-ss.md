@@ -8,7 +8,7 @@ and 119.4).
 
 **Cause.** At ss the two settling figures pull apart as the Miller
 capacitor and resistor move: 5.0 pF with 1.33 kohm gave 136 and 109 ns,
-5.2 pF with 1.33 kohm 119 and 115 ns, 4.9 pF with 1.33 kohm 140 and
+5.2 pF with 1.33 kohm 119 and 115 ns, 4.8 pF with 1.36 kohm 140 and
 105 ns. The O2 step's falling edge ends in a tail of about 50 ns time
 constant at 1e-4 of the step, which follows the cascode gate line t as
 it recovers from the kick of the slewing fold nodes (t is a 20 kohm node
