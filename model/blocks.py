@@ -44,14 +44,20 @@ vd1    ins1  cms  0
 rn1    ins1  inn1 100
 ib1    ib1   0  10u
 cib1   ib1   0  1p
-xota1  inp1  inn1 out1 ib1 vdd 0 heal_ota
+* OTA1's chopper from DC gates: straight first, then crossed on the same
+* instance, so that both offsets come from one mismatch draw
+vgcs   gcs   0  {{vdd}}
+vgcsb  gcsb  0  0
+vgcx   gcx   0  0
+vgcxb  gcxb  0  {{vdd}}
+xota1  inp1  inn1 out1 ib1 gcs gcsb gcx gcxb vdd 0 heal_ota
 cl1    out1  0  0.5p
 rp2    cms   inp2 100
 vd2    ins2  cms  0
 rn2    ins2  inn2 100
 ib2    ib2   0  10u
 cib2   ib2   0  1p
-xota2  inp2  inn2 out2 ib2 vdd 0 heal_ota
+xota2  inp2  inn2 out2 ib2 vdd 0 0 vdd vdd 0 heal_ota
 cl2    out2  0  0.5p
 .save v(out1) v(inp1) v(inn1) v(out2) v(inp2) v(inn2)
 
@@ -68,6 +74,15 @@ foreach lv {levels}
 end
 meas dc vos1 find vin when v(out1)=0.55
 echo "fig ota1_vos_v = $&vos1"
+let supply = v(vdd)[0]
+alter vgcs dc = 0
+alter vgcsb dc = $&supply
+alter vgcx dc = $&supply
+alter vgcxb dc = 0
+dc vd1 -15m 15m 1u
+let vinx = v(inp1) - v(inn1)
+meas dc vos1x find vinx when v(out1)=0.55
+echo "fig ota1_vos_crossed_v = $&vos1x"
 dc vd2 -15m 15m 1u
 let vin2 = v(inp2) - v(inn2)
 meas dc vos2 find vin2 when v(out2)=0.55
@@ -226,7 +241,7 @@ def measure(workdir, header, netlist):
     workdir = Path(workdir)
     ota = run_deck("ota", ota_body(), workdir, header, netlist,
                    expect=[f"ota_gain_db_{k}" for k in range(len(OTA_LEVELS))]
-                   + ["ota1_vos_v", "ota2_vos_v"])
+                   + ["ota1_vos_v", "ota1_vos_crossed_v", "ota2_vos_v"])
     transfer = run_deck("transfer", transfer_body(), workdir, header, netlist,
                         expect=[f"{figure}_{name}" for figure in ("du", "left", "level")
                                 for name in [f"f{k}" for k in range(len(TRANSFER_LEVELS))]])
@@ -237,6 +252,7 @@ def measure(workdir, header, netlist):
     return {
         "ota_gain": ota_gain_table(ota),
         "vos1": ota["ota1_vos_v"],
+        "vos1_crossed": ota["ota1_vos_crossed_v"],
         "vos2": ota["ota2_vos_v"],
         "transfer_residue": transfer_residue(transfer),
         "q_share": inject["tv_left_signed_fc"] * 1e-15,
