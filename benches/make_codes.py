@@ -19,7 +19,10 @@ from model.acceptance import ACCEPTANCE_WORST
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BITS = 10
-FIRST = 0.35e-6             # first conversion's reference phase
+# The runs start from zero (uic): OTA1's and OTA2's bias lines, 100 kohm
+# and 2 pF each, settle for 2 us before the first start.
+LEAD = 2.0e-6
+FIRST = LEAD + 0.35e-6      # first conversion's reference phase
 PERIOD = 5e-6               # 50 phases at 10 MHz
 EDGE = 1e-9
 
@@ -61,7 +64,7 @@ def _pwl(points):
 
 def sources(codes):
     """Start and code sources that convert `codes` back to back."""
-    starts = [(0.20e-6, 0.30e-6)]
+    starts = [(LEAD + 0.20e-6, LEAD + 0.30e-6)]
     changes = [(0.0, codes[0])]
     for index in range(1, len(codes)):
         if codes[index] != codes[index - 1]:

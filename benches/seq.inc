@@ -18,8 +18,9 @@ iib2   ib2     0  10u
 cib2   ib2     0  1p
 
 * --- clock and reset ------------------------------------------------------------
-* Rising edges at 50 ns + n * 100 ns.  The first start is seen at 250 ns,
-* so the first conversion starts at 350 ns.
+* Rising edges at 50 ns + n * 100 ns.  The first start (codes_*.inc) is
+* seen 2.25 us in, once the OTAs' bias lines have settled, so the first
+* conversion starts at 2.35 us.
 vclk   clk_s   0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk   clk_s   clk_a 100
 vrstn  rstn_s  0  pwl(0 0 120n 0 121n {vdd})

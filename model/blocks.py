@@ -74,7 +74,7 @@ foreach lv {levels}
 end
 meas dc vos1 find vin when v(out1)=0.55
 echo "fig ota1_vos_v = $&vos1"
-let supply = v(vdd)[0]
+let supply = @vdd[dc]
 alter vgcs dc = 0
 alter vgcsb dc = $&supply
 alter vgcx dc = $&supply
@@ -177,6 +177,8 @@ def transfer_body(levels=TRANSFER_LEVELS):
         lines.append(f"cl_{name} out_{name} 0 150f")
         saves += [f"v(x{name}.out1)", f"v(x{name}.c2t)", f"v(x{name}.c2b)"]
 
+    # The run starts from its operating point: from zero, the OTAs' filtered
+    # bias lines (100 kohm, 2 pF) were still settling at RE.
     # The settled line through two late points, taken back to the opening,
     # leaves out the slow drift of X by leakage at ff. reltol 1e-4 moved the
     # residues by under 1 % against 1e-5 at ss_1v08_m20, in two thirds of
@@ -185,7 +187,7 @@ def transfer_body(levels=TRANSFER_LEVELS):
     back = marks["line_a"] - marks["open"]
     control = [".option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13",
                ".save " + " ".join(saves), ".control",
-               f"tran 0.2n {marks['end']:g}n 0 1n uic"]
+               f"tran 0.2n {marks['end']:g}n 0 1n"]
     for name in fixtures:
         out1 = f"v(x{name}.out1)"
         control += [
