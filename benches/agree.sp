@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(busy) v(valid) v(vdd) i(vdd) v(vr_s) i(vvr) v(vcm_s) i(vvcm)
 +    v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 0.5n 22.35u 0 2n uic
+tran 0.5n 25.35u 0 2n uic
 let vdd_v = v(vdd)
 let vdd_i = i(vdd)
 let vr_v = v(vr_s)

@@ -9,7 +9,7 @@ HEAL hold stage's memory of the agreement's two steps
 * hold stage's memory of the step before it: a full-scale step up at
 * ff_1v32_105 drives X2 below ground, where the off top switches conduct.
 * The windows are measure.py's: the 90 ns up to 10 ns before the next swap
-* (swap k at 2.35 us + k * 5 us + 4.7 us).
+* (swap k at 5.35 us + k * 5 us + 4.7 us).
 * reltol 1e-4: at 1e-3 a swap loses some 0.2 fC to Newton's tolerance.
 
 .include "$ROOT/cells/heal_th.spice"
@@ -30,11 +30,11 @@ cload  out 0  150f
 
 .control
 save v(out)
-tran 0.5n 37.1u 0 2n uic
-meas tran up_step      avg v(out) from=21.95u to=22.04u
-meas tran up_refresh   avg v(out) from=26.95u to=27.04u
-meas tran down_step    avg v(out) from=31.95u to=32.04u
-meas tran down_refresh avg v(out) from=36.95u to=37.04u
+tran 0.5n 40.1u 0 2n uic
+meas tran up_step      avg v(out) from=24.95u to=25.04u
+meas tran up_refresh   avg v(out) from=29.95u to=30.04u
+meas tran down_step    avg v(out) from=34.95u to=35.04u
+meas tran down_refresh avg v(out) from=39.95u to=40.04u
 let hold_up = up_step - up_refresh
 let hold_down = down_step - down_refresh
 echo "hold_up_v = $&hold_up"

@@ -19,9 +19,10 @@ from model.acceptance import ACCEPTANCE_WORST
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BITS = 10
-# The runs start from zero (uic): OTA1's and OTA2's bias lines, 100 kohm
-# and 2 pF each, settle for 2 us before the first start.
-LEAD = 2.0e-6
+# The runs start from zero (uic). From zero the OTA's supply current
+# reaches 1 % of its final value 4 us in and 0.04 % 5 us in at
+# ss_1v08_m20 (doc/notes/start-up.md); the first start comes after 5 us.
+LEAD = 5.0e-6
 FIRST = LEAD + 0.35e-6      # first conversion's reference phase
 PERIOD = 5e-6               # 50 phases at 10 MHz
 EDGE = 1e-9

@@ -19,8 +19,8 @@ cib2   ib2     0  1p
 
 * --- clock and reset ------------------------------------------------------------
 * Rising edges at 50 ns + n * 100 ns.  The first start (codes_*.inc) is
-* seen 2.25 us in, once the OTAs' bias lines have settled, so the first
-* conversion starts at 2.35 us.
+* seen 5.25 us in, once the OTAs have started up from zero, so the first
+* conversion starts at 5.35 us.
 vclk   clk_s   0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclk   clk_s   clk_a 100
 vrstn  rstn_s  0  pwl(0 0 120n 0 121n {vdd})

@@ -144,8 +144,8 @@ def _hold_switches(phase, half, sel):
     swap its bottom moves from IN to OUT and its top joins X2 together,
     while the old capacitor's top leaves X2 for Vcm with its bottom still
     on OUT; no top plate is ever left floating while its bottom moves.
-    Cr samples vcmh from the swap to the middle of the phase after it,
-    once OTA2 has settled from the step.
+    Cr samples vcmh from the swap to the middle of the phase in which
+    valid rises, once OTA2 has settled from the step.
     """
     old, new = ("a", "b") if sel == 0 else ("b", "a")
     holding = {f"h{old}x", f"h{old}o"}
@@ -159,7 +159,7 @@ def _hold_switches(phase, half, sel):
         return {f"h{new}x", f"h{new}o", f"h{old}v", f"h{old}o", "hr"}
     if phase == SWAP:
         return {f"h{new}x", f"h{new}o", f"h{old}v", "hr"}   # old bottom leaves OUT
-    if phase == SETTLE and half == 0:
+    if phase == SETTLE or (phase == VALID_PHASE and half == 0):
         return {f"h{new}x", f"h{new}o", f"h{old}v", "hr"}   # Cr still samples
     return {f"h{new}x", f"h{new}o", f"h{old}v"}
 

@@ -164,16 +164,15 @@ and switches lost 27 LSB at ff_1v32_105 (``doc/notes/top-excursion.md``).
 
 OTA2 refers OUT to vcmh, a Vcm feed of the hold stage alone, which the
 core's charge dumps do not reach. It takes vcmh through a 3 pF reference
-capacitor Cr, sampled from the swap to the middle of the phase
-after it (47.0 to 48.1) and floating while OUT is held. Cr must freeze only
-once OTA2 has settled from the swap: frozen 50 ns after the swap it kept
-0.7 LSB of the step at ss_1v08_m20, and frozen 100 ns after it, once the
-OUT band limit had slowed OTA2's tail, 30 uV of a full-scale step at ss
-and 10 uV at tt
-(``doc/notes/history-regression.md``). It must not be sampled before the
-swap, which would pass the old capacitor's droop to OUT. Its freeze at
-48.1 falls before valid rises and moves OUT by the same few uV at every
-conversion.
+capacitor Cr, sampled from the swap to the middle of the phase in which
+valid rises (47.0 to 49.1) and floating while OUT is held. Cr must freeze
+only once OTA2 has settled from the swap: OTA2's input pair couples its
+inner nodes' last moves onto the floating Cr. With the chopper OTA the
+hold stage alone at ss_1v08_m20 kept 0.3 LSB of a half-scale step up when
+Cr froze 150 ns after the swap, 0.2 LSB at 200 ns and 0.07 LSB at 250 ns
+(``doc/notes/cr-freeze.md``). It must not be sampled before the swap,
+which would pass the old capacitor's droop to OUT. Its freeze, 50 ns
+after valid rises, moves OUT by the same few uV at every conversion.
 Cr's top carries the same devices as a hold capacitor's top (a sampling
 switch with its dummy and an always-on 1 um device in place of the X2
 switch), so the gate currents that discharge the hold capacitor at 105 C

@@ -14,3 +14,21 @@ its own, so the two no longer cancel.
 **Fix.** Cr samples vcmh through the whole swap phase only, and freezes
 at the next edge, once OTA2 has settled: 0.02 LSB of history in the same
 bench at every corner.
+
+## Again with the chopper OTA
+
+**Seen.** With the chopper OTA (filtered bias lines, 100 uA first stage)
+and Cr freezing at 48.1, 150 ns after the swap, `held` at ss_1v08_m20
+read a history of 0.31 LSB (512 after 0 held 0.11 mV below its refresh)
+and the hold stage alone (`hold`) 0.28 LSB.
+
+**Cause.** The same as above, later: after a half-scale step up at ss
+OUT still rings by 0.9 mV 150 ns after the swap, and Cr's top moved by
+-0.17 mV after its freeze as OTA2 settled. Reltol 1e-4 gave the same
+figures, so it is not numerical.
+
+**Fix.** Cr samples until 49.1, 250 ns after the swap and 50 ns after
+valid rises. Hold stage alone at ss_1v08_m20 (scratch runs of the `hold`
+run's deck with the sequencer changed): history 0.28 LSB frozen at
+150 ns, 0.21 at 200 ns, 0.07 at 250 ns. The freeze's own kick moves
+OUT by a few uV and is inside the ripple row.
