@@ -266,3 +266,101 @@ words as in section 1.
      - Six-transistor switch driver (``doc/notes/driver-devices.md``).
      - Run times in the README: 9.6 to 10.7 CPU-minutes for a 55 us
        run against 6 (open, listed as ``runtime``).
+
+4. Review of the drawn core, the model and the noise
+====================================================
+
+The drawn core, the model and the noise estimate were reviewed at commit
+c18f902: the noise estimate re-derived, ``.noise`` variants run at
+ff_1v32_105, 105 C, and the circuit converted on codes it was never tuned
+on. Findings W1 to W8; state words as in section 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - W1
+     - Held-output noise 541, 499 and 574 uVrms at tt, ss_1v08_m20 and
+       ff_1v32_105 (105 C) against 240; the bias string is the largest
+       noise group in every state.
+     - high
+     - Bias diodes behind 100 kohm rppd with 2 pF on ib and u; OTA1's
+       first stage at 100 uA with a 5.2 pF Miller capacitor, sinks and
+       mirror at low gm/Id; OTA1's offset flipped by a chopper (W2); a
+       15 kohm band limit on the tracking capacitor's Vcm, bypassed
+       until O2's last phase; OUT's band limit at 1.4 kohm and 9 pF.
+       Each step's figure is in ``doc/notes/ota-noise.md``.
+     - ``model`` bench, ``model.noise_uvrms`` at 105 C: 237.5, 219.0 and 255.7 uVrms at tt, ss_1v08_m20 and
+       ff_1v32_105 (CI of fa08e82), from 541, 499 and 574.
+       Missed at ff_1v32_105 by 15.7 uVrms; pending with its best
+       figure and attempts (``signoff/pending``, ``heal:spec:noise``).
+   * - W2
+     - An offset-storing OTA1 would sample its wideband noise at gain 12;
+       the raw offset was -37.7, -16.1 and -70.2 LSB (CI 8d3e3f3).
+     - high
+     - Chopper switches in ``heal_ota`` (input pair and the mirror's
+       diode side exchanged) driven by the sequencer's ``cs`` and ``cx``:
+       crossed from 26.1 to 48.1, offset weights 12 to about -0.1. No
+       offset storage. The toggles come at the same place in every
+       conversion.
+     - ``tests/test_model.py`` and ``tests/test_noise.py`` (weights,
+       a wrong sign or slot fails); logic bench against
+       ``model/sequence.py``. Flicker part 59.1, 60.6 and 58.1 uV at tt, ss_1v08_m20 and ff_1v32_105, 105 C (unchopped
+       151.0, 155.0 and 147.4). Raw offset on the transistors -39.5, -17.4 and -76.3 LSB (CI of
+       fa08e82); the model, with the systematic offset that the chopper
+       leaves, +6.1, -3.5 and +23.3 (``raw_offset_bound``, +-10 LSB):
+       missed: at code 0 OUT1 falls 0.4 to 1.5 mV a slot, a
+       code-independent charge into X that the model lacks (pending,
+       ``heal:spec:raw_offset_bound``). Error and history rows: ``convert`` 0.31 to 0.61 LSB with three mismatch
+       samples (limit 1), ``held`` history 0.011, 0.016 and 0.070 LSB.
+   * - W3
+     - 255 to 256 and 767 to 768 step 0.28 and 0.31 LSB at ff (DNL -0.72
+       and -0.69), a per-bit charge the model lacks.
+     - high
+     - Not yet addressed: the mechanism runs (clock rates, temperature,
+       ``inject`` on OTA1) are not made.
+     - open; ``dnl_budget`` and ``code_bow`` in ``signoff/pending``.
+       With the chopper OTA (CI of fa08e82) the core's OUT1 reads +0.36
+       LSB at code 575 at tt and +0.52 at ff, where the model gives
+       -0.06 and +0.35: ``model_agreement`` misses at tt (0.42) and ff
+       (0.36) and is listed as a regression.
+   * - W4
+     - OUT's 1.4 kohm band limit sits outside OTA2's loop: a 10 fC
+       kickback steps OUT by 3.1 mV.
+     - medium
+     - Not yet addressed; the band limit is now 1.4 kohm and 9 pF, which
+       turns 10 fC into about 1.1 mV.
+     - open; no bench loads OUT with a kickback yet.
+   * - W5
+     - valid rose before OUT was right after a full-scale step (2.5 LSB
+       off at ss after 1022 to 0).
+     - high
+     - valid now rises two phases after the swap (200 ns); the ``held``
+       bench carries the held-output rows, without full-scale steps in
+       both directions yet.
+     - partly: ``held`` (0, 512, 1023, 512 refreshed) ripple 0.04, 0.12 and 0.19 LSB, history
+       0.011, 0.016 and 0.070 LSB (CI of fa08e82);
+       full-scale steps not yet in a bench.
+   * - W6
+     - The hold remembers a full-scale step up at ff (0.43 LSB).
+     - medium
+     - Not yet addressed beyond the listed attempts.
+     - open; ``full_step_history`` in ``signoff/pending``.
+   * - W7
+     - The drawn OTA is not in the whole-circuit runs.
+     - high
+     - The OTA is drawn anew for the chopper and signed off alone
+       (``signoff/heal_ota.toml``, SIGNOFF PASS); the project's own
+       merged-finger extraction is not yet written.
+     - open; ``extracted_ota_in_heal`` in ``signoff/pending``.
+   * - W8
+     - CI 47.6 minutes on 8 cores, 298 CPU-minutes.
+     - medium
+     - Not yet addressed; the held-output cases moved from ``convert`` to
+       ``held`` (six conversions each).
+     - open; ``ci_time`` in ``signoff/pending``.

@@ -36,7 +36,7 @@ def main(argv):
         print("usage: python3 -m heal.plot convert.txt out.png", file=sys.stderr)
         return 2
     try:
-        plot(read_table(argv[1]), argv[2], "HEAL, the acceptance codes back to back at 200 kS/s, 511 after 512, the others each refreshed once")
+        plot(read_table(argv[1]), argv[2], "HEAL, the acceptance codes back to back at 200 kS/s, the last refreshed once")
     except MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

@@ -22,13 +22,13 @@ Vcm ---+--S--+  C1, C2 (3 pF)  |                 |
              +-- top plates ---X--[- OTA1]--+-- OUT1 --S--+  ping-pong hold  +-- OUT
               share, transfer  Vcm-[+     ]  |            +--[ OTA2 ]--------+
                  heal_sw                    heal_caps      Cr on vcmh  heal_th
-                   ^ 23 enables, one break-before-make driver each (heal_drv)
+                   ^ 26 enables, one break-before-make driver each (heal_drv)
                  heal_seq (SystemVerilog, 10 MHz phase clock, code[9:0])
 ```
 
 | block | file | what it is | view in the whole-circuit runs |
 |---|---|---|---|
-| `heal_ota` | `cells/heal_ota.spice`, `layout/heal_ota.py` | folded-cascode first stage, PMOS input pair, chopper switches, Miller second stage; OTA1 and OTA2 | schematic (the drawn view predates the chopper) |
+| `heal_ota` | `cells/heal_ota.spice`, `layout/heal_ota.py` | folded-cascode first stage, PMOS input pair, chopper switches, filtered bias lines, Miller second stage; OTA1 and OTA2 | schematic (drawn and signed off alone in `signoff/heal_ota.toml`) |
 | `heal_sw` | `cells/heal_sw.spice`, `layout/heal_sw.py` | the core's switches: NMOS on the top plates, transmission gates on the bottom plates | extracted |
 | `heal_caps` | `cells/heal_caps.spice`, `layout/heal_caps.py` | C1, C2, C3 from sixteen 750 fF cap_cmim units, common centroid | extracted |
 | `heal_drv` | `cells/heal_drv.spice` | break-before-make switch driver, three inverters | schematic |
@@ -45,107 +45,116 @@ switches and capacitors extracted (capacitance only) and the OTAs, drivers
 and hold stage as schematics. Model figures come from the `model` bench,
 whose block parameters are simulated at the same corner. Unless a row
 says otherwise they come from one whole `.ci/run` on a fresh clone of
-commit 8d3e3f3 with an empty HOME (8 cores, 47.6 minutes, 298
-CPU-minutes; at that rate about 150 minutes on 2 cores, over CI's
-120-minute limit, which is listed in `signoff/pending` as `ci_time`).
-That run ended
-SIGNOFF OPEN on `signoff/heal.toml`, with the faults check passing, and
-SIGNOFF PASS on the three drawn blocks' configurations.
+commit fa08e82 with an empty HOME (8 cores, 84.9 minutes). That run
+ended SIGNOFF OPEN on `signoff/heal.toml`, every failing row being listed
+in `signoff/pending`, with the faults check passing, and SIGNOFF PASS on
+the three drawn blocks' configurations.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.29 | 0.42 | 0.50 | <= 1.0 | met |
-| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.29-0.33 | 0.42-0.47 | 0.49-0.58 | <= 1.0 | met |
-| conversion_time | `convert.t_conv_us` (us), through a refresh | 4.68 | 4.69 | 4.68 | <= 5.0 | met |
-| power | `convert.power_mw` (mW), 200 kS/s | 0.82 | - | - | <= 1.2 | met |
-| raw_offset | `convert.raw_offset_lsb` (LSB) | -37.7 | -16.1 | -70.2 | reported | |
-| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.68 | -2.33 | -1.39 | reported | |
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.31 | 0.39 | 0.53 | <= 1.0 | met |
+| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.33-0.35 | 0.39-0.42 | 0.56-0.61 | <= 1.0 | met |
+| conversion_time | `convert.t_conv_us` (us), through a refresh | 4.81 | 4.87 | 4.81 | <= 5.0 | met |
+| power | `convert.power_mw` (mW), 200 kS/s | 1.04 | 0.89 | 1.21 | <= 1.2 at tt | met |
+| power_budget (project) | the same | 1.04 | - | - | <= 1.1 at tt | met |
+| raw_offset | `convert.raw_offset_lsb` (LSB) | -39.5 | -17.4 | -76.3 | reported | |
+| raw_offset_bound (project) | the same | -39.5 | -17.4 | -76.3 | -10 to 10 | missed (pending) |
+| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.88 | -2.46 | -1.87 | reported | |
 | cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0035 | - | - | <= 0.25 | met |
-| pm_dac_ota | `stability.pm_dac_deg` (deg) | 74.1 | 81.6 | 67.6 | >= 60 | met, six configurations with `heal_sw` and `heal_th` themselves |
-| pm_hold_ota | `stability.pm_hold_deg` (deg) | 74.5 | 77.9 | 67.0 | >= 60 | met |
-| inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.05-0.24 | 0.09-0.24 | 0.19-0.25 | <= 1.0 | met, model |
-| dnl | `model.dnl_lsb`, the same (LSB) | 0.07-0.32 | 0.07-0.31 | 0.15-0.47 | <= 0.5 | met, model |
-| noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 541 | 499 | 574 | <= 240 | missed (pending) |
-| sfdr | `model.sfdr_db` (dB) | 82.1 | 82.1 | 82.0 | >= 70, stretch | met, model |
-| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.28 | 0.18 | 0.29 | <= 0.3 | met, with the hold-step term (`benches/hold_step.sp`) |
+| pm_dac_ota | `stability.pm_dac_deg` (deg), both chopper states | 74.1 | 79.8 | 65.3 | >= 60 | met |
+| pm_hold_ota | `stability.pm_hold_deg` (deg) | 67.7 | 68.4 | 63.1 | >= 60 | met |
+| inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.07-0.23 | 0.13-0.22 | 0.18-0.26 | <= 1.0 | met, model |
+| dnl | `model.dnl_lsb`, the same (LSB) | 0.13-0.37 | 0.17-0.36 | 0.16-0.41 | <= 0.5 | met, model |
+| noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 237.5 | 219.0 | 255.7 | <= 240 | missed at ff (pending) |
+| sfdr | `model.sfdr_db` (dB), nominal capacitors | 82.1 | 81.0 | 82.0 | >= 70, stretch | met, model |
+| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.42 | 0.18 | 0.36 | <= 0.3 | missed at tt and ff: a regression (pending) |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
-| flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 28.2, 0.10 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
-| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.09 | 0.12 | 0.13 | <= 0.5 | met |
-| history (project) | `convert.history_lsb` (LSB) | 0.010 | 0.017 | 0.022 | <= 0.1 | met; missed at tt from f4b68c7 until 05488e6 |
-| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 4.2 | 9.8 | 10.9 | <= 30 | met |
-| refresh_glitch (project) | `convert.refresh_glitch_mv` (mV) | 0.90 | 0.98 | 1.50 | <= 15 | met; aim 1 mV |
+| flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 27.7, 0.10 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
+| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.04 | 0.27 | 0.19 | <= 0.5 | met; 0.03-0.06, 0.28-0.32, 0.28-0.43 with mismatch |
+| history (project) | `held.history_lsb` (LSB) | 0.011 | 0.016 | 0.070 | <= 0.1 | met |
+| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 0.85 | 15.2 | 5.9 | <= 20 | met |
+| refresh_glitch (project) | `held.refresh_glitch_mv` (mV) | 0.12 | 0.36 | 0.31 | <= 2 | met; below the 1 mV aim |
 | share_residue (project) | `inject.tv_left_fc` (fC) | 0.002 | 0.002 | 0.009 | <= 0.02 | met |
 | top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.005 | 0.001 | 0.013 | <= 0.03 | met |
 | holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0038 | 0.0002 | 0.3140 | <= 0.3 | missed at ff (pending) |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
+
+The noise row is met at tt and ss_1v08_m20 and missed at ff_1v32_105
+by 16 uVrms; its steps from 574 uVrms and what is left to try are in
+`doc/notes/ota-noise.md`. The agreement row, met at every corner with
+the earlier OTA (0.28, 0.18, 0.29 in the CI of 8d3e3f3), now misses at tt
+and ff: at code 575 the core's own OUT1 reads +0.36 and +0.52 LSB while
+the model gives -0.06 and +0.35 (`signoff/pending`, review finding W3).
+The raw offset is held by a code-independent charge into X of a few fC
+a slot, not by OTA1's offset (`signoff/pending`).
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures
 with the noise parts, the model's per-corner results and the layouts.
 
 The three planted faults of `signoff/heal.toml` were caught in the same
 run (the 0-bit slot that skips X by `logic_bench`, the short driver delay
-by `bbm_gap`, the slow driver by the model's `dnl`, 1.09 LSB at ss), and
-the layout fault of `signoff/heal_sw.toml` by its `plate_match` row.
-
-The glitch areas are 86, 167 and 183 mV ns at tt, ss and ff over all
-swaps, and 9, 11 and 18 mV ns at a refresh. Since f4b68c7 OUT leaves the
-hold stage through 1.4 kohm into 3 pF, a band limit against OTA2's noise,
-which also smooths the swap: the refresh glitch fell from 11 to 13 mV to
-about 1 mV, and the steps now take a few ns longer to arrive.
+by `bbm_gap`, the slow driver by the model's `dnl`), and the layout fault
+of `signoff/heal_sw.toml` by its `plate_match` row.
 
 ![OUT and OUT1 against time at typical](doc/figures/convert_tt.png)
 
-The plot is the typical `convert` run of that CI run; `make convert`
-runs the main job at typical and makes it again in `build/`. The code
-list is 0, 0, 512, 512, 1023, 1023, 512, 511, 575, 575: every code but
-511 is refreshed once, 512 follows both 0 and 1023, 511 follows 512, and
-575 is the model's worst code of section 2.2. The benches run at reltol
-3e-4: at 1e-3 each swap lost about 0.2 fC of the fresh hold capacitor's
-charge to Newton's tolerance, which read as 0.11 LSB of history at tt
+The plot is the typical `convert` run of commit fa08e82 (`make convert`
+runs the main job at typical and makes it again in `build/`). The
+code list is 0, 512, 511, 1023, 575, 575: the acceptance codes back to
+back, 575 (the model's worst code, section 2.2) refreshed once to close
+its window. The first conversion starts 5.35 us in: from zero the OTAs
+take some 4 us to reach their operating point at ss_1v08_m20, and a
+2 us lead left code 0 0.8 mV off there (`doc/notes/start-up.md`). The
+benches run at reltol 3e-4: at 1e-3 each swap lost about 0.2 fC of the
+fresh hold capacitor's charge to Newton's tolerance
 (`doc/notes/history-regression.md`).
 
 ## 2.1 Held output
 
-OUT holds each result from valid's rise to the next swap. The held
-output's own figures, with the hold stage alone driven at the same code
-levels (`signoff sim signoff/heal.toml hold` at each corner on the hold
-stage as committed in 448e191, schematic): error 0.02 LSB, ripple 0.13 to 0.19 LSB, history 0.02
-to 0.03 LSB at the three corners (before the OUT band limit of
-f4b68c7; not run again since). In the whole circuit the ripple was 0.25
-to 0.43 LSB before that band limit, mostly a spike of about 0.1 mV for
-1 ns at valid's rise, and is 0.09 to 0.13 LSB with it. The design
-of the hold stage is in [doc/design.md](doc/design.md), section 6.
+OUT holds each result from valid's rise to the next swap. The `held`
+bench converts 0, 512, 1023, 512, 512, 512 on the whole circuit without
+mismatch samples: 512 after a half-scale step up and after one down,
+then refreshed. Its history and refresh-glitch rows are in the table
+above; its other figures (CI of fa08e82) are listed below.
 
-The hold stage alone at reltol 1e-4 (scratch runs of `benches/hold.sp`
-with 0, 1023 and 512 stepped in turn, commit 05488e6's sequencer, this
-session) holds 1023 after 512, a half-scale step up, within 7 uV of its
-refresh at tt, ss_1v08_m20 and ff_1v32_105, and 0 after 1023, a
-full-scale step down, within 17 uV. A full-scale step up at ff_1v32_105 leaves
-the held 1023 208 uV (0.43 LSB) below its refresh: X2 and the fresh top
-dip to -0.11 V and the off top switches conduct. It is listed in
-`signoff/pending` (`full_step_history`); `agree` takes it into the
-model through `benches/hold_step.sp`.
+| figure | tt | ss_1v08_m20 | ff_1v32_105 |
+|---|---|---|---|
+| error at its codes (LSB) | 0.04 | 0.40 | 0.19 |
+| hold ripple (LSB) | 0.04 | 0.12 | 0.19 |
+| any-swap glitch (mV) | 0.85 | 14.7 | 5.9 |
+
+Cr, the hold stage's reference capacitor, samples vcmh from the swap
+until 50 ns after valid rises: frozen 150 ns after the swap it kept 0.3
+LSB of a half-scale step up at ss_1v08_m20 with the chopper OTA
+(`doc/notes/cr-freeze.md`). The hold stage alone (`signoff sim
+signoff/heal.toml hold`, schematic, fa08e82's sequencer) holds with a
+history of 0.065, 0.082 and 0.013 LSB at tt, ss_1v08_m20 and
+ff_1v32_105. A full-scale step up at ff_1v32_105 leaves the held 1023
+164 uV (0.34 LSB) below its refresh (`hold_step` in `agree`): X2 and the
+fresh top dip below ground and the off top switches conduct. It is
+listed in `signoff/pending` (`full_step_history`); the held-output
+bench has no full-scale step yet.
 
 ## 2.2 Worst code and the model
 
 The fifth code of `convert`, `mismatch` and `agree` is the model's worst
 over the three corners. `make worst-code` runs the `model` bench at each
 corner, and `model/worst_code.py` writes `model/acceptance.py` from the
-block parameters that the bench saved (run at commit 05488e6, with the
-OTA of f4b68c7). The model's worst codes, with nominal capacitors, are
-listed below; 575 replaced 543, which the same command gave with the OTA
-before f4b68c7.
+block parameters that the bench saved (run at commit fc77424, the chopper
+OTA). The model's worst codes, with nominal capacitors, are listed
+below; the choice stays 575.
 
 | corner | model's worst code | its error (LSB) |
 |---|---|---|
-| tt | 767 | +0.03 |
-| ss_1v08_m20 | 510 | +0.10 |
-| ff_1v32_105 | 575 | +0.17 |
+| tt | 513 | -0.04 |
+| ss_1v08_m20 | 510 | +0.12 |
+| ff_1v32_105 | 575 | +0.15 |
 
 The transistor superposition stays as a check of the model's choice. The
 ten one-bit codes with 0 and 1023 were converted in one transient at each
 corner and summed (`make worst-code-runs`, runs of commit 10ed255 with
-`benches/sweeps.toml`, schematic OTA, extracted switches and capacitors).
+`benches/sweeps.toml`, schematic OTA, extracted switches and capacitors;
+not run again on the chopper OTA).
 
 | corner | worst code | its error (LSB) | largest \|error\| over all codes | largest DNL |
 |---|---|---|---|---|
@@ -154,16 +163,13 @@ corner and summed (`make worst-code-runs`, runs of commit 10ed255 with
 | ff_1v32_105 | 575 | +0.67 | 0.67 | 0.70 |
 
 The model's choice, 575, is also the superposition's worst code at ff.
-The transistors show a charge of about 0.2 LSB for every 1-bit at tt
-that no block term of the model gives, so at tt and ss the model finds
-its errors smaller and elsewhere (`doc/notes/model-bit-event.md`). The
-agreement at 575 is met at all three corners since the model takes the
-hold stage's memory of the `agree` sequence's full-scale step
-(`benches/hold_step.sp`), but with little margin. The aim of every code
-within 0.5 LSB on the transistors is not reached at ss and ff. At ss the
-MSB weighs 0.41 LSB too much; at ff the lower bits are heavy and bits 7
-and 8 light. Both are listed in `signoff/pending`. The model and its
-block benches are described in [doc/design.md](doc/design.md), section 7.
+With the chopper OTA (CI of fa08e82) the core's own OUT1 reads +0.36 LSB
+at 575 at tt and +0.52 at ff, where 512 and 511 stay within 0.2 LSB:
+the transistors' bits 0 to 5 weigh about 0.4 LSB more than the model's
+and bits 6 to 8 about 0.35 less at tt. The model has no block bench for
+that charge (review finding W3), and the agreement row misses at tt and
+ff. The model and its block benches are described in
+[doc/design.md](doc/design.md), section 7.
 
 ## 2.3 Drawn blocks
 
@@ -175,17 +181,18 @@ block alone; all three end in SIGNOFF PASS (`signoff run` on each).
 |---|---|---|---|---|---|
 | `heal_caps` | C2/C1 - 1 (%), within +-0.1 | 0 | 0 | 0 | 48,010 um^2 |
 | `heal_sw` | plate match (fF), <= 0.5 | 0 | 0 | 0 | 1,280 um^2 |
-| `heal_ota` | least DC gain over OUT 0.25..0.85 V (dB), >= 70 | 78.4 | 80.3 | 70.7 | 8,056 um^2 |
+| `heal_ota` | least DC gain over OUT 0.25..0.85 V (dB), >= 70 | 77.8 | 80.3 | 70.6 | 19,073 um^2 |
 
 ![capacitor trio](doc/figures/heal_caps_layout.png)
 ![core switches](doc/figures/heal_sw_layout.png)
 ![OTA](doc/figures/heal_ota_layout.png)
 
-The whole-circuit benches simulate the extracted switches and capacitors.
-They still simulate the OTA's schematic: Magic extracts every gate finger
-as a device, 120 for one OTA against 19 instances, and the kit's models
-hold only up to 10 um a finger, so the extracted OTA would nearly double
-every whole-circuit run (`signoff/pending`).
+The OTA was drawn anew for the chopper: its switches beside the input
+pair, the bias lines' rppd and four 2 pF MIM capacitors, and the 5.2 pF
+Miller capacitor (CI of fa08e82). The whole-circuit benches simulate the
+extracted switches and capacitors but still the OTA's schematic: Magic
+extracts every gate finger as a device, and the project's merged-finger
+extraction is not yet written (`signoff/pending`).
 
 ## 2.4 Crossings
 
@@ -211,31 +218,40 @@ ends 1 ns before valid falls, since both come from the same clock edge.
 
 ## 2.5 Run time
 
-One `convert` run (50 us, ten conversions, reltol 3e-4) took 12.2 to
-16.3 minutes of one ngspice thread in the CI run of 8d3e3f3, twelve runs
-side by side on 8 cores, against the plan's 6 CPU-minutes. Before
-05488e6 (55 us, eleven conversions, reltol 1e-3) a run took 9.6 to 10.7
-CPU-minutes; reltol 3e-4 costs 1.3 times as much on its own (scratch runs
-of 40 us at tt, two side by side), and the conversion dropped from the
-list pays back about a tenth. The 25.5 us run of the first circuit took
-12.6; the six-device driver cut the time a simulated microsecond from
-29 s to 7.8 s on the schematic, and the extracted switches' 82 finger
-devices added about 40 %. The whole `.ci/run` of b3e2f64 took 31.0
-minutes on 8 cores (178 CPU-minutes); that of 8d3e3f3 took 47.6
-minutes (298 CPU-minutes).
+Wall time of each run in the CI run of fa08e82 (8 cores, every run one
+ngspice thread, eight side by side, so about as many CPU-minutes):
+
+| bench | runs | minutes each |
+|---|---|---|
+| `convert` (35.35 us, six conversions, reltol 3e-4) | 12 | 13.6 to 14.6 |
+| `held` (35.35 us, six conversions) | 3 | 13.5 to 14.4 |
+| `mismatch` (three copies side by side in one deck) | 1 | 32.7 |
+| `stability` (both chopper states) | 3 | 9.8 to 18.3 |
+| `model` (block benches and the charge model) | 15 | 3.7 to 5.1 |
+| `agree` (block benches, hold step, whole circuit) | 3 | 10.9 to 12.4 |
+
+The whole `.ci/run` took 84.9 minutes and 450 CPU-minutes (user time);
+the faults check alone took 27 minutes, most of it the slow-driver
+fault's `model` runs. On 2 cores that would be some 225 minutes, over
+CI's 120-minute limit, and one `convert` run is over the plan's 6
+CPU-minutes; both are listed in `signoff/pending` (`ci_time`,
+`runtime`). The earlier figures: the CI run of 8d3e3f3 took 47.6
+minutes (298 CPU-minutes) with ten conversions in `convert` and the
+earlier OTA; the six-device driver cut the time a simulated microsecond
+from 29 s to 7.8 s on the schematic.
 
 ## 2.6 Release
 
-`signoff run signoff/heal.toml --release` was started on commit bae1130
-and stopped by hand after 60 seconds, with only the lock check done, for
-lack of time in that session. It has not been run to its end since: the
-session of 8d3e3f3 spent its time on CI. It cannot pass while
-`signoff/pending` holds rows: eleven stand there now.
+`signoff run signoff/heal.toml --release` has not been run to its end:
+it was started on commit bae1130 and stopped after 60 seconds, and no
+session since has had the time for a second whole run beside CI. It
+cannot pass while `signoff/pending` holds rows: thirteen stand there now.
 
 ## 2.7 Design review
 
-The findings of the plan's reviews and of the first circuit's review
-(V1 to V10), their fixes and the runs that show them are in
+The findings of the plan's reviews, of the first circuit's review (V1 to
+V10) and of the drawn core's review (W1 to W8), their fixes and the runs
+that show them are in
 [doc/design_review.rst](doc/design_review.rst). Design failures met on the
 way are in [doc/notes/](doc/notes/).
 

@@ -185,7 +185,9 @@ takes the hold stage's part of the held-output noise from 424 to 136 uV
 at ff, 105 C (4 ns, 3 pF gave 197 uV; ``doc/notes/ota-noise.md``), and
 the swap glitch with it. valid rises two phases after the swap, so that
 OUT has settled through it: the hold stage alone holds each value within
-0.02 LSB from valid's rise to the next swap at the three corners.
+0.04, 0.24 and 0.19 LSB from valid's rise to the next swap at tt,
+ss_1v08_m20 and ff_1v32_105 (`hold` bench, fa08e82's sequencer; Cr
+freezes 50 ns after valid rises, inside that window).
 
 ## 7. Behavioural model
 

@@ -226,3 +226,59 @@ tt against 428 uA (operating point), hold_ota2_uv 107.7 against 105.3
 and noise_uvrms 323.9 against 323.4 at ff, 105 C, pm_hold_deg 62.4 at
 ff and 65.0 at ss against 62.8 and 66.6. The hold bench (ripple,
 glitches) was not run at 7 uA.
+
+## The noise row after every step
+
+Each row adds one change to the row above; figures are
+`model.noise_uvrms` and its parts at ff_1v32_105, 105 C (uVrms), from
+`signoff sim signoff/heal.toml model` on the schematic OTA unless the
+row says otherwise. The first three rows are the table above; the
+tracking band limit and the OUT band limit were first tried on the
+earlier OTA (`doc/notes/out-band-switch.md`: 574 to 527 with the
+tracking band limit alone).
+
+| step | total | core kT/C | OTA1 | hold | flicker |
+|---|---|---|---|---|---|
+| as of c18f902 | 573.6 | 146 | 433 | 197 | 285 |
+| bias lines behind 100 kohm and 2 pF (step 1 above) | 538.8 | | | | |
+| first stage at 100 uA with 5.2 pF (step 2 above) | 319.5 | | | | |
+| chopper switches in the OTA (step 3 above) | 323.4 | | | | |
+| tracking band limit (15 kohm, bypass `wi`), OUT's band limit at 1.4 kohm and 9 pF, O2 over three phases, OTA1's chopper driven by `cs` and `cx` (fc77424) | 255.7 | 145.8 | 175.2 | 100.2 | 58.1 |
+
+The middle rows' parts are in the table above (its own split into
+transfer, O2 and hold parts); blank cells were not printed by those runs.
+The review's step 3 (OTA2's Miller capacitor switched up once OUT has
+settled) was done instead as the fixed 9 pF band limit after
+`doc/notes/out-band-switch.md`: the hold part is 100.2 uV against the
+110 aimed at.
+
+At tt and ss_1v08_m20 (105 C) the same circuit gives 237.5 (138.3,
+158.6, 92.8, 59.1) and 219.0 (131.9, 135.9, 91.7, 60.6). Without the
+chopper the flicker part would be 147 to 155 uV (the model prints it
+as `noise_flicker_unchopped_uvrms`).
+
+**Not reached at ff_1v32_105: 255.7 against 240.** To reach 240 the
+power sum must fall by about 7,800 uV^2. Not tried here:
+
+- OTA1's Miller capacitor doubled for the last 25 ns of each transfer
+  and of O2 (a switch pair inside the OTA, a new enable). Its best case,
+  the Miller capacitor doubled throughout (10.4 pF in both OTAs, so that
+  every noise deck sees the narrower band), was run as a scratch copy of
+  the cells with `signoff sim build/scratch/noise.toml noise --corner
+  ff_1v32_105 --samples 0` (the `python3 -m model.noise` bench alone,
+  schematic capacitors and switches): 257.2 before and 240.9 after, with
+  OTA1's part 177.4 to 157.0 and the hold part 100.2 to 93.3. The rest
+  of OTA1's part is the second stage's noise above the loop's
+  crossover, which the Miller capacitor does not narrow. Switched in for
+  the last 25 ns only, the band would not settle to the narrower one
+  (1.25 of its time constants), so the step alone cannot reach 240; it
+  was not built.
+- Cu = 4.5 pF: core kT/C 146 to about 119 uV, which alone leaves
+  sqrt(255.7^2 - 145.8^2 + 119^2) = 241 uV if OTA1's part stays (worked
+  from the parts above, not simulated), with C1, C2 and C3 redrawn and
+  OTA1's load half as large again. With the Miller capacitor doubled as
+  above as well, the same working gives sqrt(240.9^2 - 145.8^2 + 119^2)
+  = 226 uV: the two together are the path left, at the price of the
+  settling time both cost at ss_1v08_m20.
+- A larger OUT band limit: 18 pF would leave OUT some 8 time constants
+  short of 0.5 LSB after a full-scale step when valid rises.
