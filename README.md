@@ -46,9 +46,10 @@ and hold stage as schematics. Model figures come from the `model` bench,
 whose block parameters are simulated at the same corner. Unless a row
 says otherwise they come from one whole `.ci/run` on a fresh clone of
 commit fa08e82 with an empty HOME (8 cores, 84.9 minutes). That run
-ended SIGNOFF OPEN on `signoff/heal.toml`, every failing row being listed
-in `signoff/pending`, with the faults check passing, and SIGNOFF PASS on
-the three drawn blocks' configurations.
+ended SIGNOFF FAIL on `signoff/heal.toml`: two rows it missed, the new
+raw-offset row and the agreement row, were not yet in `signoff/pending`;
+both are listed now. Its faults check passed, and the three drawn
+blocks' configurations ended SIGNOFF PASS.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
@@ -84,7 +85,8 @@ by 16 uVrms; its steps from 574 uVrms and what is left to try are in
 `doc/notes/ota-noise.md`. The agreement row, met at every corner with
 the earlier OTA (0.28, 0.18, 0.29 in the CI of 8d3e3f3), now misses at tt
 and ff: at code 575 the core's own OUT1 reads +0.36 and +0.52 LSB while
-the model gives -0.06 and +0.35 (`signoff/pending`, review finding W3).
+the model gives -0.06 and +0.35 (`signoff/pending`, review finding W3,
+`doc/notes/per-bit-charge.md`).
 The raw offset is held by a code-independent charge into X of a few fC
 a slot, not by OTA1's offset (`signoff/pending`).
 
