@@ -49,7 +49,11 @@ commit fa08e82 with an empty HOME (8 cores, 84.9 minutes). That run
 ended SIGNOFF FAIL on `signoff/heal.toml`: two rows it missed, the new
 raw-offset row and the agreement row, were not yet in `signoff/pending`;
 both are listed now. Its faults check passed, and the three drawn
-blocks' configurations ended SIGNOFF PASS.
+blocks' configurations ended SIGNOFF PASS. The same `.ci/run` on a fresh
+clone of 0f179dd (the same circuit and benches, with those rows listed)
+exited 0 in 78.1 minutes (416 CPU-minutes): SIGNOFF OPEN on
+`signoff/heal.toml` with the same figures and the faults check passing,
+SIGNOFF PASS on the three drawn blocks.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
