@@ -47,3 +47,33 @@ def test_a_short_run_and_a_missing_list_are_caught():
         run_length("* no analysis\n")
     with pytest.raises(ValueError):
         needed_length("tran 0.5n 30u\n")
+
+
+# hold_step.sp writes its four averaging windows as times: each is the
+# 90 ns up to 10 ns before the swap that ends a conversion of
+# make_codes.HOLD_STEP (fresh 1023, its refresh, fresh worst code, its
+# refresh), so a change of LEAD or PERIOD must move them too.
+def hold_step_windows(deck_text):
+    found = re.findall(r"^meas tran (\w+)\s+avg v\(out\) from=(\S+) to=(\S+)", deck_text, re.M)
+    if len(found) != 4:
+        raise ValueError(f"{len(found)} averaging windows, not 4")
+    return {name: (_microseconds(start), _microseconds(stop)) for name, start, stop in found}
+
+
+def test_hold_step_windows_follow_the_code_list():
+    from benches import make_codes
+    codes = make_codes.HOLD_STEP
+    full, worst = 2 ** make_codes.BITS - 1, make_codes.ACCEPTANCE_WORST
+    fresh_full = codes.index(full)
+    fresh_worst = codes.index(worst)
+    ends = {"up_step": fresh_full, "up_refresh": fresh_full + 1,
+            "down_step": fresh_worst, "down_refresh": fresh_worst + 1}
+    windows = hold_step_windows((BENCHES / "hold_step.sp").read_text())
+    for name, index in ends.items():
+        swap = (make_codes.FIRST + (index + 1) * make_codes.PERIOD + 4.7e-6) * 1e6
+        assert windows[name] == pytest.approx((swap - 0.1, swap - 0.01), abs=1e-6), name
+
+
+def test_a_missing_hold_step_window_is_caught():
+    with pytest.raises(ValueError):
+        hold_step_windows("meas tran up_step avg v(out) from=24.95u to=25.04u\n")
