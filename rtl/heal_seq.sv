@@ -163,10 +163,11 @@ module heal_seq (
     // Cr samples the hold stage's Vcm from the swap to the middle of the
     // phase in which valid rises, and floats while OUT is held, so that
     // both OTA2 inputs droop alike. Freezing it while OTA2 still settled
-    // from the swap kept part of the step: 0.7 LSB of history at ss frozen
-    // 50 ns after the swap, 0.3 LSB frozen at 150 ns, 0.2 LSB at 200 ns,
-    // 0.07 LSB at 250 ns (hold stage alone). Sampling it before the swap
-    // let the old capacitor's droop through to OUT.
+    // from the swap kept part of the step: with the earlier OTA 0.7 LSB of
+    // history at ss frozen 50 ns after the swap; with the chopper OTA
+    // 0.3 LSB frozen at 150 ns, 0.2 LSB at 200 ns, 0.07 LSB at 250 ns (hold
+    // stage alone). Sampling it before the swap let the old capacitor's
+    // droop through to OUT.
     word[HR] = !converting || phase == SWAP || phase == SETTLE || (phase == VALID && !half);
 
     // The tracking capacitor follows OUT1's steps through the bypass and
