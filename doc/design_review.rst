@@ -322,9 +322,17 @@ on. Findings W1 to W8; state words as in section 1.
      - 255 to 256 and 767 to 768 step 0.28 and 0.31 LSB at ff (DNL -0.72
        and -0.69), a per-bit charge the model lacks.
      - high
-     - Not yet addressed: the mechanism runs (clock rates, temperature,
-       ``inject`` on OTA1) are not made.
-     - open; ``dnl_budget`` and ``code_bow`` in ``signoff/pending``.
+     - Not yet removed. Runs made: the one-bit codes superposed on the
+       chopper OTA and fitted to a per-bit charge (``make
+       worst-code-runs`` on commit 402e22d's circuit: about +0.13 LSB a
+       1-bit at ff, +0.07 at tt, the MSB 0.2 to 0.5 LSB above the fit);
+       a scratch transfer fixture with X on OTA1 and an empty T (0.061
+       and 0.083 fC at tt and ff, about half of that; -0.56 fC at ss,
+       not borne out by the one-bit runs). Not made: the slower phase
+       clock, ff at 27 C (``doc/notes/per-bit-charge.md``).
+     - open; ``dnl_budget`` and ``code_bow`` in ``signoff/pending``
+       (superposed DNL 0.28, 1.02 and 0.76 LSB at tt, ss_1v08_m20 and
+       ff_1v32_105).
        With the chopper OTA (CI of fa08e82) the core's OUT1 reads +0.36
        LSB at code 575 at tt and +0.52 at ff, where the model gives
        -0.06 and +0.35: ``model_agreement`` misses at tt (0.42) and ff

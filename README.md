@@ -158,15 +158,19 @@ below; the choice stays 575.
 
 The transistor superposition stays as a check of the model's choice. The
 ten one-bit codes with 0 and 1023 were converted in one transient at each
-corner and summed (`make worst-code-runs`, runs of commit 10ed255 with
-`benches/sweeps.toml`, schematic OTA, extracted switches and capacitors;
-not run again on the chopper OTA).
+corner and summed (`make worst-code-runs` on commit 402e22d's circuit, the
+chopper OTA, with `benches/sweeps.toml`: schematic OTA, extracted switches
+and capacitors; 18 minutes, three corners side by side).
 
 | corner | worst code | its error (LSB) | largest \|error\| over all codes | largest DNL |
 |---|---|---|---|---|
-| tt | 31 | +0.37 | 0.37 | 0.42 |
-| ss_1v08_m20 | 769 | +0.59 | 0.59 | 0.61 |
-| ff_1v32_105 | 575 | +0.67 | 0.67 | 0.70 |
+| tt | 961 | -0.37 | 0.37 | 0.28 |
+| ss_1v08_m20 | 255 | -0.65 | 0.65 | 1.02 |
+| ff_1v32_105 | 575 | +0.66 | 0.66 | 0.76 |
+
+Before the chopper OTA (commit 10ed255) they were 31 (+0.37, DNL 0.42),
+769 (+0.59, DNL 0.61) and 575 (+0.67, DNL 0.70). The one-bit errors of
+this run are in `doc/notes/per-bit-charge.md`.
 
 The model's choice, 575, is also the superposition's worst code at ff.
 With the chopper OTA (CI of fa08e82) the core's own OUT1 reads +0.36 LSB

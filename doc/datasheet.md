@@ -149,9 +149,11 @@ the agreement row misses at tt and ff. The core's own OUT1 carries the
 difference: the transistors' bits 0 to 5 weigh about 0.4 LSB more than
 the model's at tt, a per-bit charge that no block bench of the model
 measures yet. The superposed one-bit transistor runs (`make
-worst-code-runs`, an earlier circuit, commit 10ed255) gave a largest
-error over all codes of 0.37, 0.59 and 0.67 LSB and a DNL of 0.42, 0.61
-and 0.70 LSB at tt, ss_1v08_m20 and ff_1v32_105, above the model's.
+worst-code-runs` on commit 402e22d's circuit, schematic OTA, extracted
+switches and capacitors, no mismatch) give a largest error over all
+codes of 0.37, 0.65 and 0.66 LSB and a DNL of 0.28, 1.02 and 0.76 LSB
+at tt, ss_1v08_m20 and ff_1v32_105, above the model's; the DNL misses
+the 0.5 LSB aim at ss and ff.
 
 The plot below is drawn by `python3 -m model.plot` from the block
 parameters that the `model` bench saved at each corner in CI fa08e82.

@@ -40,3 +40,45 @@ would tell (one-bit codes fitted to a + b 2^k, a slower phase clock,
 
 **Status.** `model_agreement` is listed in `signoff/pending` as a
 regression; the next step is W3's runs and a block bench for the charge.
+
+## One-bit runs and a fixture with X on OTA1 (402e22d's circuit)
+
+**Superposed one-bit codes** (`make worst-code-runs`, schematic OTA,
+extracted switches and capacitors, no mismatch). Error of each bit's
+weight against the line through 0 and 1023, LSB:
+
+| bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.03 | +0.09 | +0.07 | +0.05 | +0.03 | +0.00 | -0.04 | -0.10 | -0.15 | -0.05 |
+| ss_1v08_m20 | -0.20 | -0.01 | -0.05 | -0.06 | -0.07 | -0.08 | -0.09 | -0.08 | +0.01 | +0.38 |
+| ff_1v32_105 | +0.13 | +0.16 | +0.13 | +0.12 | +0.09 | +0.04 | -0.04 | -0.14 | -0.26 | +0.00 |
+
+A charge a with every 1-bit, over both passes, gives +a to the small
+bits and a(1 - 10 * 2^k / 1023) to bit k once the endpoints are taken
+out: -1.5a to bit 8, -4a to bit 9. At ff a is about +0.13 LSB (some
+0.19 fC a transfer, two transfers a conversion); bits 6 to 8 sit some
+0.1 LSB below that fit and bit 9 0.5 LSB above it. At tt a is about
++0.07 LSB, bit 9 0.2 LSB above the fit. At ss the small bits read -0.06 to -0.08, bit 0
+-0.20 and bit 9 +0.38: another shape, the MSB high again. So the
+per-bit charge is real at tt and ff (sign +, larger when hot and fast),
+and the MSB, whose transfer is the only one straight after the
+reference phase, carries a term of its own at every corner. Largest
+superposed DNL 0.28, 1.02 and 0.76 LSB at tt, ss and ff.
+
+**Fixture with X on OTA1** (a scratch change to `model/blocks.py`'s
+transfer bench, not kept): two more heal_dac copies with vr = vcm, so
+that T is empty, one taking slot 1 as a 1-bit (code 512), one as a
+0-bit (code 0), read once T is reset. OUT1 of the 1-bit copy ends
++10.2, -93.3 and +13.8 uV from the 0-bit copy at tt, ss and ff: 0.061,
+-0.56 and 0.083 fC with C3 = 6 pF. At tt and ff that is about half the
+per-bit charge above and ten times inject's 100 pF figure; at ss it
+disagrees in size with the one-bit runs. The fixture's five copies share
+one Vcm feed through 100 ohm, and the tops sit 0.43 mV above Vcm before
+the share opens (tj's channel charge), so its copies disturb each other;
+it was not made part of the model.
+
+**Attempts recorded on model_agreement:** (1) the slot-by-slot reading
+above; (2) the one-bit fit; (3) the fixture with X on OTA1. The cause is
+still not removed from the circuit, and the model carries no term for
+it. Not yet run: the slower phase clock (settling against injection),
+ff at 27 C (leakage), and an empty-T fixture with its own Vcm feed.
