@@ -53,7 +53,12 @@ blocks' configurations ended SIGNOFF PASS. The same `.ci/run` on a fresh
 clone of 0f179dd (the same circuit and benches, with those rows listed)
 exited 0 in 78.1 minutes (416 CPU-minutes): SIGNOFF OPEN on
 `signoff/heal.toml` with the same figures and the faults check passing,
-SIGNOFF PASS on the three drawn blocks.
+SIGNOFF PASS on the three drawn blocks. A third run, on a fresh
+clone of 402e22d (the same circuit and benches), exited 0 in 47.1
+minutes (253 CPU-minutes on 8 cores; the faults check 14.2 minutes)
+with the same figures: SIGNOFF OPEN on `signoff/heal.toml`, faults 3 of
+3, SIGNOFF PASS on heal_caps, heal_ota and heal_sw. The later commits
+change only the documentation and the reasons in `signoff/pending`.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
@@ -240,10 +245,12 @@ ngspice thread, eight side by side, so about as many CPU-minutes):
 | `model` (block benches and the charge model) | 15 | 3.7 to 5.1 |
 | `agree` (block benches, hold step, whole circuit) | 3 | 10.9 to 12.4 |
 
-The whole `.ci/run` took 84.9 minutes and 450 CPU-minutes (user time);
-the faults check alone took 27 minutes, most of it the slow-driver
-fault's `model` runs. On 2 cores that would be some 225 minutes, over
-CI's 120-minute limit, and one `convert` run is over the plan's 6
+The whole `.ci/run` of fa08e82 took 84.9 minutes and 450 CPU-minutes
+(user time); the faults check alone took 27 minutes, most of it the
+slow-driver fault's `model` runs. The run of 402e22d, with the same
+benches, took 47.1 minutes and 253 CPU-minutes, its faults check 14.2
+minutes; the per-bench times above were not taken again in it. On 2
+cores that would still be some 127 minutes, over CI's 120-minute limit, and one `convert` run is over the plan's 6
 CPU-minutes; both are listed in `signoff/pending` (`ci_time`,
 `runtime`). The earlier figures: the CI run of 8d3e3f3 took 47.6
 minutes (298 CPU-minutes) with ten conversions in `convert` and the
