@@ -328,8 +328,10 @@ on. Findings W1 to W8; state words as in section 1.
        1-bit at ff, +0.07 at tt, the MSB 0.2 to 0.5 LSB above the fit);
        a scratch transfer fixture with X on OTA1 and an empty T (0.061
        and 0.083 fC at tt and ff, about half of that; -0.56 fC at ss,
-       not borne out by the one-bit runs). Not made: the slower phase
-       clock, ff at 27 C (``doc/notes/per-bit-charge.md``).
+       not borne out by the one-bit runs); the one-bit runs at ff and
+       27 C, where the small bits keep some 80 % of their excess, so it
+       is not leakage. Not made: the slower phase clock
+       (``doc/notes/per-bit-charge.md``).
      - open; ``dnl_budget`` and ``code_bow`` in ``signoff/pending``
        (superposed DNL 0.28, 1.02 and 0.76 LSB at tt, ss_1v08_m20 and
        ff_1v32_105).

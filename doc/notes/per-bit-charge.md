@@ -80,5 +80,13 @@ it was not made part of the model.
 **Attempts recorded on model_agreement:** (1) the slot-by-slot reading
 above; (2) the one-bit fit; (3) the fixture with X on OTA1. The cause is
 still not removed from the circuit, and the model carries no term for
-it. Not yet run: the slower phase clock (settling against injection),
-ff at 27 C (leakage), and an empty-T fixture with its own Vcm feed.
+it. Not yet run: the slower phase clock (settling against injection)
+and an empty-T fixture with its own Vcm feed; ff at 27 C follows.
+
+**ff_1v32_105 at 27 C** (`signoff sim benches/sweeps.toml codes
+--corner ff_1v32_105 --at temp=27`, the same circuit): bits 0 to 9 read
++0.06, +0.13, +0.10, +0.09, +0.07, +0.03, -0.03, -0.11, -0.21 and
+-0.12 LSB (worst code 63 at +0.48, DNL 0.56). The small bits keep some
+80 % of their 105 C excess, so the per-bit charge is not leakage; it is
+injection or settling, which the slower phase clock would tell apart.
+The MSB's excess falls from +0.5 to +0.4 LSB above the fit.
