@@ -249,9 +249,10 @@ The whole `.ci/run` of fa08e82 took 84.9 minutes and 450 CPU-minutes
 (user time); the faults check alone took 27 minutes, most of it the
 slow-driver fault's `model` runs. The run of 402e22d, with the same
 benches, took 47.1 minutes and 253 CPU-minutes, its faults check 14.2
-minutes; the per-bench times above were not taken again in it. On 2
-cores that would still be some 127 minutes, over CI's 120-minute limit, and one `convert` run is over the plan's 6
-CPU-minutes; both are listed in `signoff/pending` (`ci_time`,
+minutes; the per-bench times above were not taken again in it, and why
+it ran faster was not looked into. On 2 cores that would still be some
+127 minutes, over CI's 120-minute limit, and one `convert` run is over
+the plan's 6 CPU-minutes; both are listed in `signoff/pending` (`ci_time`,
 `runtime`). The earlier figures: the CI run of 8d3e3f3 took 47.6
 minutes (298 CPU-minutes) with ten conversions in `convert` and the
 earlier OTA; the six-device driver cut the time a simulated microsecond

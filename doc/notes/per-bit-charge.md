@@ -58,9 +58,9 @@ bits and a(1 - 10 * 2^k / 1023) to bit k once the endpoints are taken
 out: -1.5a to bit 8, -4a to bit 9. At ff a is about +0.13 LSB (some
 0.19 fC a transfer, two transfers a conversion); bits 6 to 8 sit some
 0.1 LSB below that fit and bit 9 0.5 LSB above it. At tt a is about
-+0.07 LSB, bit 9 0.2 LSB above the fit. At ss the small bits read -0.06 to -0.08, bit 0
--0.20 and bit 9 +0.38: another shape, the MSB high again. So the
-per-bit charge is real at tt and ff (sign +, larger when hot and fast),
++0.07 LSB, bit 9 0.2 LSB above the fit. At ss the small bits read -0.06
+to -0.08, bit 0 -0.20 and bit 9 +0.38: another shape, the MSB high
+again. So the per-bit charge is real at tt and ff (sign +, larger at ff),
 and the MSB, whose transfer is the only one straight after the
 reference phase, carries a term of its own at every corner. Largest
 superposed DNL 0.28, 1.02 and 0.76 LSB at tt, ss and ff.
@@ -80,8 +80,9 @@ it was not made part of the model.
 **Attempts recorded on model_agreement:** (1) the slot-by-slot reading
 above; (2) the one-bit fit; (3) the fixture with X on OTA1. The cause is
 still not removed from the circuit, and the model carries no term for
-it. Not yet run: the slower phase clock (settling against injection)
-and an empty-T fixture with its own Vcm feed; ff at 27 C follows.
+it. The run at ff and 27 C below adds that it is not leakage. Not yet
+run: the slower phase clock (settling against injection) and an empty-T
+fixture with its own Vcm feed.
 
 **ff_1v32_105 at 27 C** (`signoff sim benches/sweeps.toml codes
 --corner ff_1v32_105 --at temp=27`, the same circuit): bits 0 to 9 read
