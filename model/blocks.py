@@ -62,7 +62,16 @@ cl2    out2  0  0.5p
 .save v(out1) v(inp1) v(inn1) v(out2) v(inp2) v(inn2)
 
 .control
-dc vd1 -15m 15m 1u
+* Each sweep is coarse over +-15 mV (20 uV steps) to find the input that
+* puts OUT at 0.55 V, then fine over +-1 mV around it (1 uV steps): the
+* gain and offset figures of a +-15 mV sweep at 1 uV, at a fifteenth of
+* its points. vd sits across the inn side: vd = v(inn) - v(inp).
+dc vd1 -15m 15m 20u
+let sv = v(inn1) - v(inp1)
+meas dc c1 find sv when v(out1)=0.55
+let lo = c1 - 1m
+let hi = c1 + 1m
+dc vd1 $&lo $&hi 1u
 let vin = v(inp1) - v(inn1)
 let g = abs(deriv(v(out1)) / deriv(vin))
 let k = 0
@@ -79,11 +88,21 @@ alter vgcs dc = 0
 alter vgcsb dc = $&supply
 alter vgcx dc = $&supply
 alter vgcxb dc = 0
-dc vd1 -15m 15m 1u
+dc vd1 -15m 15m 20u
+let sv = v(inn1) - v(inp1)
+meas dc c2 find sv when v(out1)=0.55
+let lo = c2 - 1m
+let hi = c2 + 1m
+dc vd1 $&lo $&hi 1u
 let vinx = v(inp1) - v(inn1)
 meas dc vos1x find vinx when v(out1)=0.55
 echo "fig ota1_vos_crossed_v = $&vos1x"
-dc vd2 -15m 15m 1u
+dc vd2 -15m 15m 20u
+let sv = v(inn2) - v(inp2)
+meas dc c3 find sv when v(out2)=0.55
+let lo = c3 - 1m
+let hi = c3 + 1m
+dc vd2 $&lo $&hi 1u
 let vin2 = v(inp2) - v(inn2)
 meas dc vos2 find vin2 when v(out2)=0.55
 echo "fig ota2_vos_v = $&vos2"

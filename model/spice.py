@@ -84,7 +84,10 @@ def run_deck(name, body, workdir, header, netlist, expect=(), timeout=900):
     log.write_text(output)
     if done.returncode != 0:
         raise SpiceError(f"{name}: ngspice exited {done.returncode}, see {log}")
-    for marker in ("Error:", "error on line", "Simulation interrupted", "timestep too small"):
+    # "failed!" ends ngspice's line for a measurement that found nothing;
+    # a figure after it could be a stale value of an earlier pass.
+    for marker in ("Error:", "error on line", "Simulation interrupted", "timestep too small",
+                   "failed!"):
         if marker in output:
             raise SpiceError(f"{name}: '{marker}' in {log}")
     figures = {}

@@ -152,6 +152,23 @@ def test_hold_step_figures_must_be_printed(tmp_path, monkeypatch):
     assert figures == {"hold_up_v": -2e-4, "hold_down_v": 1.5e-5}
 
 
+def test_a_failed_measurement_fails_the_deck(tmp_path, monkeypatch):
+    # a meas that finds no crossing leaves the figure of an earlier pass;
+    # ngspice's "failed!" line must fail the deck even with the figure printed
+    from model import spice
+
+    class Done:
+        returncode, stderr = 0, ""
+        stdout = (" meas dc gl find g when v(out1)=0.85 failed!\n"
+                  "fig ota_gain_db_6 = 80.5\n")
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: Done())
+    with pytest.raises(SpiceError):
+        spice.run_deck("ota", "", tmp_path, "h", "n", expect=["ota_gain_db_6"])
+    Done.stdout = "Warning: Dynamic gmin stepping failed\nfig ota_gain_db_6 = 80.5\n"
+    assert spice.run_deck("ota", "", tmp_path, "h", "n",
+                          expect=["ota_gain_db_6"]) == {"ota_gain_db_6": 80.5}
+
+
 def test_sfdr_of_a_known_spur():
     n, cycles = 4096, 67
     t = np.arange(n)
