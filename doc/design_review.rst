@@ -330,8 +330,11 @@ on. Findings W1 to W8; state words as in section 1.
        and 0.083 fC at tt and ff, about half of that; -0.56 fC at ss,
        not borne out by the one-bit runs); the one-bit runs at ff and
        27 C, where the small bits keep some 80 % of their excess, so it
-       is not leakage. Not made: the slower phase clock
-       (``doc/notes/per-bit-charge.md``).
+       is not leakage; the one-bit runs with a 6.7 MHz phase clock
+       (scratch copy of the bench, 402e22d's circuit), where bits 1 to
+       8 at ff do not move and the ss deficit shrinks by some 0.06 LSB:
+       injection at tt and ff, partly settling at ss, the MSB a term of
+       its own (``doc/notes/per-bit-charge.md``).
      - open; ``dnl_budget`` and ``code_bow`` in ``signoff/pending``
        (superposed DNL 0.28, 1.02 and 0.76 LSB at tt, ss_1v08_m20 and
        ff_1v32_105).

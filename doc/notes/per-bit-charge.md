@@ -80,9 +80,10 @@ it was not made part of the model.
 **Attempts recorded on model_agreement:** (1) the slot-by-slot reading
 above; (2) the one-bit fit; (3) the fixture with X on OTA1. The cause is
 still not removed from the circuit, and the model carries no term for
-it. The run at ff and 27 C below adds that it is not leakage. Not yet
-run: the slower phase clock (settling against injection) and an empty-T
-fixture with its own Vcm feed.
+it. The run at ff and 27 C below adds that it is not leakage, and (4)
+the run with a 6.7 MHz phase clock at the end of this note that at tt
+and ff it is not settling. Not yet run: an empty-T fixture with its own
+Vcm feed.
 
 **ff_1v32_105 at 27 C** (`signoff sim benches/sweeps.toml codes
 --corner ff_1v32_105 --at temp=27`, the same circuit): bits 0 to 9 read
@@ -91,3 +92,41 @@ fixture with its own Vcm feed.
 80 % of their 105 C excess, so the per-bit charge is not leakage; it is
 injection or settling, which the slower phase clock would tell apart.
 The MSB's excess falls from +0.5 to +0.4 LSB above the fit.
+
+## The one-bit runs with a 6.7 MHz phase clock (402e22d's circuit, unchanged since)
+
+**Run.** The superposed one-bit codes of `make worst-code-runs` with
+every time of the bench scaled by 1.5: a 150 ns phase clock, the code
+and start sources and the run length to match, the same circuit
+(schematic OTA, extracted switches and capacitors, no mismatch). It was
+a scratch copy of `benches/codes.sp`, `seq.inc` and
+`codes_superpose.inc` under `build/`, with `heal.superpose` told the
+longer conversion; the copy is not kept (about 22 minutes of one
+thread a corner). Error of each bit's weight against the line through 0
+and 1023, LSB, 10 MHz (402e22d, above) / 6.7 MHz:
+
+| bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 10 MHz | -0.03 | +0.09 | +0.07 | +0.05 | +0.03 | +0.00 | -0.04 | -0.10 | -0.15 | -0.05 |
+| tt 6.7 MHz | +0.04 | +0.11 | +0.10 | +0.08 | +0.06 | +0.03 | -0.02 | -0.10 | -0.18 | -0.13 |
+| ss 10 MHz | -0.20 | -0.01 | -0.05 | -0.06 | -0.07 | -0.08 | -0.09 | -0.08 | +0.01 | +0.38 |
+| ss 6.7 MHz | -0.13 | +0.04 | +0.01 | +0.02 | -0.01 | -0.04 | -0.06 | -0.06 | +0.00 | +0.28 |
+| ff 10 MHz | +0.13 | +0.16 | +0.13 | +0.12 | +0.09 | +0.04 | -0.04 | -0.14 | -0.26 | +0.00 |
+| ff 6.7 MHz | +0.18 | +0.16 | +0.13 | +0.12 | +0.09 | +0.04 | -0.04 | -0.14 | -0.25 | +0.12 |
+
+Superposed worst code, largest error and DNL at 6.7 MHz: 960, -0.43
+and 0.49 LSB at tt; 526, +0.36 and 0.52 at ss_1v08_m20; 575, +0.83 and
+0.81 at ff_1v32_105 (closure 0.39 LSB there, so the superposition
+itself is off by that much at ff).
+
+**Reading.** At ff bits 1 to 8 do not move with 1.5 times the time:
+the per-bit charge there is not settling, it is injection (or another
+charge that does not depend on time). At tt the small bits gain some
++0.03 LSB with the slower clock, so part of it grows with time. At ss
+the small bits' deficit of -0.06 to -0.08 LSB shrinks to -0.01 to
++0.02: at ss it was settling, and without it ss shows the same sign
+of per-bit charge as tt and ff. The MSB moves with the clock at every
+corner (-0.08, -0.10 and +0.12 LSB at tt, ss and ff), a term of its
+own that is partly settling. The cause is still not found; what is
+left to tell apart is which switch edge puts the charge on a 1-bit
+transfer and not on a 0-bit one.
