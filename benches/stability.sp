@@ -25,7 +25,12 @@ heal stability: loop gain of OTA1 and OTA2 in each feedback configuration
 * charge that reset and the passes left on X; it sets the DC point only
 * (below 1 kHz) and is part of the bench, as are the 1 Gohm paths that give
 * floating plates a DC point. In every configuration one hold capacitor
-* tracks OUT1, the heavier load, so that no hold-stage node floats.
+* tracks OUT1, the heavier load; the other sits in OTA2's feedback, so X2
+* has no DC path in heal_th and a bench path of 100 Mohm to OUT gives it one.
+* Operating point: PSP and r3_cmc (OSDI) have no Newton limiting, and from a
+* cold start each 10 uA source drives its bias node to some -1e7 V (10 uA
+* into gmin) and the models return NaN. The .nodeset lines below start
+* every OTA near its bias; they hold no node once Newton runs.
 
 .include "$ROOT/cells/heal_th.spice"
 
@@ -72,6 +77,12 @@ rdc    x     lv   100Meg
 vlv    out1  lv   {lvl}
 rdc1   c1t   vcm  1G
 rdc2   c2t   vcm  1G
+* OTA2's X2 reaches only the hold capacitor in feedback (Chb): without this
+* path OTA2 runs open loop at DC, X2 settles on leakage and 1 Tohm, OUT
+* rails (20 mV at ss) and Newton fails on it. 100 Mohm to OUT makes OTA2 a
+* follower of vcmh, as in hold; 530 kohm of Chb at 100 kHz shunts it.
+* xth.x2 is heal_th's internal node, named through ngspice's hierarchy.
+rdch   xth.x2 out 100Meg
 vgrst  g_rst  0 {rst*vdd}
 vgt1v  g_t1v  0 {t1v*vdd}
 vbt1v  gb_t1v 0 {(1-t1v)*vdd}
@@ -103,6 +114,19 @@ vehbi  ehbi   0 {hbi*vdd}
 vehbo  ehbo   0 {hbo*vdd}
 vehr   ehr    0 {hr*vdd}
 vewi   ewi    0 {wi*vdd}
+* Start-up hints from heal_ota's bias (typical values; Newton moves on
+* from them): ib, ibl, pg and pa a PMOS Vsg (0.44..0.47) below vdd, pb
+* 0.16 V under pa (r1), the cascodes' sources 0.17 V under vdd, u and ul an
+* NMOS Vgs (0.31), t 0.15 V above u (xr2), ts a pair's Vsg above the 0.3 V
+* inputs, the fold nodes 0.2 V, o1 xm6's Vgs, the outputs at their level.
+.nodeset v(ib1)={vdd-0.44} v(xota1.ibl)={vdd-0.44} v(xota1.pg)={vdd-0.47} v(xota1.pa)={vdd-0.47}
++ v(xota1.pb)={vdd-0.62} v(xota1.sl)={vdd-0.17} v(xota1.sr)={vdd-0.17} v(xota1.t)=0.47 v(xota1.u)=0.31
++ v(xota1.ul)=0.31 v(xota1.n7)=0.17 v(xota1.ts)=0.68 v(xota1.g1)=0.3 v(xota1.g2)=0.3 v(xota1.fl)=0.2
++ v(xota1.fr)=0.2 v(xota1.o1)=0.43 v(xota1.cz)=0.43 v(out1)={0.3+lvl}
+.nodeset v(ib2)={vdd-0.44} v(xth.xota.ibl)={vdd-0.44} v(xth.xota.pg)={vdd-0.47} v(xth.xota.pa)={vdd-0.47}
++ v(xth.xota.pb)={vdd-0.62} v(xth.xota.sl)={vdd-0.17} v(xth.xota.sr)={vdd-0.17} v(xth.xota.t)=0.47 v(xth.xota.u)=0.31
++ v(xth.xota.ul)=0.31 v(xth.xota.n7)=0.17 v(xth.xota.ts)=0.68 v(xth.xota.g1)=0.3 v(xth.xota.g2)=0.3 v(xth.xota.fl)=0.2
++ v(xth.xota.fr)=0.2 v(xth.xota.o1)=0.43 v(xth.xota.cz)=0.43 v(xth.oh)=0.3 v(xth.x2)=0.3
 .ends stb_core
 
 vprb1  p1 x1 dc 0 ac 0
@@ -187,6 +211,11 @@ cwta   ta  vss  10f
 cwtb   tb  vss  10f
 cwba   ba  vss  25f
 cwbb   bb  vss  25f
+* start-up hints as in stb_core
+.nodeset v(ib)={vdd-0.44} v(xota.ibl)={vdd-0.44} v(xota.pg)={vdd-0.47} v(xota.pa)={vdd-0.47}
++ v(xota.pb)={vdd-0.62} v(xota.sl)={vdd-0.17} v(xota.sr)={vdd-0.17} v(xota.t)=0.47 v(xota.u)=0.31
++ v(xota.ul)=0.31 v(xota.n7)=0.17 v(xota.ts)=0.68 v(xota.g1)=0.3 v(xota.g2)=0.3 v(xota.fl)=0.2
++ v(xota.fr)=0.2 v(xota.o1)=0.43 v(xota.cz)=0.43 v(oh)={0.3+lvl}
 .ends stb_hold
 
 vprb7  p7 x7 dc 0 ac 0

@@ -334,7 +334,10 @@ on. Findings W1 to W8; state words as in section 1.
        (scratch copy of the bench, 402e22d's circuit), where bits 1 to
        8 at ff do not move and the ss deficit shrinks by some 0.06 LSB:
        injection at tt and ff, partly settling at ss, the MSB a term of
-       its own (``doc/notes/per-bit-charge.md``).
+       its own; an empty-T fixture with its own feeds, 0.060, 0.002
+       and 0.065 fC a 1-bit at tt, ss and ff, too small to close the
+       agreement and not put into the model
+       (``doc/notes/per-bit-charge.md``).
      - open; ``dnl_budget`` and ``code_bow`` in ``signoff/pending``
        (superposed DNL 0.28, 1.02 and 0.76 LSB at tt, ss_1v08_m20 and
        ff_1v32_105).

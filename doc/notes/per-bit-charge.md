@@ -83,7 +83,7 @@ still not removed from the circuit, and the model carries no term for
 it. The run at ff and 27 C below adds that it is not leakage, and (4)
 the run with a 6.7 MHz phase clock at the end of this note that at tt
 and ff it is not settling. Not yet run: an empty-T fixture with its own
-Vcm feed.
+Vcm feed (made since: the last section, attempt 5).
 
 **ff_1v32_105 at 27 C** (`signoff sim benches/sweeps.toml codes
 --corner ff_1v32_105 --at temp=27`, the same circuit): bits 0 to 9 read
@@ -130,3 +130,40 @@ corner (-0.08, -0.10 and +0.12 LSB at tt, ss and ff), a term of its
 own that is partly settling. The cause is still not found; what is
 left to tell apart is which switch edge puts the charge on a 1-bit
 transfer and not on a 0-bit one.
+
+## An empty-T fixture with its own feeds (402e22d's circuit)
+
+**Run.** A scratch deck (not kept) built from `model/blocks.py`'s
+transfer schedule: eight heal_dac copies, each with its own Vcm, hold
+Vcm, Vr, bias and enable sources through 100 ohm, run through RE and
+slot 1 with T held on X for 750 ns, OUT1 read 300 ns after T's reset.
+Three copies transfer T as a 1-bit at levels 0.24, 0.12 and 0.06 V
+(code 512), three take the same levels as a 0-bit (code 0), and two
+take an empty T (vr = vcm) as a 1-bit and as a 0-bit.
+
+| corner | empty T, 1-bit minus 0-bit | the same as charge | a 0-bit's delivery |
+|---|---|---|---|
+| tt | +10.0 uV | 0.060 fC | 0.34 % of T's level |
+| ss_1v08_m20 | +0.3 uV | 0.002 fC | 0.32 % |
+| ff_1v32_105 | +10.9 uV | 0.065 fC | 0.46 % |
+
+With a feed of their own the copies agree with each other, and ss no
+longer reads -0.56 fC as in the shared-feed fixture above. The 1-bit
+copies' line through their three levels meets level 0 some 160 uV
+above the empty 1-bit; that is T's level read while tj is still closed
+(-0.31 mV on the empty copies, the join's channel charge), not a
+charge: 0.31 mV times the slope of 0.516 is 160 uV. A 0-bit delivers a
+fixed fraction of T's charge, and T's level in each slot does not
+depend on the code, so that part is a gain and not a nonlinearity.
+
+**Reading.** On a block bench with X on OTA1 a 1-bit carries 0.060,
+0.002 and 0.065 fC more than a 0-bit, a half to a third of what the
+one-bit runs fit at tt and ff and next to nothing at ss. Taken into the
+model as its 1-bit top event (in place of inject's 0.005, 0.001 and
+0.013 fC) it moves the model's error at code 575 by +0.05 LSB at tt and
+ff (worked from the CI's block parameters of fa08e82), not the 0.4 LSB
+that `agree` misses by, and raises the model's nominal DNL from 0.08
+to 0.38 LSB at tt and from 0.12 to 0.33 at ff. It is not in the model:
+the term explains neither the agreement nor the rest of the per-bit
+charge, and the cause of the remainder (and of the MSB's own term) is
+still open. This is the fifth attempt recorded on model_agreement.
