@@ -161,7 +161,8 @@ depend on the code, so that part is a gain and not a nonlinearity.
 one-bit runs fit at tt and ff and next to nothing at ss. Taken into the
 model as its 1-bit top event (in place of inject's 0.005, 0.001 and
 0.013 fC) it moves the model's error at code 575 by +0.05 LSB at tt and
-ff (worked from the CI's block parameters of fa08e82), not the 0.4 LSB
+ff (worked from the block parameters of the nominal model runs kept
+in `build/model/`, the same circuit), not the 0.4 LSB
 that `agree` misses by, and raises the model's nominal DNL from 0.08
 to 0.38 LSB at tt and from 0.12 to 0.33 at ff. It is not in the model:
 the term explains neither the agreement nor the rest of the per-bit
