@@ -24,7 +24,7 @@ HALF_NS = 50                        # half-phase of the 10 MHz phase clock
 EDGE_NS = 0.2                       # enable edges, as the rig's bridges
 IDLE_NS = 300                       # idle before RE: the loop settles
 LONG_NS = 700                       # T held on X, for the settled line
-AFTER_NS = 300                      # T reset, X held by C3 alone
+AFTER_NS = 20                       # T reset begins; nothing after it is read
 
 # T's level after the first share, one fixture each; vr = vcm + 2 * level
 TRANSFER_LEVELS = (0.25, 0.125, 0.0625)
