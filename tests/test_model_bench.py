@@ -190,3 +190,16 @@ def test_measured_parameters_give_a_finite_curve():
     assert np.all(np.isfinite(curve)) and 0 < inl < 5 and 0 < dnl < 5
     assert curve[0] == pytest.approx(12 * 1e-3 - 2e-3, abs=2 * LSB)       # 12 Vos1 + Vos2
 
+
+
+def test_ota_deck_levels_are_the_models():
+    # the plain OTA deck's gain loop must walk OTA_LEVELS, in order; a
+    # deck without the loop or with another list fails
+    from model import blocks
+    deck = blocks.bench_body("benches/model_ota.sp")
+    assert blocks.ota_levels(deck) == blocks.OTA_LEVELS
+    assert blocks.ota_levels("foreach lv 0.85 0.25\n") == (0.85, 0.25)
+    assert blocks.ota_levels("foreach lv 0.35 0.25\n") != (0.25, 0.35)
+    with pytest.raises(SpiceError):
+        blocks.ota_levels("dc vd1 -15m 15m 1u\n")
+    assert deck.count('echo "fig ota') == 4
