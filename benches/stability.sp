@@ -119,14 +119,18 @@ vewi   ewi    0 {wi*vdd}
 * 0.16 V under pa (r1), the cascodes' sources 0.17 V under vdd, u and ul an
 * NMOS Vgs (0.31), t 0.15 V above u (xr2), ts a pair's Vsg above the 0.3 V
 * inputs, the fold nodes 0.2 V, o1 xm6's Vgs, the outputs at their level.
+* OUT1 sits lvl above X (at vcm), or on X through rst; the bottom plates
+* start where their closed switch puts them.
+.param lo1 = {vcm+lvl*(1-rst)}
 .nodeset v(ib1)={vdd-0.44} v(xota1.ibl)={vdd-0.44} v(xota1.pg)={vdd-0.47} v(xota1.pa)={vdd-0.47}
 + v(xota1.pb)={vdd-0.62} v(xota1.sl)={vdd-0.17} v(xota1.sr)={vdd-0.17} v(xota1.t)=0.47 v(xota1.u)=0.31
-+ v(xota1.ul)=0.31 v(xota1.n7)=0.17 v(xota1.ts)=0.68 v(xota1.g1)=0.3 v(xota1.g2)=0.3 v(xota1.fl)=0.2
-+ v(xota1.fr)=0.2 v(xota1.o1)=0.43 v(xota1.cz)=0.43 v(out1)={0.3+lvl}
++ v(xota1.ul)=0.31 v(xota1.n7)=0.17 v(xota1.ts)={vcm+0.38} v(xota1.g1)={vcm} v(xota1.g2)={vcm} v(xota1.fl)=0.2
++ v(xota1.fr)=0.2 v(xota1.o1)=0.43 v(xota1.cz)=0.43 v(out1)={lo1} v(xth.ba)={lo1}
++ v(c1b)={b1o*lo1+b1v*vcm+b1r*vr} v(c2b)={b2o*lo1+b2v*vcm+b2r*vr} v(c3b)={b3o*lo1+b3v*vcm}
 .nodeset v(ib2)={vdd-0.44} v(xth.xota.ibl)={vdd-0.44} v(xth.xota.pg)={vdd-0.47} v(xth.xota.pa)={vdd-0.47}
 + v(xth.xota.pb)={vdd-0.62} v(xth.xota.sl)={vdd-0.17} v(xth.xota.sr)={vdd-0.17} v(xth.xota.t)=0.47 v(xth.xota.u)=0.31
-+ v(xth.xota.ul)=0.31 v(xth.xota.n7)=0.17 v(xth.xota.ts)=0.68 v(xth.xota.g1)=0.3 v(xth.xota.g2)=0.3 v(xth.xota.fl)=0.2
-+ v(xth.xota.fr)=0.2 v(xth.xota.o1)=0.43 v(xth.xota.cz)=0.43 v(xth.oh)=0.3 v(xth.x2)=0.3
++ v(xth.xota.ul)=0.31 v(xth.xota.n7)=0.17 v(xth.xota.ts)={vcm+0.38} v(xth.xota.g1)={vcm} v(xth.xota.g2)={vcm} v(xth.xota.fl)=0.2
++ v(xth.xota.fr)=0.2 v(xth.xota.o1)=0.43 v(xth.xota.cz)=0.43 v(xth.oh)={vcm} v(xth.x2)={vcm}
 .ends stb_core
 
 vprb1  p1 x1 dc 0 ac 0
@@ -214,8 +218,8 @@ cwbb   bb  vss  25f
 * start-up hints as in stb_core
 .nodeset v(ib)={vdd-0.44} v(xota.ibl)={vdd-0.44} v(xota.pg)={vdd-0.47} v(xota.pa)={vdd-0.47}
 + v(xota.pb)={vdd-0.62} v(xota.sl)={vdd-0.17} v(xota.sr)={vdd-0.17} v(xota.t)=0.47 v(xota.u)=0.31
-+ v(xota.ul)=0.31 v(xota.n7)=0.17 v(xota.ts)=0.68 v(xota.g1)=0.3 v(xota.g2)=0.3 v(xota.fl)=0.2
-+ v(xota.fr)=0.2 v(xota.o1)=0.43 v(xota.cz)=0.43 v(oh)={0.3+lvl}
++ v(xota.ul)=0.31 v(xota.n7)=0.17 v(xota.ts)={vcm+0.38} v(xota.g1)={vcm} v(xota.g2)={vcm} v(xota.fl)=0.2
++ v(xota.fr)=0.2 v(xota.o1)=0.43 v(xota.cz)=0.43 v(oh)={vcm+lvl}
 .ends stb_hold
 
 vprb7  p7 x7 dc 0 ac 0
