@@ -372,11 +372,16 @@ on. Findings W1 to W8; state words as in section 1.
      - high
      - The OTA is drawn anew for the chopper and signed off alone
        (``signoff/heal_ota.toml``, SIGNOFF PASS); the project's own
-       merged-finger extraction is not yet written.
+       merged-finger extraction is not yet written. ``stability``
+       now reaches its operating point by Newton, without ngspice's
+       transient fallback, at tt, ss_1v08_m20 and ff_1v32_105 (on the
+       schematic OTA; ``doc/notes/stability-op.md``).
      - open; ``extracted_ota_in_heal`` in ``signoff/pending``.
    * - W8
      - CI 47.6 minutes on 8 cores, 298 CPU-minutes.
      - medium
-     - Not yet addressed; the held-output cases moved from ``convert`` to
-       ``held`` (six conversions each).
+     - The held-output cases moved from ``convert`` to ``held`` (six
+       conversions each); ``stability``'s operating point by Newton (about
+       10 to 1 minute a run at ss_1v08_m20); the model's OTA deck sweeps
+       1 uV steps only around each offset (48 to 8 s a model run).
      - open; ``ci_time`` in ``signoff/pending``.
