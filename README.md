@@ -177,6 +177,20 @@ Before the chopper OTA (commit 10ed255) they were 31 (+0.37, DNL 0.42),
 769 (+0.59, DNL 0.61) and 575 (+0.67, DNL 0.70). The one-bit errors of
 this run are in `doc/notes/per-bit-charge.md`.
 
+The same superposed runs with a 6.7 MHz phase clock (a scratch copy of
+the bench with every time scaled by 1.5, the same circuit, not kept;
+about 22 minutes of one thread a corner) give 960 (-0.43 LSB, DNL
+0.49), 526 (+0.36, DNL 0.52) and 575 (+0.83, DNL 0.81). At ff bits 1
+to 8 do not move with the slower clock, so the per-bit charge there is
+injection, not settling; at ss the small bits' deficit shrinks by some
+0.06 LSB, so part of it is settling there. A block fixture with X on
+OTA1 and an empty T, each copy with its own feeds (scratch, not kept),
+puts 0.060, 0.002 and 0.065 fC on a 1-bit more than on a 0-bit at tt,
+ss and ff: a half to a third of what the one-bit runs fit at tt and ff,
+and too small to close the agreement (it would move the model at 575
+by +0.05 LSB), so the model does not carry it. The cause of the rest,
+and of the MSB's own term, is still open.
+
 The model's choice, 575, is also the superposition's worst code at ff.
 With the chopper OTA (CI of fa08e82) the core's own OUT1 reads +0.36 LSB
 at 575 at tt and +0.52 at ff, where 512 and 511 stay within 0.2 LSB:
