@@ -31,6 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from model import charge, sequence
+from model.blocks import bench_body
 from model.spice import ROOT, SpiceError, corner_files, run_deck
 
 BOLTZMANN = 1.380649e-23
@@ -339,7 +340,6 @@ def group_rms(frequency, devices, member, low, high):
 # ---------------------------------------------------------------------------
 CORE_ENABLES = sequence.ENABLES[:14]
 HOLD_ENABLES = sequence.ENABLES[14:23] + ("wi",)       # heal_th's port order
-PROBES = ("x2", "xr", "ta", "tb", "ba", "bb")
 
 # A plate floats when none of its own switches is closed.
 PLATES = {
@@ -355,101 +355,55 @@ STATES = {
 }
 
 
-def hold_stage_probe():
-    """heal_th, its inner nodes x2, xr, ta, tb, ba and bb brought out as ports."""
+# name: (state, its deck under benches/); hold takes the transfer state
+DECKS = {"transfer": "transfer", "o2": "o2", "hold": "transfer"}
+
+
+def _heal_th_nodes():
+    """Node names inside heal_th's subcircuit."""
     text = (ROOT / "cells" / "heal_th.spice").read_text()
-    header = re.compile(r"^\.subckt\s+heal_th\b[^\n]*(?:\n\+[^\n]*)*", re.M | re.I)
-    match = header.search(text)
-    body = text[match.end():] if match else ""
-    missing = [node for node in PROBES if not re.search(rf"\s{node}\s", body)]
-    if not match or missing:
-        raise SpiceError(f"heal_th has no subcircuit or no node {', '.join(missing)}")
-    head = match.group(0).replace("heal_th", "heal_th_probe", 1) + " " + " ".join(PROBES)
-    tail = re.sub(r"^\.ends\s+heal_th\b", ".ends heal_th_probe", body, count=1, flags=re.M | re.I)
-    return head + tail
+    found = re.search(r"^\.subckt\s+heal_th\b(.*?)^\.ends\b", text, re.M | re.I | re.S)
+    if not found:
+        raise SpiceError("cells/heal_th.spice has no heal_th subcircuit")
+    return set(re.findall(r"[A-Za-z_]\w*", found.group(1)))
 
 
-def _deck(name, state, output, extra=""):
-    """Core and hold stage with the enables of one state; .noise of output."""
-    on = STATES[state]
-    if "tj" in on:
-        raise ValueError("no noise deck for a share")
-    enables = "\n".join(f"ve_{switch:4} e_{switch:4} 0  {{{'vdd' if switch in on else 0}}}"
-                        for switch in CORE_ENABLES + HOLD_ENABLES)
-    floating = "\n".join(f"l{node:5} {node:5} vcm   1e12" for node, switches in PLATES.items()
-                         if not set(switches) & on)
-    return f"""
-.include "$ROOT/benches/core_sw.inc"
-{hold_stage_probe()}
+def check_deck(name, text):
+    """The deck's enables, floating plates and grid against the model's.
 
-* --- supplies and bench feeds ---------------------------------------------------
-vdd    vdd   0     {{vdd}}
-vvss   vss   0     0
-vcms   vcms  0     dc {{vcm}} ac 1
-rcm    vcms  vcm   100
-vcmhs  vcmhs 0     {{vcm}}
-rcmh   vcmhs vcmh  100
-vrs    vrs   0     {{vr}}
-rr     vrs   vr    100
-ib1    ib1   0     10u
-cib1   ib1   0     1p
-ib2    ib2   0     10u
-cib2   ib2   0     1p
-
-* --- core and hold stage, as in heal_dac ---------------------------------------
-xota1  vcm   x     out1  ib1  vdd vss vss vdd  vdd vss  heal_ota
-xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
-xsw    c1t c1b c2t c2b c3b x out1 vr vcm
-+      {' '.join('e_' + name for name in CORE_ENABLES)} vdd vss  core_sw
-xth    out1 out vcm vcmh ib2
-+      {' '.join('e_' + name for name in HOLD_ENABLES)} vdd vss
-+      {' '.join(PROBES)}  heal_th_probe
-cwout1 out1  vss   40f
-cwx    x     vss   15f
-cload  out   0     150f
-
-* --- enables -------------------------------------------------------------------
-{enables}
-
-* --- DC paths (bench) ----------------------------------------------------------
-* Ideal 1 TH inductors: shorts for the operating point, open from 1 Hz on,
-* and silent. A 1 Gohm resistor from X dropped the 0.4 nA leak of X at
-* ff, 105 C into a 0.4 V error of OUT1. X and X2 are the OTAs' summing
-* nodes; the other inductors hold plates that float in this state.
-lx     x     lvx   1e12
-vlvx   out1  lvx   0.25
-lx2    x2    lvx2  1e12
-vlvx2  out   lvx2  0.25
-{floating}
-{extra}
-.control
-noise {output} vcms dec {POINTS_PER_DECADE} {F_LOW:g} {F_HIGH:g} 1
-let total = onoise_total * 1e6
-echo "fig {name}_total_uv = $&total"
-setplot noise1
-write {name}.raw
-op
-let level1 = v(out1)
-let level = v(out)
-echo "fig {name}_out1_v = $&level1"
-echo "fig {name}_out_v = $&level"
-"""
+    Each ve_ source must close exactly the switches of the deck's state in
+    model/sequence.py, an inductor must hold every plate that floats there
+    and no other, each hold-stage node it names (xth.NODE) must be one of
+    heal_th's, and the .noise grid must be POINTS_PER_DECADE from F_LOW to
+    F_HIGH, as the comb and the band integrals assume.
+    """
+    on = STATES[DECKS[name]]
+    levels = dict(re.findall(r"^ve_(\w+)\s+e_\w+\s+0\s+\{(vdd|0)\}", text, re.M))
+    if set(levels) != set(CORE_ENABLES + HOLD_ENABLES):
+        raise SpiceError(f"noise_{name}: enables {sorted(levels)} are not the core's and hold stage's")
+    closed = {switch for switch, level in levels.items() if level == "vdd"}
+    if closed != on & set(levels):
+        raise SpiceError(f"noise_{name}: closes {sorted(closed)}, the {DECKS[name]} state "
+                         f"{sorted(on & set(levels))}")
+    held = set(re.findall(r"^l(\w+)\s+\S+\s+vcm\s+1e12\s*$", text, re.M))
+    floating = {node for node, switches in PLATES.items() if not set(switches) & on}
+    if held != floating:
+        raise SpiceError(f"noise_{name}: holds plates {sorted(held)}, {sorted(floating)} float")
+    inner = set(re.findall(r"\bxth\.(\w+)", text))
+    missing = inner - _heal_th_nodes()
+    if missing:
+        raise SpiceError(f"noise_{name}: heal_th has no node {', '.join(sorted(missing))}")
+    grid = re.search(r"^noise\s+\S+\s+vcms\s+dec\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if not grid or [float(word) for word in grid.groups()] != [POINTS_PER_DECADE, F_LOW, F_HIGH]:
+        raise SpiceError(f"noise_{name}: its .noise grid is not {POINTS_PER_DECADE} a decade "
+                         f"from {F_LOW:g} to {F_HIGH:g} Hz")
 
 
-CAPACITOR = """
-* --- capacitance of one 3 pF cap_cmim at this corner ----------------------------
-vcap   capn  0     dc 0 ac 1
-xcap   capn  0     cap_cmim w=44.72u l=44.72u
-"""
-
-DECKS = {
-    # name: (state, sampled voltage, extra elements, extra control)
-    "transfer": ("transfer", "v(c2t,c2b)", "", ""),
-    "o2": ("o2", "v(bb,tb)", "", ""),
-    "hold": ("transfer", "v(out)", CAPACITOR,
-             "ac lin 1 1meg 1meg\nlet scale = mag(i(vcap)) / (2 * pi * 1meg) / 3p\n"
-             'echo "fig cap_scale = $&scale"\n'),
-}
+def deck_body(name):
+    """benches/noise_NAME.sp as run_deck's body, checked."""
+    body = bench_body(f"benches/noise_{name}.sp")
+    check_deck(name, body)
+    return body
 
 
 def _spectra(workdir, name, total_uv):
@@ -474,10 +428,10 @@ def _spectra(workdir, name, total_uv):
 def measure(workdir, header, netlist):
     """Run the .noise decks in workdir; return rms figures in uV and cap_scale."""
     spectra = {}
-    for name, (state, output, extra, control) in DECKS.items():
-        body = _deck(name, state, output, extra) + control + ".endc\n"
+    for name in DECKS:
+        extra = name == "hold"                  # the hold deck also reads the capacitance
         expect = (f"{name}_total_uv", f"{name}_out1_v", f"{name}_out_v")
-        figures = run_deck(f"noise_{name}", body, workdir, header, netlist,
+        figures = run_deck(f"noise_{name}", deck_body(name), workdir, header, netlist,
                            expect=expect + (("cap_scale",) if extra else ()))
         for level in expect[1:]:
             if not 0.45 < figures[level] < 0.65:

@@ -297,11 +297,25 @@ def test_truncated_raw_fails(rc_raw, tmp_path):
         noise.read_raw(cut)
 
 
-def test_hold_stage_without_a_probed_node_fails(tmp_path, monkeypatch):
-    (tmp_path / "cells").mkdir()
-    text = (noise.ROOT / "cells" / "heal_th.spice").read_text()
-    assert "heal_th_probe" in noise.hold_stage_probe()
-    (tmp_path / "cells" / "heal_th.spice").write_text(text.replace(" bb ", " bq "))
-    monkeypatch.setattr(noise, "ROOT", tmp_path)
+def test_noise_decks_match_the_sequence():
+    # every plain .noise deck closes its state's switches and holds the
+    # plates that float there
+    for name in noise.DECKS:
+        noise.deck_body(name)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("ve_t2x  e_t2x  0  {vdd}", "ve_t2x  e_t2x  0  {0}"),      # a closed switch opened
+    ("ve_t1x  e_t1x  0  {0}", "ve_t1x  e_t1x  0  {vdd}"),      # an open switch closed
+    ("lc1t   c1t    vcm   1e12\n", ""),                        # a floating plate left free
+    ("lxr    xth.xr vcm   1e12", "lxr    xth.xr vcm   1e12\nlc2t   c2t    vcm   1e12"),
+    ("lbb    xth.bb", "lbb    xth.bq"),                        # no such node in heal_th
+    ("vcms dec 40 1 1e+10 1", "vcms dec 20 1 1e+10 1"),         # another grid
+])
+def test_a_noise_deck_off_its_state_fails(old, new):
+    body = noise.deck_body("transfer")
+    assert old in body
     with pytest.raises(SpiceError):
-        noise.hold_stage_probe()
+        noise.check_deck("transfer", body.replace(old, new))
+
+
