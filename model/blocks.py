@@ -6,9 +6,10 @@
     ota       benches/model_ota.sp: heal_ota open loop, gain over the
               output level, offsets of two instances (OTA1 and OTA2 draw
               their own mismatch)
-    transfer  heal_dac driven through RE and its first slot by the
-              enables of model/sequence.py: the share of a transfer that
-              has not reached C3 when T would leave X, at three levels
+    transfer  benches/model_transfer.sp: heal_dac driven through RE and
+              its first slot by the enables of model/sequence.py (checked
+              here before the run): the share of a transfer that has not
+              reached C3 when T would leave X, at three levels
     inject    benches/inject.sp: charge a share leaves, the top event's
               b = 1 against b = 0 difference
     leak      benches/leak.sp: charge a floating holder gains in 150 ns,
@@ -82,84 +83,116 @@ def transfer_marks():
             "end": steps[-1][0] + AFTER_NS}
 
 
-def pwl(steps, name, end_ns):
-    """PWL of one enable: 0 or vdd, EDGE_NS edges at each change."""
-    points = []
-    level = None
-    for start, closed in steps:
-        new = 1 if name in closed else 0
-        if level is None:
-            points.append(f"0 {{{new}*vdd}}")
-        elif new != level:
-            points.append(f"{start:g}n {{{level}*vdd}} {start + EDGE_NS:g}n {{{new}*vdd}}")
-        level = new
-    points.append(f"{end_ns:g}n {{{level}*vdd}}")
-    return "pwl(" + " ".join(points) + ")"
-
-
-def transfer_body(levels=TRANSFER_LEVELS):
-    marks = transfer_marks()
-    lines = [
-        '.include "$ROOT/cells/heal_th.spice"',
-        '.include "$ROOT/cells/heal_dac.spice"',
-        "vdd    vdd   0  {vdd}",
-        "vvcm   vcm_s 0  {vcm}",
-        "rvcm   vcm_s vcm 100",
-        "vvcmh  vcmh_s 0 {vcm}",
-        "rvcmh  vcmh_s vcmh 100",
-    ]
+def transfer_edges():
+    """{enable: (level at 0, [(edge start ns, new level)])} of the schedule."""
     steps = transfer_schedule()
-    ports = []
-    for enable in sequence.ENABLES:            # heal_dac's port order
-        lines.append(f"v{enable} {enable}s 0 {pwl(steps, enable, marks['end'])}")
-        lines.append(f"r{enable} {enable}s {enable} 100")
-        ports.append(enable)
+    edges = {}
+    for name in sequence.ENABLES:
+        first = level = 1 if name in steps[0][1] else 0
+        changes = []
+        for start, closed in steps[1:]:
+            new = 1 if name in closed else 0
+            if new != level:
+                changes.append((start, new))
+            level = new
+        edges[name] = (first, changes)
+    return edges
 
+
+def _level(word):
+    """0 or 1 from a source value: 0, {vdd}, {0*vdd} or {1*vdd}."""
+    word = word.replace(" ", "")
+    if word in ("0", "{0*vdd}"):
+        return 0
+    if word in ("{vdd}", "{1*vdd}"):
+        return 1
+    raise SpiceError(f"model_transfer.sp: enable level {word!r} is neither 0 nor vdd")
+
+
+def _ns(word):
+    if word == "0":
+        return 0.0
+    if not word.endswith("n"):
+        raise SpiceError(f"model_transfer.sp: time {word!r} is not in ns")
+    return float(word[:-1])
+
+
+def source_edges(value):
+    """(level at 0, [(edge start ns, new level)]) of a DC or PWL enable.
+
+    Each change must take EDGE_NS, as the rig's bridges.
+    """
+    found = re.fullmatch(r"pwl\((.*)\)", value.strip())
+    if not found:
+        return _level(value), []
+    words = re.findall(r"\{[^}]*\}|\S+", found.group(1))
+    if len(words) % 2 or len(words) < 4:
+        raise SpiceError(f"model_transfer.sp: PWL {value!r} has no whole pairs")
+    points = [(_ns(words[k]), _level(words[k + 1])) for k in range(0, len(words), 2)]
+    if points[0][0] != 0:
+        raise SpiceError(f"model_transfer.sp: PWL {value!r} does not start at 0")
+    changes = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v1 != v0:
+            if abs(t1 - t0 - EDGE_NS) > 1e-9:
+                raise SpiceError(f"model_transfer.sp: an edge of {value!r} takes {t1 - t0:g} ns")
+            changes.append((t0, v1))
+    return points[0][1], changes
+
+
+def check_transfer_deck(body, levels=TRANSFER_LEVELS):
+    """The deck's enables, fixture levels and read times against the model's.
+
+    Every enable of model/sequence.py must have one source whose edges are
+    those of transfer_schedule(); fixture k's reference must be vcm + 2 *
+    levels[k]; the run must stop at the schedule's end and read OUT1 and T
+    at transfer_marks(), with the settled line taken back by its ratio.
+    """
+    found = {}
+    for name, value in re.findall(r"^v(\w+)\s+\1s\s+0\s+(.+?)\s*$", body, re.M):
+        if name in found:
+            raise SpiceError(f"model_transfer.sp: enable {name} has two sources")
+        found[name] = value
+    if set(found) != set(sequence.ENABLES):
+        raise SpiceError(f"model_transfer.sp: enables {sorted(found)} are not heal_dac's")
+    for name, want in transfer_edges().items():
+        if source_edges(found[name]) != want:
+            raise SpiceError(f"model_transfer.sp: enable {name} is {found[name]}, the schedule "
+                             f"gives {want}")
+    refs = dict(re.findall(r"^vref_(f\d+)\s+\S+\s+0\s+\{vcm\+([\d.]+)\}", body, re.M))
+    want = {f"f{k}": 2 * level for k, level in enumerate(levels)}
+    if set(refs) != set(want) or any(abs(float(refs[k]) - want[k]) > 1e-9 for k in want):
+        raise SpiceError(f"model_transfer.sp: references {refs}, the levels give {want}")
+    marks = transfer_marks()
+    tran = re.search(r"^tran\s+\S+\s+(\S+)", body, re.M)
+    if not tran or abs(_ns(tran.group(1)) - marks["end"]) > 1e-9:
+        raise SpiceError(f"model_transfer.sp: the run does not stop at {marks['end']:g} ns")
+    reads = re.findall(r"^meas tran (\w+)_(f\d+) find \S+ at=(\S+)", body, re.M)
+    wanted = {"ub": "before", "tt": "before", "tb": "before", "uo": "open",
+              "ua": "line_a", "uc": "line_b"}
     fixtures = [f"f{k}" for k in range(len(levels))]
-    saves = []
-    for name, level in zip(fixtures, levels):
-        lines.append(f"* {name}: T at {level:g} V")
-        lines.append(f"vvr_{name} vr_{name}s 0 {{vcm+{2 * level:g}}}")
-        lines.append(f"rvr_{name} vr_{name}s vr_{name} 100")
-        lines.append(f"iib1_{name} ib1_{name} 0 10u")
-        lines.append(f"cib1_{name} ib1_{name} 0 1p")
-        lines.append(f"iib2_{name} ib2_{name} 0 10u")
-        lines.append(f"cib2_{name} ib2_{name} 0 1p")
-        lines.append(f"x{name} out_{name} vr_{name} vcm vcmh ib1_{name} ib2_{name}")
-        lines.append("+ " + " ".join(ports) + " vdd 0 heal_dac")
-        lines.append(f"cl_{name} out_{name} 0 150f")
-        saves += [f"v(x{name}.out1)", f"v(x{name}.c2t)", f"v(x{name}.c2b)"]
+    times = {(name, fixture): at for name, fixture, at in reads}
+    if len(times) != len(reads):
+        raise SpiceError("model_transfer.sp: a read is made twice")
+    back = (marks["line_a"] - marks["open"]) / (marks["line_b"] - marks["line_a"])
+    for fixture in fixtures:
+        for name, mark in wanted.items():
+            at = times.get((name, fixture))
+            if at is None or abs(_ns(at) - marks[mark]) > 1e-9:
+                raise SpiceError(f"model_transfer.sp: {name}_{fixture} is not read at "
+                                 f"{marks[mark]:g} ns")
+        ratio = re.search(rf"let settled = ua_{fixture} - \(uc_{fixture} - ua_{fixture}\) "
+                          r"\* ([\d.]+)", body)
+        if not ratio or abs(float(ratio.group(1)) - back) > 1e-6:
+            raise SpiceError(f"model_transfer.sp: {fixture}'s settled line is not taken back "
+                             f"by {back:.6g}")
 
-    # The run starts from its operating point: from zero, the OTAs' filtered
-    # bias lines (100 kohm, 2 pF) were still settling at RE.
-    # The settled line through two late points, taken back to the opening,
-    # leaves out the slow drift of X by leakage at ff. reltol 1e-4 moved the
-    # residues by under 1 % against 1e-5 at ss_1v08_m20, in two thirds of
-    # the time.
-    span = marks["line_b"] - marks["line_a"]
-    back = marks["line_a"] - marks["open"]
-    control = [".option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13",
-               ".save " + " ".join(saves), ".control",
-               f"tran 0.2n {marks['end']:g}n 0 1n"]
-    for name in fixtures:
-        out1 = f"v(x{name}.out1)"
-        control += [
-            f"meas tran ub_{name} find {out1} at={marks['before']:g}n",
-            f"meas tran uo_{name} find {out1} at={marks['open']:g}n",
-            f"meas tran ua_{name} find {out1} at={marks['line_a']:g}n",
-            f"meas tran uc_{name} find {out1} at={marks['line_b']:g}n",
-            f"meas tran tt_{name} find v(x{name}.c2t) at={marks['before']:g}n",
-            f"meas tran tb_{name} find v(x{name}.c2b) at={marks['before']:g}n",
-            f"let settled = ua_{name} - (uc_{name} - ua_{name}) * {back / span:.6g}",
-            f"let du = settled - ub_{name}",
-            f"let left = settled - uo_{name}",
-            f"let lv = tb_{name} - tt_{name}",
-            f'echo "fig du_{name} = $&du"',
-            f'echo "fig left_{name} = $&left"',
-            f'echo "fig level_{name} = $&lv"',
-        ]
-    control.append(".endc")
-    return "\n".join(lines + control)
+
+def transfer_deck():
+    """benches/model_transfer.sp as run_deck's body, checked."""
+    body = bench_body("benches/model_transfer.sp")
+    check_transfer_deck(body)
+    return body
 
 
 def transfer_residue(figures, levels=TRANSFER_LEVELS):
@@ -200,7 +233,7 @@ def measure(workdir, header, netlist):
     ota = run_deck("ota", ota_deck, workdir, header, netlist,
                    expect=[f"ota_gain_db_{k}" for k in range(len(OTA_LEVELS))]
                    + ["ota1_vos_v", "ota1_vos_crossed_v", "ota2_vos_v"])
-    transfer = run_deck("transfer", transfer_body(), workdir, header, netlist,
+    transfer = run_deck("transfer", transfer_deck(), workdir, header, netlist,
                         expect=[f"{figure}_{name}" for figure in ("du", "left", "level")
                                 for name in [f"f{k}" for k in range(len(TRANSFER_LEVELS))]])
     inject = run_deck("inject", bench_body("benches/inject.sp"), workdir, header,

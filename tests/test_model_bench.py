@@ -203,3 +203,42 @@ def test_ota_deck_levels_are_the_models():
     with pytest.raises(SpiceError):
         blocks.ota_levels("dc vd1 -15m 15m 1u\n")
     assert deck.count('echo "fig ota') == 4
+
+
+def test_transfer_deck_matches_the_schedule():
+    # the plain transfer deck's enables, references and read times are the
+    # schedule's; the schedule itself: t2x opens at RE, closes for T's
+    # transfer at 500 ns and opens at T's reset, tj closes for the share
+    from model import blocks
+    blocks.transfer_deck()
+    edges = blocks.transfer_edges()
+    assert edges["t2x"] == (1, [(300, 0), (500, 1), (1250, 0)])
+    assert edges["tj"] == (0, [(450, 1), (500, 0)])
+    assert edges["b2v"] == (1, [])
+    assert blocks.source_edges("pwl(0 0 450n 0 450.2n {vdd} 500n {vdd} 500.2n 0 1270n 0)") \
+        == (0, [(450, 1), (500, 0)])
+    assert blocks.source_edges("{vdd}") == (1, [])
+
+
+@pytest.mark.parametrize("old, new", [
+    # t1x and t2x swapped
+    ("vt1x  t1xs  0 pwl(0 {vdd} 300n {vdd} 300.2n 0 1270n 0)",
+     "vt1x  t1xs  0 pwl(0 {vdd} 300n {vdd} 300.2n 0 500n 0 500.2n {vdd} 1250n {vdd} 1250.2n 0 1270n 0)"),
+    # the share 10 ns late
+    ("vtj   tjs   0 pwl(0 0 450n 0 450.2n {vdd}", "vtj   tjs   0 pwl(0 0 460n 0 460.2n {vdd}"),
+    # a 2 ns edge
+    ("vtj   tjs   0 pwl(0 0 450n 0 450.2n {vdd}", "vtj   tjs   0 pwl(0 0 450n 0 452n {vdd}"),
+    ("vb2v  b2vs  0 {vdd}", "vb2v  b2vs  0 0"),                 # a closed switch open
+    ("vb2v  b2vs  0 {vdd}", "vb2v  b2vs  0 {2*vdd}"),           # a garbled level
+    ("vwi   wis   0 0\n", ""),                                   # an enable missing
+    ("vref_f1 vr_f1s 0 {vcm+0.25}", "vref_f1 vr_f1s 0 {vcm+0.5}"),   # fixture 1 at 0.25 V
+    ("meas tran uo_f2 find v(xf2.out1) at=599.5n", "meas tran uo_f2 find v(xf2.out1) at=549.5n"),
+    ("(uc_f1 - ua_f1) * 0.858571", "(uc_f1 - ua_f1) * 1.16473"),  # the ratio inverted
+    ("tran 0.2n 1270n 0 1n", "tran 0.2n 1200n 0 1n"),            # stops before T's reset
+])
+def test_a_transfer_deck_off_its_schedule_fails(old, new):
+    from model import blocks
+    body = blocks.transfer_deck()
+    assert old in body
+    with pytest.raises(SpiceError):
+        blocks.check_transfer_deck(body.replace(old, new))

@@ -202,7 +202,7 @@ extracted.
 | term | block bench | how it enters |
 |---|---|---|
 | OTA1 and OTA2 gain over OUT 0.25..0.85 V, offsets | `benches/model_ota.sp`: open-loop DC sweep of two heal_ota instances, coarse, then 1 uV steps over +-1 mV around each offset | A(OUT1) in every X solution, Vos1 and Vos2; each freeze of X (RE, a transfer's end, O2's end) takes Vos1 of the chopper state that `model/sequence.py` gives there, the crossed one equal to the straight one until the deck measures it |
-| transfer settling | heal_dac driven through RE and slot 1 by the enables of `model/sequence.py`, T held on X for 0.7 us | share of T's charge still off C3 when T would leave X, at three levels |
+| transfer settling | `benches/model_transfer.sp`: heal_dac driven through RE and slot 1 by the enables of `model/sequence.py` (`model/blocks.py` checks its edges, levels and read times against the schedule before the run), T held on X for 0.7 us | share of T's charge still off C3 when T would leave X, at three levels |
 | share residue, top event | `benches/inject.sp` | charge added to the pair at each share, and to a 1-bit's transfer |
 | holder leakage | `benches/leak.sp` | charge a holder gains while it floats, 150 ns a slot, at its level |
 | capacitor mismatch | none: the kit's 1 %/sqrt(area) for each 750 fF unit | 4, 4 and 8 units drawn for C1, C2, C3 from the run's seed, 20 draws |
