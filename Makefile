@@ -61,6 +61,16 @@ $(BUILD)/gds/heal_sw.gds: layout/heal_sw.py
 $(BUILD)/gds/heal_ota.gds: layout/heal_ota.py
 	$(PYTHON_EXE) layout/heal_ota.py
 
+# The drawn OTA extracted by signoff (Magic), its fingers merged into one
+# device of ng fingers as the schematic writes them (layout/merge_fingers.py).
+# Generated under build/, never committed.
+.PHONY: extracted-ota
+extracted-ota: $(BUILD)/extracted/heal_ota_merged.spice
+
+$(BUILD)/extracted/heal_ota_merged.spice: $(BUILD)/gds/heal_ota.gds layout/merge_fingers.py
+	signoff extract signoff/heal_ota.toml heal_ota
+	$(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/extracted/heal_ota.spice $@
+
 # Picture of the layout for the documentation (committed).
 layout-png: $(BUILD)/gds/heal_caps.gds $(BUILD)/gds/heal_sw.gds $(BUILD)/gds/heal_ota.gds
 	$(PYTHON_EXE) layout/heal_caps_png.py $< doc/figures/heal_caps_layout.png
