@@ -349,9 +349,18 @@ on. Findings W1 to W8; state words as in section 1.
      - OUT's 1.4 kohm band limit sits outside OTA2's loop: a 10 fC
        kickback steps OUT by 3.1 mV.
      - medium
-     - Not yet addressed; the band limit is now 1.4 kohm and 9 pF, which
-       turns 10 fC into about 1.1 mV.
-     - open; no bench loads OUT with a kickback yet.
+     - Kept outside the loop, as a capacitive load with a kickback limit
+       in the datasheet (section 5): up to 10 fC a kick, OUT back within
+       0.5 LSB within 100 ns. The 9 pF turns 10 fC into about 1.1 mV and
+       the 1.4 kohm drains it with 13 ns.
+     - ``kickback`` bench (``benches/kickback.sp``, ``heal.kickback``,
+       ``tests/test_kickback.py``): heal_th holds 512 and a 1 V, 0.1 ns
+       step through 100 ohm and an 11.7 fF kit MIM capacitor kicks OUT
+       up, then down. Rows ``kickback_recovery`` (at most 100 ns) and
+       ``kickback_charge`` (at least 10 fC), every corner. Scratch runs
+       ``signoff sim signoff/heal.toml kickback`` on the schematic:
+       11.5, 12.7 and 10.5 fC step OUT by 1.27 mV, back within 0.5 LSB
+       after 21.7, 25.7 and 18.9 ns at tt, ss_1v08_m20 and ff_1v32_105.
    * - W5
      - valid rose before OUT was right after a full-scale step (2.5 LSB
        off at ss after 1022 to 0).

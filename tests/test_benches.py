@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
-# hold_step.sp reads windows before its last swap and stops there.
+# hold_step.sp reads windows before its last swap and stops there;
+# kickback.sp stops inside its one held window (heal.kickback checks valid).
 DECKS = ("convert", "held", "hold", "mismatch", "agree", "codes")
 
 

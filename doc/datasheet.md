@@ -117,6 +117,16 @@ refreshed twice), extracted core.
 | swap glitch, any swap, `convert` (mV) | 0.85 | 15.2 | 5.9 | 20 (project) |
 | refresh glitch, same code, `held` (mV) | 0.12 | 0.36 | 0.31 | 2 (project) |
 
+OUT's 1.4 kohm and 9 pF band limit sits outside OTA2's loop, so a load
+that kicks charge back into OUT (a comparator's latch and reset) moves it
+directly. OUT may be loaded with up to 10 fC a kick: a kick of 10.5 to
+12.7 fC, up and then down, steps OUT by 1.27 mV, and OUT is back within
+0.5 LSB of its held value after 21.7, 25.7 and 18.9 ns at tt,
+ss_1v08_m20 and ff_1v32_105 (`kickback`, schematic hold stage, scratch
+runs `signoff sim signoff/heal.toml kickback`, one a corner; limit
+100 ns, project row). A kick must come at least 100 ns before the
+point at which OUT is read.
+
 A full-scale step up at ff_1v32_105 leaves the held 1023 164 uV (0.34
 LSB) below its refresh (the hold stage alone, `hold_step` in `agree`);
 no bench yet carries a full-scale step with the held-output rows.
