@@ -10,7 +10,7 @@ RTL     := rtl/heal_seq.sv
 
 .PHONY: all rtl logic flow test convert worst-code worst-code-runs crossings signoff runtime clean deps
 
-all: rtl layout
+all: rtl layout extracted-ota
 
 # --- Python packages -----------------------------------------------------------
 # The tests, the measurements and the plots need these; the stamp keeps
@@ -83,7 +83,7 @@ test: deps rtl
 
 # --- main job: the acceptance codes at typical -----------------------------------
 CONVERT_RUN = $(BUILD)/signoff/heal.sim.convert/spec/convert/$(CORNER)
-convert: deps rtl layout
+convert: deps rtl layout extracted-ota
 	signoff sim $(CONFIG) convert --corner $(CORNER) --samples 0
 	SIGNOFF_DIR=$(CONVERT_RUN) $(PYTHON) -m heal.convert_post
 	$(PYTHON) -m heal.plot $(CONVERT_RUN)/convert.txt $(BUILD)/convert_$(CORNER).png
@@ -93,7 +93,7 @@ convert: deps rtl layout
 # the model misses (noise) makes signoff sim exit 1, so the block
 # parameters it saved are checked for instead.
 MODEL_CORNERS = tt ss_1v08_m20 ff_1v32_105
-worst-code: deps rtl layout
+worst-code: deps rtl layout extracted-ota
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 \
 	    --out $(BUILD)/model/$$corner; \
@@ -109,7 +109,7 @@ worst-code: deps rtl layout
 SWEEPS        := benches/sweeps.toml
 CODES_CORNERS := tt ss_1v08_m20 ff_1v32_105
 CODES_RUNS     = $(foreach c,$(CODES_CORNERS),$(BUILD)/codes_$(c)/spec/codes/$(c))
-worst-code-runs: deps rtl layout
+worst-code-runs: deps rtl layout extracted-ota
 	@mkdir -p $(BUILD)
 	@pids=; for c in $(CODES_CORNERS); do \
 	    signoff sim $(SWEEPS) codes --corner $$c --samples 0 --out $(BUILD)/codes_$$c \
@@ -122,7 +122,7 @@ worst-code-runs: deps rtl layout
 CROSSINGS        := benches/crossings.toml
 CROSSING_CORNERS := ff_1v08_105 ss_1v08_m20_bcs ff_1v32_105_wcs ss_1v32_m20
 CROSSING_BENCHES := switch inject leak hold stability ota
-crossings: deps rtl layout
+crossings: deps rtl layout extracted-ota
 	@mkdir -p $(BUILD)/crossings
 	@for c in $(CROSSING_CORNERS); do for b in $(CROSSING_BENCHES); do \
 	    echo "$$c $$b"; done; done | xargs -P 4 -L 1 sh -c \
@@ -132,11 +132,11 @@ crossings: deps rtl layout
 	@cat $(BUILD)/crossings.txt
 
 # --- sign-off ------------------------------------------------------------------
-signoff: deps rtl layout
+signoff: deps rtl layout extracted-ota
 	signoff run $(CONFIG)
 
 # Slowest whole-circuit transient: slow corner with one mismatch sample.
-runtime: deps rtl layout
+runtime: deps rtl layout extracted-ota
 	/usr/bin/time -f "convert ss_1v08_m20 one sample: %e s wall, %U s user" \
 	    signoff sim $(CONFIG) convert --corner ss_1v08_m20 --samples 1
 

@@ -47,9 +47,11 @@ xmt2x  x    g_t2x  m2x  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.7
 xmt2y  m2x  g_t2x  c2t  vss  sg13_lv_nmos w=4u    l=0.13u ng=2  as=1.36p  ad=0.76p  ps=9.36u   pd=4.76u
 
 * --- join: C1 top to C2 top --------------------------------------------------
-* 1.8 kohm at 0.3 V, share tau 3.1 ns at ss; one finger, so both plates
-* see the same junction
-xmtj   c1t  g_tj   c2t  vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1  as=0.51p  ad=0.51p  ps=3.68u   pd=3.68u
+* 2.7 kohm at 0.3 V, share tau 4.7 ns at ss: 10 tau in its 50 ns quarter,
+* and what is left cancels between the passes to first order. 1 um, not
+* 1.5: it is a third of the holder's leak at ff, 105 C (0.31 to 0.28 fC).
+* One finger, so both plates see the same junction.
+xmtj   c1t  g_tj   c2t  vss  sg13_lv_nmos w=1u    l=0.13u ng=1  as=0.34p  ad=0.34p  ps=2.68u   pd=2.68u
 
 * --- bottoms to vr -----------------------------------------------------------
 * 800 ohm at 0.8 V

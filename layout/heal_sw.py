@@ -113,7 +113,7 @@ mb1v = Dev("nmos", 24, 3, -7.145, YV, ("vcm", "c1b"), "g_b1v")
 
 # --- N2: tops ----------------------------------------------------------------------
 YN2 = -25.35
-tj = Dev("nmos", 1.5, 1, -0.405, YN2, ("c1t", "c2t"), "g_tj")
+tj = Dev("nmos", 1, 1, -0.405, YN2, ("c1t", "c2t"), "g_tj")
 # md1v pad dropped: its wire coupling to c1t equals t1v's
 md1v = Dev("nmos", 0.75, 1, -2.015, YN2, ("c1t", "c1t"), "gb_t1v", drop=0.55)
 t1v = Dev("nmos", 1.5, 1, -3.625, YN2, ("vcm", "c1t"), "g_t1v")
