@@ -28,7 +28,7 @@ Vcm ---+--S--+  C1, C2 (3 pF)  |                 |
 
 | block | file | what it is | view in the whole-circuit runs |
 |---|---|---|---|
-| `heal_ota` | `cells/heal_ota.spice`, `layout/heal_ota.py` | folded-cascode first stage, PMOS input pair, chopper switches, filtered bias lines, Miller second stage; OTA1 and OTA2 | schematic (drawn and signed off alone in `signoff/heal_ota.toml`) |
+| `heal_ota` | `cells/heal_ota.spice`, `layout/heal_ota.py` | folded-cascode first stage, PMOS input pair, chopper switches, filtered bias lines, Miller second stage; OTA1 and OTA2 | extracted, fingers merged by `layout/merge_fingers.py` (`make extracted-ota`); drawn and signed off alone in `signoff/heal_ota.toml` |
 | `heal_sw` | `cells/heal_sw.spice`, `layout/heal_sw.py` | the core's switches: NMOS on the top plates, transmission gates on the bottom plates | extracted |
 | `heal_caps` | `cells/heal_caps.spice`, `layout/heal_caps.py` | C1, C2, C3 from sixteen 750 fF cap_cmim units, common centroid | extracted |
 | `heal_drv` | `cells/heal_drv.spice` | break-before-make switch driver, three inverters | schematic |
