@@ -181,9 +181,10 @@ words as in section 1.
        through 12 um of off top switches.
      - high
      - Narrower top switches and a stacked t?x (a longer channel leaked
-       more, ``doc/notes/holder-leak.md``).
+       more), then the join at 1 um (``doc/notes/holder-leak.md``).
      - ``leak`` bench, project row ``holder_leak``: 0.91 fC before,
-       0.31 fC after, against 0.3 (open, listed). The 511 to 512 step at
+       0.31 fC with the stacked t?x, 0.281 fC with the 1 um join (CI of
+       75d4047), against 0.3: met. The 511 to 512 step at
        ff in ``convert`` is now 0.12 LSB off (+0.05 and -0.08 LSB at 511
        and 512), within the 0.5 LSB asked for (shown); at ss it is 0.83 LSB
        off, from OTA1's settling (listed as ``dnl_budget``).
@@ -295,9 +296,10 @@ on. Findings W1 to W8; state words as in section 1.
        15 kohm band limit on the tracking capacitor's Vcm, bypassed
        until O2's last phase; OUT's band limit at 1.4 kohm and 9 pF.
        Each step's figure is in ``doc/notes/ota-noise.md``.
-     - ``model`` bench, ``model.noise_uvrms`` at 105 C: 237.5, 219.0 and 255.7 uVrms at tt, ss_1v08_m20 and
-       ff_1v32_105 (CI of fa08e82), from 541, 499 and 574.
-       Missed at ff_1v32_105 by 15.7 uVrms; pending with its best
+     - ``model`` bench, ``model.noise_uvrms`` at 105 C: 239.6, 220.6 and 258.1 uVrms at tt, ss_1v08_m20 and
+       ff_1v32_105 with the extracted OTA (CI of 75d4047; 237.5, 219.0
+       and 255.7 with the schematic OTA, CI of fa08e82), from 541, 499
+       and 574. Missed at ff_1v32_105 by 18.1 uVrms; pending with its best
        figure and attempts (``signoff/pending``, ``heal:spec:noise``).
    * - W2
      - An offset-storing OTA1 would sample its wideband noise at gain 12;
@@ -311,13 +313,14 @@ on. Findings W1 to W8; state words as in section 1.
      - ``tests/test_model.py`` and ``tests/test_noise.py`` (weights,
        a wrong sign or slot fails); logic bench against
        ``model/sequence.py``. Flicker part 59.1, 60.6 and 58.1 uV at tt, ss_1v08_m20 and ff_1v32_105, 105 C (unchopped
-       151.0, 155.0 and 147.4). Raw offset on the transistors -39.5, -17.4 and -76.3 LSB (CI of
-       fa08e82); the model, with the systematic offset that the chopper
+       151.0, 155.0 and 147.4). Raw offset on the transistors -39.4, -17.4 and -75.9 LSB (CI of
+       75d4047, extracted OTA); the model, with the systematic offset that the chopper
        leaves, +6.1, -3.5 and +23.3 (``raw_offset_bound``, +-10 LSB):
        missed: at code 0 OUT1 falls 0.4 to 1.5 mV a slot, a
        code-independent charge into X that the model lacks (pending,
-       ``heal:spec:raw_offset_bound``). Error and history rows: ``convert`` 0.31 to 0.61 LSB with three mismatch
-       samples (limit 1), ``held`` history 0.011, 0.016 and 0.070 LSB.
+       ``heal:spec:raw_offset_bound``). Error and history rows (CI of
+       75d4047): ``convert`` 0.26 to 0.49 LSB with three mismatch
+       samples (limit 1), ``held`` history 0.051, 0.045 and 0.003 LSB.
    * - W3
      - 255 to 256 and 767 to 768 step 0.28 and 0.31 LSB at ff (DNL -0.72
        and -0.69), a per-bit charge the model lacks.
@@ -344,7 +347,9 @@ on. Findings W1 to W8; state words as in section 1.
        With the chopper OTA (CI of fa08e82) the core's OUT1 reads +0.36
        LSB at code 575 at tt and +0.52 at ff, where the model gives
        -0.06 and +0.35: ``model_agreement`` misses at tt (0.42) and ff
-       (0.36) and is listed as a regression.
+       (0.36) and is listed as a regression. With the extracted OTA (CI
+       of 75d4047) the transistors read +0.27, +0.04 and +0.65 LSB at
+       575 and the model -0.17, -0.19 and +0.23: 0.45, 0.24 and 0.42.
    * - W4
      - OUT's 1.4 kohm band limit sits outside OTA2's loop: a 10 fC
        kickback steps OUT by 3.1 mV.
@@ -357,10 +362,10 @@ on. Findings W1 to W8; state words as in section 1.
        ``tests/test_kickback.py``): heal_th holds 512 and a 1 V, 0.1 ns
        step through 100 ohm and an 11.7 fF kit MIM capacitor kicks OUT
        up, then down. Rows ``kickback_recovery`` (at most 100 ns) and
-       ``kickback_charge`` (at least 10 fC), every corner. Scratch runs
-       ``signoff sim signoff/heal.toml kickback`` on the schematic:
-       11.5, 12.7 and 10.5 fC step OUT by 1.27 mV, back within 0.5 LSB
-       after 21.7, 25.7 and 18.9 ns at tt, ss_1v08_m20 and ff_1v32_105.
+       ``kickback_charge`` (at least 10 fC), every corner. CI of 75d4047
+       (hold stage schematic, OTA2 extracted): 11.5, 12.7 and 10.5 fC
+       step OUT by 1.27 mV, back within 0.5 LSB after 21.7, 25.7 and
+       18.9 ns at tt, ss_1v08_m20 and ff_1v32_105: met.
    * - W5
      - valid rose before OUT was right after a full-scale step (2.5 LSB
        off at ss after 1022 to 0).
@@ -368,24 +373,37 @@ on. Findings W1 to W8; state words as in section 1.
      - valid now rises two phases after the swap (200 ns); the ``held``
        bench carries the held-output rows, without full-scale steps in
        both directions yet.
-     - partly: ``held`` (0, 512, 1023, 512 refreshed) ripple 0.04, 0.12 and 0.19 LSB, history
-       0.011, 0.016 and 0.070 LSB (CI of fa08e82);
+     - partly: ``held`` (0, 512, 1023, 512 refreshed) ripple 0.05, 0.07 and 0.18 LSB, history
+       0.051, 0.045 and 0.003 LSB (CI of 75d4047, extracted OTA);
        full-scale steps not yet in a bench.
    * - W6
      - The hold remembers a full-scale step up at ff (0.43 LSB).
      - medium
-     - Not yet addressed beyond the listed attempts.
+     - Not yet addressed beyond the listed attempts. ``agree``'s hold
+       step up, CI of 75d4047 with the extracted OTA: +77, +78 and
+       -121 uV (0.16, 0.16 and 0.25 LSB) at tt, ss_1v08_m20 and
+       ff_1v32_105 (-164 uV at ff with the schematic OTA); the
+       extracted OTA's output capacitance adds a memory of its own
+       (``doc/notes/hold-memory-extracted-ota.md``).
      - open; ``full_step_history`` in ``signoff/pending``.
    * - W7
      - The drawn OTA is not in the whole-circuit runs.
      - high
      - The OTA is drawn anew for the chopper and signed off alone
-       (``signoff/heal_ota.toml``, SIGNOFF PASS); the project's own
-       merged-finger extraction is not yet written. ``stability``
-       now reaches its operating point by Newton, without ngspice's
-       transient fallback, at tt, ss_1v08_m20 and ff_1v32_105 (on the
-       schematic OTA; ``doc/notes/stability-op.md``).
-     - open; ``extracted_ota_in_heal`` in ``signoff/pending``.
+       (``signoff/heal_ota.toml``, SIGNOFF PASS). ``make extracted-ota``
+       has signoff extract it with Magic and ``layout/merge_fingers.py``
+       merge each device's fingers into one instance of ng fingers (201
+       fingers into 37 devices, all 325 wiring capacitors kept);
+       ``signoff/heal.toml`` takes that netlist as heal_ota's
+       ``extracted`` view, so every whole-circuit bench, ``stability``
+       included, runs the drawn OTA, switches and capacitors extracted.
+       ``stability`` reaches its operating point by Newton, without
+       ngspice's transient fallback (``doc/notes/stability-op.md``).
+     - ``tests/test_merge_fingers.py`` (flipped fingers, garbled input);
+       CI of 75d4047: ``pm_dac_ota`` 72.6, 77.6 and 63.9 deg,
+       ``pm_hold_ota`` 66.9, 65.5 and 62.1 deg at tt, ss_1v08_m20 and
+       ff_1v32_105; ``convert`` 0.25, 0.38 and 0.47 LSB; signoff notes
+       only heal_drv as simulated from its netlist. Done.
    * - W8
      - CI 47.6 minutes on 8 cores, 298 CPU-minutes.
      - medium
@@ -393,4 +411,6 @@ on. Findings W1 to W8; state words as in section 1.
        conversions each); ``stability``'s operating point by Newton (about
        10 to 1 minute a run at ss_1v08_m20); the model's OTA deck sweeps
        1 uV steps only around each offset (48 to 8 s a model run).
-     - open; ``ci_time`` in ``signoff/pending``.
+     - open; ``ci_time`` in ``signoff/pending``: the CI of 75d4047 took
+       50.8 minutes on 8 cores and 264 CPU-minutes (per bench in the
+       README, section 2.5).

@@ -37,65 +37,69 @@ Vcm ---+--S--+  C1, C2 (3 pF)  |                 |
 | `heal_seq` | `rtl/heal_seq.sv` | conversion sequencer | RTL in Icarus |
 
 ## 2. Results
+## 2. Results
 
 The limits are the specification's; the project rows are the plan's
 budgets or, for the glitch, the best value reached. Figures come from
-ngspice 45 with the kit's PSP models, on the whole circuit with the drawn
-switches and capacitors extracted (capacitance only) and the OTAs, drivers
-and hold stage as schematics. Model figures come from the `model` bench,
-whose block parameters are simulated at the same corner. Unless a row
-says otherwise they come from one whole `.ci/run` on a fresh clone of
-commit fa08e82 with an empty HOME (8 cores, 84.9 minutes). That run
-ended SIGNOFF FAIL on `signoff/heal.toml`: two rows it missed, the new
-raw-offset row and the agreement row, were not yet in `signoff/pending`;
-both are listed now. Its faults check passed, and the three drawn
-blocks' configurations ended SIGNOFF PASS. The same `.ci/run` on a fresh
-clone of 0f179dd (the same circuit and benches, with those rows listed)
-exited 0 in 78.1 minutes (416 CPU-minutes): SIGNOFF OPEN on
-`signoff/heal.toml` with the same figures and the faults check passing,
-SIGNOFF PASS on the three drawn blocks. A third run, on a fresh
-clone of 402e22d (the same circuit and benches), exited 0 in 47.1
-minutes (253 CPU-minutes on 8 cores; the faults check 14.2 minutes)
-with the same figures: SIGNOFF OPEN on `signoff/heal.toml`, faults 3 of
-3, SIGNOFF PASS on heal_caps, heal_ota and heal_sw. The later commits
-change only the documentation and the reasons in `signoff/pending`.
+ngspice 45 with the kit's PSP models, on the whole circuit with the three
+drawn blocks (OTA, switches, capacitors) extracted, capacitance only,
+and the drivers and hold stage's own parts as schematics. Model figures
+come from the `model` bench, whose block parameters are simulated at the
+same corner. Unless a row says otherwise they come from one whole
+`.ci/run` on a fresh clone of commit 75d4047 with an empty HOME (8
+cores): it exited 0 in 50.8 minutes (264 CPU-minutes of user time),
+SIGNOFF OPEN on `signoff/heal.toml` (three rows fail, each listed in
+`signoff/pending`), its faults check 3 of 3, and SIGNOFF PASS on
+heal_caps, heal_ota and heal_sw. The later commits change only the
+documentation and the reasons in `signoff/pending`. The earlier runs
+(fa08e82, 0f179dd, 402e22d) simulated the OTA's schematic; where a
+figure moved, the table below gives the schematic OTA's figure of the
+CI of fa08e82 in brackets.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.31 | 0.39 | 0.53 | <= 1.0 | met |
-| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.33-0.35 | 0.39-0.42 | 0.56-0.61 | <= 1.0 | met |
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.25 (0.31) | 0.38 (0.39) | 0.47 (0.53) | <= 1.0 | met |
+| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.26-0.27 | 0.38-0.39 | 0.45-0.49 | <= 1.0 | met |
 | conversion_time | `convert.t_conv_us` (us), through a refresh | 4.81 | 4.87 | 4.81 | <= 5.0 | met |
 | power | `convert.power_mw` (mW), 200 kS/s | 1.04 | 0.89 | 1.21 | <= 1.2 at tt | met |
 | power_budget (project) | the same | 1.04 | - | - | <= 1.1 at tt | met |
-| raw_offset | `convert.raw_offset_lsb` (LSB) | -39.5 | -17.4 | -76.3 | reported | |
-| raw_offset_bound (project) | the same | -39.5 | -17.4 | -76.3 | -10 to 10 | missed (pending) |
-| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.88 | -2.46 | -1.87 | reported | |
-| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0035 | - | - | <= 0.25 | met |
-| pm_dac_ota | `stability.pm_dac_deg` (deg), both chopper states | 74.1 | 79.8 | 65.3 | >= 60 | met |
-| pm_hold_ota | `stability.pm_hold_deg` (deg) | 67.7 | 68.4 | 63.1 | >= 60 | met |
-| inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.07-0.23 | 0.13-0.22 | 0.18-0.26 | <= 1.0 | met, model |
-| dnl | `model.dnl_lsb`, the same (LSB) | 0.13-0.37 | 0.17-0.36 | 0.16-0.41 | <= 0.5 | met, model |
-| noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 237.5 | 219.0 | 255.7 | <= 240 | missed at ff (pending) |
-| sfdr | `model.sfdr_db` (dB), nominal capacitors | 82.1 | 81.0 | 82.0 | >= 70, stretch | met, model |
-| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.42 | 0.18 | 0.36 | <= 0.3 | missed at tt and ff: a regression (pending) |
+| raw_offset | `convert.raw_offset_lsb` (LSB) | -39.4 | -17.4 | -75.9 | reported | |
+| raw_offset_bound (project) | the same | -39.4 | -17.4 | -75.9 | -10 to 10 | missed (pending) |
+| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.78 | -2.35 | -1.80 | reported | |
+| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0036 | - | - | <= 0.25 | met |
+| pm_dac_ota | `stability.pm_dac_deg` (deg), both chopper states | 72.6 (74.1) | 77.6 (79.8) | 63.9 (65.3) | >= 60 | met |
+| pm_hold_ota | `stability.pm_hold_deg` (deg) | 66.9 (67.7) | 65.5 (68.4) | 62.1 (63.1) | >= 60 | met |
+| inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.10-0.14 | 0.13-0.14 | 0.17-0.32 | <= 1.0 | met, model |
+| dnl | `model.dnl_lsb`, the same (LSB) | 0.17-0.24 | 0.18-0.21 | 0.22-0.42 | <= 0.5 | met, model |
+| noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 239.6 (237.5) | 220.6 (219.0) | 258.1 (255.7) | <= 240 | missed at ff (pending) |
+| sfdr | `model.sfdr_db` (dB), nominal capacitors | 82.1 | 82.1 | 82.0 | >= 70, stretch | met, model |
+| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.45 (0.42) | 0.24 (0.18) | 0.42 (0.36) | <= 0.3 | missed at tt and ff: a regression (pending) |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
 | flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 27.7, 0.10 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
-| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.04 | 0.27 | 0.19 | <= 0.5 | met; 0.03-0.06, 0.28-0.32, 0.28-0.43 with mismatch |
-| history (project) | `held.history_lsb` (LSB) | 0.011 | 0.016 | 0.070 | <= 0.1 | met |
-| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 0.85 | 15.2 | 5.9 | <= 20 | met |
-| refresh_glitch (project) | `held.refresh_glitch_mv` (mV) | 0.12 | 0.36 | 0.31 | <= 2 | met; below the 1 mV aim |
-| share_residue (project) | `inject.tv_left_fc` (fC) | 0.002 | 0.002 | 0.009 | <= 0.02 | met |
-| top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.005 | 0.001 | 0.013 | <= 0.03 | met |
-| holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0038 | 0.0002 | 0.3140 | <= 0.3 | missed at ff (pending) |
+| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.05 | 0.18 | 0.18 | <= 0.5 | met; 0.05-0.07, 0.08-0.25, 0.21-0.30 with mismatch |
+| history (project) | `held.history_lsb` (LSB) | 0.051 (0.011) | 0.045 (0.016) | 0.003 (0.070) | <= 0.1 | met |
+| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 0.80 | 13.5 | 6.2 | <= 20 | met |
+| refresh_glitch (project) | `held.refresh_glitch_mv` (mV) | 0.11 | 0.37 | 0.31 | <= 2 | met; below the 1 mV aim |
+| kickback_recovery (project) | `kickback.kick_recovery_ns` (ns), OUT back within 0.5 LSB | 21.7 | 25.7 | 18.9 | <= 100 | met |
+| kickback_charge (project) | `kickback.kick_fc` (fC), the smaller kick | 11.5 | 12.7 | 10.5 | >= 10 | met |
+| share_residue (project) | `inject.tv_left_fc` (fC) | 0.00002 | 0.004 | 0.006 | <= 0.02 | met |
+| top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.003 | 0.001 | 0.010 | <= 0.03 | met |
+| holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0036 | 0.0002 | 0.281 (0.314) | <= 0.3 | met, with the 1 um join |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
 
-The noise row is met at tt and ss_1v08_m20 and missed at ff_1v32_105
-by 16 uVrms; its steps from 574 uVrms and what is left to try are in
-`doc/notes/ota-noise.md`. The agreement row, met at every corner with
-the earlier OTA (0.28, 0.18, 0.29 in the CI of 8d3e3f3), now misses at tt
-and ff: at code 575 the core's own OUT1 reads +0.36 and +0.52 LSB while
-the model gives -0.06 and +0.35 (`signoff/pending`, review finding W3,
-`doc/notes/per-bit-charge.md`).
+The noise row is met at tt (by 0.4 uVrms) and ss_1v08_m20 and missed
+at ff_1v32_105 by 18 uVrms; its steps from 574 uVrms and what is left to
+try are in `doc/notes/ota-noise.md`. The agreement row, met at every
+corner with the earlier OTA (0.28, 0.18, 0.29 in the CI of 8d3e3f3),
+misses at tt and ff: at code 575 the transistors read +0.27 and +0.65
+LSB while the model gives -0.17 and +0.23 (`agree`, CI of 75d4047;
+`signoff/pending`, review finding W3, `doc/notes/per-bit-charge.md`).
+With the extracted OTA the hold stage's step memory grew (the `agree`
+bench's hold step up is +77 uV at tt, and the hold stage alone reads
+512 86 uV lower after 1023 than after 0, against 31 uV with the
+schematic OTA; `doc/notes/hold-memory-extracted-ota.md`), which moves
+the model by about -0.1 LSB at tt; the whole-circuit `held` bench still
+meets its history row.
 The raw offset is held by a code-independent charge into X of a few fC
 a slot, not by OTA1's offset (`signoff/pending`).
 
@@ -109,7 +113,7 @@ of `signoff/heal_sw.toml` by its `plate_match` row.
 
 ![OUT and OUT1 against time at typical](doc/figures/convert_tt.png)
 
-The plot is the typical `convert` run of commit fa08e82 (`make convert`
+The plot is the typical `convert` run of the CI of 75d4047 (`make convert`
 runs the main job at typical and makes it again in `build/`). The
 code list is 0, 512, 511, 1023, 575, 575: the acceptance codes back to
 back, 575 (the model's worst code, section 2.2) refreshed once to close
@@ -126,23 +130,39 @@ OUT holds each result from valid's rise to the next swap. The `held`
 bench converts 0, 512, 1023, 512, 512, 512 on the whole circuit without
 mismatch samples: 512 after a half-scale step up and after one down,
 then refreshed. Its history and refresh-glitch rows are in the table
-above; its other figures (CI of fa08e82) are listed below.
+above; its other figures (CI of 75d4047, extracted OTA) are listed below.
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 |
 |---|---|---|---|
-| error at its codes (LSB) | 0.04 | 0.40 | 0.19 |
-| hold ripple (LSB) | 0.04 | 0.12 | 0.19 |
-| any-swap glitch (mV) | 0.85 | 14.7 | 5.9 |
+| error at its codes (LSB) | 0.10 | 0.37 | 0.22 |
+| hold ripple (LSB) | 0.05 | 0.07 | 0.18 |
+| any-swap glitch (mV) | 0.80 | 13.0 | 6.2 |
+
+The `kickback` bench loads OUT as the droop monitor's comparator would:
+while the hold stage (schematic, with OTA2 extracted) holds 512, a 1 V,
+0.1 ns step through 100 ohm and a 2.75 um square kit MIM capacitor kicks
+OUT up and, 1.5 us later, down. `heal/kickback.py` takes the charge
+from the source's current, the step from OUT's value over the 100 ns
+before, and the recovery as the last time OUT is outside 0.5 LSB; it
+fails when OUT is not back before the next kick or valid falls. A kick
+of 11.5, 12.7 and 10.5 fC steps OUT by 1.27 mV and OUT is back within
+0.5 LSB after 21.7, 25.7 and 18.9 ns at tt, ss_1v08_m20 and ff_1v32_105
+(CI of 75d4047). OUT's band limit stays outside OTA2's loop; the
+datasheet states the load: up to 10 fC a kick, read at least 100 ns
+after it.
 
 Cr, the hold stage's reference capacitor, samples vcmh from the swap
 until 50 ns after valid rises: frozen 150 ns after the swap it kept 0.3
 LSB of a half-scale step up at ss_1v08_m20 with the chopper OTA
 (`doc/notes/cr-freeze.md`). The hold stage alone (`signoff sim
-signoff/heal.toml hold`, schematic, fa08e82's sequencer) holds with a
+signoff/heal.toml hold`, schematic OTA, fa08e82's sequencer) holds with a
 history of 0.065, 0.082 and 0.013 LSB at tt, ss_1v08_m20 and
-ff_1v32_105. A full-scale step up at ff_1v32_105 leaves the held 1023
-164 uV (0.34 LSB) below its refresh (`hold_step` in `agree`): X2 and the
-fresh top dip below ground and the off top switches conduct. It is
+ff_1v32_105; with the extracted OTA it reads 0.177 LSB at tt (scratch
+run; `doc/notes/hold-memory-extracted-ota.md`). A full-scale step up
+leaves the held 1023 +77, +78 and -121 uV off its refresh at tt,
+ss_1v08_m20 and ff_1v32_105 (`hold_step` in `agree`, CI of 75d4047;
+-164 uV at ff with the schematic OTA): at ff X2 and the fresh top dip
+below ground and the off top switches conduct. It is
 listed in `signoff/pending` (`full_step_history`); the held-output
 bench has no full-scale step yet.
 
@@ -218,10 +238,15 @@ block alone; all three end in SIGNOFF PASS (`signoff run` on each).
 
 The OTA was drawn anew for the chopper: its switches beside the input
 pair, the bias lines' rppd and four 2 pF MIM capacitors, and the 5.2 pF
-Miller capacitor (CI of fa08e82). The whole-circuit benches simulate the
-extracted switches and capacitors but still the OTA's schematic: Magic
-extracts every gate finger as a device, and the project's merged-finger
-extraction is not yet written (`signoff/pending`).
+Miller capacitor (CI of fa08e82). The whole-circuit benches simulate all
+three drawn blocks extracted (capacitance only). Magic extracts each
+gate finger of the OTA as a device of its own; `layout/merge_fingers.py`
+(run by `make extracted-ota`, its output under `build/` and never
+committed) merges the fingers of one device into one instance of ng
+fingers as the schematic writes them, 201 fingers into 37 devices, and
+keeps every one of Magic's 325 wiring capacitors. Its tests
+(`tests/test_merge_fingers.py`) take a case of flipped fingers and a
+garbled netlist.
 
 ## 2.4 Crossings
 
@@ -247,30 +272,35 @@ ends 1 ns before valid falls, since both come from the same clock edge.
 
 ## 2.5 Run time
 
-Wall time of each run in the CI run of fa08e82 (8 cores, every run one
-ngspice thread, eight side by side, so about as many CPU-minutes):
+Wall time of each run in the CI run of 75d4047 (8 cores, every run one
+ngspice thread, eight side by side, so about as many CPU-minutes), read
+off the times of the files in each run's folder (from the deck's writing
+to the last log line):
 
-| bench | runs | minutes each |
-|---|---|---|
-| `convert` (35.35 us, six conversions, reltol 3e-4) | 12 | 13.6 to 14.6 |
-| `held` (35.35 us, six conversions) | 3 | 13.5 to 14.4 |
-| `mismatch` (three copies side by side in one deck) | 1 | 32.7 |
-| `stability` (both chopper states) | 3 | 9.8 to 18.3 |
-| `model` (block benches and the charge model) | 15 | 3.7 to 5.1 |
-| `agree` (block benches, hold step, whole circuit) | 3 | 10.9 to 12.4 |
+| bench | runs | minutes each | thread-minutes |
+|---|---|---|---|
+| `convert` (35.35 us, six conversions, reltol 3e-4) | 12 | 9.6 to 10.8 | 121 |
+| `held` (35.35 us, six conversions) | 3 | 10.7 to 11.4 | 34 |
+| `mismatch` (three copies side by side in one deck) | 1 | 25.8 | 26 |
+| `model` (block benches and the charge model) | 15 | 2.1 to 3.9 | 45 |
+| `agree` (block benches, hold step, whole circuit) | 3 | 7.4 to 8.3 | 24 |
+| `stability` (both chopper states) | 3 | 0.7 to 1.2 | 3 |
+| `inject`, `switch`, `kickback`, `leak` | 12 | under 1 | 5 |
 
-The whole `.ci/run` of fa08e82 took 84.9 minutes and 450 CPU-minutes
-(user time); the faults check alone took 27 minutes, most of it the
-slow-driver fault's `model` runs. The run of 402e22d, with the same
-benches, took 47.1 minutes and 253 CPU-minutes, its faults check 14.2
-minutes; the per-bench times above were not taken again in it, and why
-it ran faster was not looked into. On 2 cores that would still be some
-127 minutes, over CI's 120-minute limit, and one `convert` run is over
-the plan's 6 CPU-minutes; both are listed in `signoff/pending` (`ci_time`,
-`runtime`). The earlier figures: the CI run of 8d3e3f3 took 47.6
-minutes (298 CPU-minutes) with ten conversions in `convert` and the
-earlier OTA; the six-device driver cut the time a simulated microsecond
-from 29 s to 7.8 s on the schematic.
+The whole `.ci/run` of 75d4047 took 50.8 minutes and 264 CPU-minutes
+(user time): `make all` and `make test` under a minute, the rows of
+`signoff/heal.toml` 36.9 minutes, its faults check 13.1 minutes (the
+slow-driver fault's `model` runs), the three drawn blocks' configurations
+about a minute. With the extracted OTA a `convert` run took 9.6 to 10.8
+minutes against 13.6 to 14.6 with the schematic OTA in the CI of fa08e82
+(why was not looked into). On 2 cores the run would take some 132
+minutes, over CI's 120-minute limit (not run on 2 cores), and one
+`convert` run is over the plan's 6 CPU-minutes; both are listed in
+`signoff/pending` (`ci_time`, `runtime`). The earlier runs: fa08e82 84.9
+minutes (450 CPU-minutes), 402e22d 47.1 minutes (253), 8d3e3f3 47.6
+minutes (298) with ten conversions in `convert` and the earlier OTA; the
+six-device driver cut the time a simulated microsecond from 29 s to
+7.8 s on the schematic.
 
 ## 2.6 Release
 

@@ -10,10 +10,12 @@ the converter needs no trim. It uses sg13_lv devices only.
 
 Every figure below names the run that made it and its state: model
 (`model/`, block parameters from that corner's benches), schematic, or
-extracted (capacitance only). Runs named "CI fa08e82" come from one whole
-`.ci/run` on a fresh clone of commit fa08e82 with an empty HOME. In the
-whole-circuit runs the capacitor trio and the core switches are extracted
-from their drawn layouts, and the OTAs, drivers and hold stage are
+extracted (capacitance only). Runs named "CI 75d4047" come from one whole
+`.ci/run` on a fresh clone of commit 75d4047 with an empty HOME; runs
+named "CI fa08e82" from an earlier one, before the OTA's extracted view
+was used. In the whole-circuit runs of CI 75d4047 the capacitor trio,
+the core switches and both OTAs are extracted from their drawn layouts,
+and the drivers and the hold stage's own switches and capacitors are
 schematics with estimated wire loads.
 
 ## 1. Block diagram
@@ -86,13 +88,13 @@ is not specified, and `valid` does not show it.
 OUT = Vcm + (Vr - Vcm) x sum(b_i 2^-i), with i = 1 for the MSB, so 1 LSB is
 0.488 mV and OUT spans 0.3 V to 0.7995 V. Errors are taken against the line
 through codes 0 and 1023 (endpoint correction). The raw offset and gain
-error before that correction are listed in the table below (CI fa08e82,
-`convert`, extracted core, no mismatch).
+error before that correction are listed in the table below (CI 75d4047,
+`convert`, extracted core and OTAs, no mismatch).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 |
 |---|---|---|---|
-| raw offset at code 0 (LSB) | -39.5 | -17.4 | -76.3 |
-| raw gain error, 0 to 1023 (LSB) | -0.88 | -2.46 | -1.87 |
+| raw offset at code 0 (LSB) | -39.4 | -17.4 | -75.9 |
+| raw gain error, 0 to 1023 (LSB) | -0.78 | -2.35 | -1.80 |
 
 The raw offset misses the project's +-10 LSB: OTA1's chopper cancels its
 own offset to about a tenth, but a code-independent charge of a few fC a
@@ -105,57 +107,59 @@ A conversion takes 50 phases of the 10 MHz clock (5 us, 200 kS/s). The
 result is valid 49 phases after the reference phase, and the same code is
 converted again every 5 us, so OUT is refreshed through a swap of the two
 hold capacitors; `valid` is low in the swap phase and the next. The
-figures are from CI fa08e82: `convert` (the acceptance codes 0, 512, 511,
+figures are from CI 75d4047: `convert` (the acceptance codes 0, 512, 511,
 1023 and 575 back to back, 575 refreshed) and `held` (0, 512, 1023, 512
-refreshed twice), extracted core.
+refreshed twice), extracted core and OTAs.
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
 | conversion time to OUT within 0.5 LSB for good (us) | 4.81 | 4.87 | 4.81 | 5.0 |
-| hold ripple while valid is high, `convert` (LSB) | 0.04 | 0.27 | 0.19 | 0.5 (project) |
-| history, 512 after 0 and after 1023, `held` (LSB) | 0.011 | 0.016 | 0.070 | 0.1 (project) |
-| swap glitch, any swap, `convert` (mV) | 0.85 | 15.2 | 5.9 | 20 (project) |
-| refresh glitch, same code, `held` (mV) | 0.12 | 0.36 | 0.31 | 2 (project) |
+| hold ripple while valid is high, `convert` (LSB) | 0.05 | 0.18 | 0.18 | 0.5 (project) |
+| history, 512 after 0 and after 1023, `held` (LSB) | 0.051 | 0.045 | 0.003 | 0.1 (project) |
+| swap glitch, any swap, `convert` (mV) | 0.80 | 13.5 | 6.2 | 20 (project) |
+| refresh glitch, same code, `held` (mV) | 0.11 | 0.37 | 0.31 | 2 (project) |
+| kickback recovery to 0.5 LSB, `kickback` (ns) | 21.7 | 25.7 | 18.9 | 100 (project) |
 
 OUT's 1.4 kohm and 9 pF band limit sits outside OTA2's loop, so a load
 that kicks charge back into OUT (a comparator's latch and reset) moves it
 directly. OUT may be loaded with up to 10 fC a kick: a kick of 10.5 to
 12.7 fC, up and then down, steps OUT by 1.27 mV, and OUT is back within
 0.5 LSB of its held value after 21.7, 25.7 and 18.9 ns at tt,
-ss_1v08_m20 and ff_1v32_105 (`kickback`, schematic hold stage, scratch
-runs `signoff sim signoff/heal.toml kickback`, one a corner; limit
-100 ns, project row). A kick must come at least 100 ns before the
+ss_1v08_m20 and ff_1v32_105 (CI 75d4047, `kickback`, hold stage
+schematic with OTA2 extracted; limit 100 ns, project row). A kick must come at least 100 ns before the
 point at which OUT is read.
 
-A full-scale step up at ff_1v32_105 leaves the held 1023 164 uV (0.34
-LSB) below its refresh (the hold stage alone, `hold_step` in `agree`);
-no bench yet carries a full-scale step with the held-output rows.
+A full-scale step up leaves the held 1023 +77, +78 and -121 uV (up to
+0.25 LSB) off its refresh at tt, ss_1v08_m20 and ff_1v32_105 (the hold
+stage alone, `hold_step` in `agree`, CI 75d4047); no bench yet carries a
+full-scale step with the held-output rows.
 
 ![OUT and OUT1 over the acceptance codes at typical](figures/convert_tt.png)
 
 ## 6. Linearity
 
 The transistor figures convert the codes 0, 512, 511, 1023 and the model's
-worst code (575) back to back (CI fa08e82, `convert`, extracted core),
-without mismatch and with three fixed mismatch seeds. The model sweeps all
-1024 codes with its block parameters from that corner's benches, each
-mismatch sample over 20 draws of the capacitor units (CI fa08e82, `model`).
+worst code (575) back to back (CI 75d4047, `convert`, extracted core and
+OTAs), without mismatch and with three fixed mismatch seeds. The model
+sweeps all 1024 codes with its block parameters from that corner's
+benches, each mismatch sample over 20 draws of the capacitor units (CI
+75d4047, `model`).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
-| error at the listed codes, transistors (LSB) | 0.31 | 0.39 | 0.53 | 1.0 |
-| the same, three mismatch seeds (LSB) | 0.33-0.35 | 0.39-0.42 | 0.56-0.61 | 1.0 |
-| INL, model, three seeds (LSB) | 0.07-0.23 | 0.13-0.22 | 0.18-0.26 | 1.0 |
-| DNL, model, three seeds (LSB) | 0.13-0.37 | 0.17-0.36 | 0.16-0.41 | 0.5 |
-| model against transistors at code 575 (LSB) | 0.42 | 0.18 | 0.36 | 0.3 |
-| SFDR, model, slow sine code ramp, nominal capacitors (dB) | 82.1 | 81.0 | 82.0 | 70 (stretch) |
+| error at the listed codes, transistors (LSB) | 0.25 | 0.38 | 0.47 | 1.0 |
+| the same, three mismatch seeds (LSB) | 0.26-0.27 | 0.38-0.39 | 0.45-0.49 | 1.0 |
+| INL, model, three seeds (LSB) | 0.10-0.14 | 0.13-0.14 | 0.17-0.32 | 1.0 |
+| DNL, model, three seeds (LSB) | 0.17-0.24 | 0.18-0.21 | 0.22-0.42 | 0.5 |
+| model against transistors at code 575 (LSB) | 0.45 | 0.24 | 0.42 | 0.3 |
+| SFDR, model, slow sine code ramp, nominal capacitors (dB) | 82.1 | 82.1 | 82.0 | 70 (stretch) |
 
 With C2 0.5 % below C1 the worst-code error moves by 0.0035 LSB at tt
 (`mismatch`, schematic capacitor ratio forced in the bench; limit 0.25).
 
-At code 575 the transistors read +0.36, +0.09 and +0.71 LSB in `agree`
-and the model -0.06, -0.09 and +0.35 at tt, ss_1v08_m20 and ff_1v32_105:
-the agreement row misses at tt and ff. The core's own OUT1 carries the
+At code 575 the transistors read +0.27, +0.04 and +0.65 LSB in `agree`
+and the model -0.17, -0.19 and +0.23 at tt, ss_1v08_m20 and ff_1v32_105
+(CI 75d4047): the agreement row misses at tt and ff. The core's own OUT1 carries the
 difference: the transistors' bits 0 to 5 weigh about 0.4 LSB more than
 the model's at tt, a per-bit charge that no block bench of the model
 measures yet. The superposed one-bit transistor runs (`make
@@ -166,7 +170,8 @@ at tt, ss_1v08_m20 and ff_1v32_105, above the model's; the DNL misses
 the 0.5 LSB aim at ss and ff.
 
 The plot below is drawn by `python3 -m model.plot` from the block
-parameters that the `model` bench saved at each corner in CI fa08e82.
+parameters that the `model` bench saved at each corner in CI fa08e82
+(schematic OTA; not drawn again from CI 75d4047).
 
 ![INL and DNL against code, model](figures/inl_dnl_model.png)
 
@@ -177,58 +182,58 @@ periodic noise analysis: the .noise of OTA1 in its transfer and O2
 states and of OTA2 in hold, integrated and sampled at each transfer,
 plus the kT/C of every sampling event carried through the charge
 equations, and OTA1's slow noise through the sampling comb of its
-freezes with the chopper's signs (`model/noise.py`). CI fa08e82, `model`
-at 105 C.
+freezes with the chopper's signs (`model/noise.py`). CI 75d4047, `model`
+at 105 C, the OTA's .noise taken on its extracted view.
 
 | part (uVrms) | tt, 105 C | ss_1v08_m20, 105 C | ff_1v32_105, 105 C |
 |---|---|---|---|
-| total | 237.5 | 219.0 | 255.7 |
+| total | 239.6 | 220.6 | 258.1 |
 | core kT/C | 138.3 | 131.9 | 145.8 |
-| OTA1, 20 transfers and O2 | 158.6 | 135.9 | 175.2 |
-| hold stage | 92.8 | 91.7 | 100.2 |
+| OTA1, 20 transfers and O2 | 161.6 | 138.4 | 178.5 |
+| hold stage | 93.0 | 92.0 | 100.4 |
 | flicker, chopped | 59.1 | 60.6 | 58.1 |
 | flicker without the chopper (not in the total) | 151.0 | 155.0 | 147.4 |
 
-The limit is 240 uVrms, met at tt and ss_1v08_m20 and missed at
-ff_1v32_105 (`signoff/pending`; the steps from 574 uVrms are in
+The limit is 240 uVrms, met at tt (by 0.4 uVrms) and ss_1v08_m20 and
+missed at ff_1v32_105 (`signoff/pending`; the steps from 574 uVrms are in
 `doc/notes/ota-noise.md`).
 
 ## 8. Power
 
 Supply power over the conversions at 200 kS/s, VDD, Vr, Vcm and vcmh
-together, is 1.04 mW at tt, 1.2 V (CI fa08e82, `convert`; limit 1.2 mW,
+together, is 1.04 mW at tt, 1.2 V (CI 75d4047, `convert`; limit 1.2 mW,
 project row 1.1 mW), 0.89 mW at ss_1v08_m20 and 1.21 mW at ff_1v32_105.
 
 ## 9. Stability
 
 Each OTA's least phase margin over its configurations, with the switches
 and capacitors of the core themselves as loads and OTA1 in both chopper
-states, is listed below (CI fa08e82, `stability`, schematic OTA with
-extracted switches and capacitors).
+states, is listed below (CI 75d4047, `stability`, extracted OTA,
+switches and capacitors).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
-| OTA1, every configuration (deg) | 74.1 | 79.8 | 65.3 | 60 |
-| OTA2, track and hold (deg) | 67.7 | 68.4 | 63.1 | 60 |
+| OTA1, every configuration (deg) | 72.6 | 77.6 | 63.9 | 60 |
+| OTA2, track and hold (deg) | 66.9 | 65.5 | 62.1 | 60 |
 
 ## 10. Sequencer
 
 The sequencer passes its self-checking bench against `model/sequence.py`
 and the reset test in Icarus, and the kit's stock OpenROAD flow places
-and routes it with the figures below (CI fa08e82, `flow`; slack with a 5 %
+and routes it with the figures below (CI 75d4047, `flow`; slack with a 5 %
 derate, slow Liberty for setup and fast for hold).
 
 | figure | value | limit |
 |---|---|---|
 | violations after routing, antenna and the kit's DRC deck | 0 | 0 |
 | setup slack (ns) | 27.7 | >= 0 |
-| hold slack (ns) | 0.10 | >= 0 |
+| hold slack (ns) | 0.097 | >= 0 |
 
 ## 11. Area and layout
 
 The OTA, the core switches and the capacitor trio are drawn by one
 klayout.db script each (`layout/`) and pass the kit's DRC deck, LVS and
-extraction in their own configurations (CI fa08e82). The hold stage and
+extraction in their own configurations (CI 75d4047). The hold stage and
 the drivers are not drawn.
 
 | block | area (um^2) |
@@ -246,8 +251,7 @@ the drivers are not drawn.
 The rows the converter does not yet meet, each with its best figure and
 its attempts, are listed in `signoff/pending`: held-output noise at
 ff_1v32_105, the raw offset, the model's agreement at tt and ff (a
-regression), the holder leakage at ff_1v32_105, the held value after a
-full-scale step up at ff_1v32_105, the OTA's extracted view in the
-whole-circuit runs, the run time of one whole-circuit transient and of
-CI, the swap glitch's 1 mV aim, the transistors' DNL and code bow at ss
-and ff, and two figures at the crossings of the ranges.
+regression), the held value after a full-scale step up, the run time
+of one whole-circuit transient and of CI, the swap glitch's 1 mV aim,
+the transistors' DNL and code bow at ss and ff, and two figures at the
+crossings of the ranges.
