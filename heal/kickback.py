@@ -24,6 +24,7 @@ import sys
 
 import numpy as np
 
+from heal import measure
 from heal.measure import LSB, MeasureError, edges, mean_over
 
 REQUIRED = ("time", "out", "valid", "kick", "kick_i")
@@ -34,26 +35,8 @@ TAIL = 10e-9                # s, OUT must stay in the band this long before the 
 
 
 def read_table(path):
-    """Columns of a wrdata file by name; fails on a missing or garbled file."""
-    try:
-        with open(path) as handle:
-            names = [name.lower() for name in handle.readline().split()]
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in names]
-    missing = [name for name in REQUIRED if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: no column {', '.join(missing)}")
-    if len(rows) < 10 or any(len(row) != len(names) for row in rows):
-        raise MeasureError(f"{path}: short or ragged table")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable number ({error})") from error
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: non-finite values or time running back")
-    return {name: data[:, index] for index, name in enumerate(names)}
+    """The kickback table's columns by name; fails on a missing column or a garbled file."""
+    return measure.read_table(path, REQUIRED)
 
 
 def kicks(table):

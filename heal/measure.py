@@ -52,15 +52,15 @@ def _plain(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
-def read_table(path):
-    """Columns of a wrdata file by name; fails on a missing or garbled file."""
+def read_table(path, required=REQUIRED):
+    """Columns of a wrdata file by name; fails on a missing column or a garbled file."""
     try:
         with open(path) as handle:
             names = [_plain(name) for name in handle.readline().split()]
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    missing = [name for name in REQUIRED if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
         raise MeasureError(f"{path}: no column {', '.join(missing)}")
     if len(rows) < 10 or any(len(row) != len(names) for row in rows):
