@@ -304,10 +304,14 @@ six-device driver cut the time a simulated microsecond from 29 s to
 
 ## 2.6 Release
 
-`signoff run signoff/heal.toml --release` has not been run to its end:
-it was started on commit bae1130 and stopped after 60 seconds, and no
-session since has had the time for a second whole run beside CI. It
-cannot pass while `signoff/pending` holds rows: thirteen stand there now.
+`signoff run signoff/heal.toml --release` ran to its end on commit
+75d4047's circuit, from the project's root beside `../shared` (8 cores,
+42.4 minutes, 238 CPU-minutes): SIGNOFF FAIL, exit 1. The lock check
+passed (none of the four locked files missing or changed); 26 of the 29
+rows passed with the same figures as CI 75d4047, and noise,
+model_agreement and raw_offset_bound failed, which a release does not
+excuse by `signoff/pending`; the faults check caught 3 of 3. It cannot
+pass while `signoff/pending` holds rows: eleven stand there now.
 
 ## 2.7 Design review
 

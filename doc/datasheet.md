@@ -170,8 +170,9 @@ at tt, ss_1v08_m20 and ff_1v32_105, above the model's; the DNL misses
 the 0.5 LSB aim at ss and ff.
 
 The plot below is drawn by `python3 -m model.plot` from the block
-parameters that the `model` bench saved at each corner in CI fa08e82
-(schematic OTA; not drawn again from CI 75d4047).
+parameters that the `model` bench saved at each corner in the run of
+`signoff run signoff/heal.toml --release` on commit 75d4047's circuit
+(extracted OTA; the same model figures as CI 75d4047).
 
 ![INL and DNL against code, model](figures/inl_dnl_model.png)
 
