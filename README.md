@@ -181,6 +181,10 @@ below; the choice stays 575.
 | ss_1v08_m20 | 510 | +0.12 |
 | ff_1v32_105 | 575 | +0.15 |
 
+With the extracted OTA the `model` bench of CI 75d4047 gives 513
+(-0.03 LSB), 504 (+0.11) and 575 (+0.14); `make worst-code` was not run
+again, and 575 stays the worst over the corners.
+
 The transistor superposition stays as a check of the model's choice. The
 ten one-bit codes with 0 and 1023 were converted in one transient at each
 corner and summed (`make worst-code-runs` on commit 402e22d's circuit, the

@@ -196,8 +196,8 @@ slot by slot for all 1024 codes at once. A capacitor's charge is its
 signal, X is solved from OTA1's gain at the OUT1 level it sits at, and
 the hold stage is a flip-around with OTA2's gain. Its parameters come from
 block benches that the `model` bench runs at each corner through the
-corner's header and netlist, so the drawn switches and capacitors enter as
-extracted.
+corner's header and netlist, so the drawn OTA, switches and capacitors
+enter as extracted.
 
 | term | block bench | how it enters |
 |---|---|---|
