@@ -412,5 +412,6 @@ on. Findings W1 to W8; state words as in section 1.
        10 to 1 minute a run at ss_1v08_m20); the model's OTA deck sweeps
        1 uV steps only around each offset (48 to 8 s a model run).
      - open; ``ci_time`` in ``signoff/pending``: the CI of 75d4047 took
-       50.8 minutes on 8 cores and 264 CPU-minutes (per bench in the
-       README, section 2.5).
+       50.8 minutes on 8 cores and 264 CPU-minutes, that of 64531a8 41.3
+       minutes and 230 CPU-minutes (per bench in the README, section
+       2.5).

@@ -50,8 +50,13 @@ same corner. Unless a row says otherwise they come from one whole
 cores): it exited 0 in 50.8 minutes (264 CPU-minutes of user time),
 SIGNOFF OPEN on `signoff/heal.toml` (three rows fail, each listed in
 `signoff/pending`), its faults check 3 of 3, and SIGNOFF PASS on
-heal_caps, heal_ota and heal_sw. The later commits change only the
-documentation and the reasons in `signoff/pending`. The earlier runs
+heal_caps, heal_ota and heal_sw. A second `.ci/run` on a fresh clone
+of 64531a8 (the same circuit and benches; the kickback measurement reads
+its table through `heal.measure`, and the documentation moved) exited 0
+in 41.3 minutes (230 CPU-minutes) with every row's figure the same,
+SIGNOFF OPEN on `signoff/heal.toml`, faults 3 of 3, and SIGNOFF PASS on
+the three drawn blocks. The later commits change only the documentation
+and the reasons in `signoff/pending`. The earlier runs
 (fa08e82, 0f179dd, 402e22d) simulated the OTA's schematic; where a
 figure moved, the table below gives the schematic OTA's figure of the
 CI of fa08e82 in brackets.
@@ -300,7 +305,9 @@ minutes against 13.6 to 14.6 with the schematic OTA in the CI of fa08e82
 (why was not looked into). On 2 cores the run would take some 132
 minutes, over CI's 120-minute limit (not run on 2 cores), and one
 `convert` run is over the plan's 6 CPU-minutes; both are listed in
-`signoff/pending` (`ci_time`, `runtime`). The earlier runs: fa08e82 84.9
+`signoff/pending` (`ci_time`, `runtime`). The run of 64531a8, the same
+benches, took 41.3 minutes and 230 CPU-minutes (some 115 minutes on 2
+cores by the same reckoning, not run). The earlier runs: fa08e82 84.9
 minutes (450 CPU-minutes), 402e22d 47.1 minutes (253), 8d3e3f3 47.6
 minutes (298) with ten conversions in `convert` and the earlier OTA; the
 six-device driver cut the time a simulated microsecond from 29 s to
