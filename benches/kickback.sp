@@ -8,8 +8,9 @@ HEAL held output against a comparator-like kickback
 * 1.4 kohm into OTA2's output. The hold stage converts 512 from the
 * sequencer (IN at its ideal level through OTA1's closed-loop output
 * resistance, as in hold.sp); OUT is held from 10.25 us. At 11.0 us a 1 V,
-* 0.1 ns step through 100 ohm drives a 10 fF kit MIM capacitor into OUT
-* (about 10 fC, a latch firing), at 12.5 us the step returns (the reset).
+* 0.1 ns step through 100 ohm drives an 11.7 fF kit MIM capacitor into OUT
+* (10.5 to 12.7 fC over the corners, a latch firing), at 12.5 us the step
+* returns (the reset).
 * heal.kickback gives the charge, OUT's largest step and the time OUT
 * takes to come back within 0.5 LSB of its value before each kick.
 

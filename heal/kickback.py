@@ -92,11 +92,10 @@ def figures(table):
         if q * sign <= 0:
             raise MeasureError(f"kick at {t_kick:.4e} s: charge {q:.3e} C against its edge's sign")
         results.append((t_kick, sign, q, step, recovery))
-    worst = max(results, key=lambda row: row[4])
     return {
         "kick_fc": min(abs(row[2]) for row in results) * 1e15,
         "kick_step_mv": max(row[3] for row in results) * 1e3,
-        "kick_recovery_ns": worst[4] * 1e9,
+        "kick_recovery_ns": max(row[4] for row in results) * 1e9,
         "kicks": len(results),
     }, results
 
