@@ -11,6 +11,7 @@ source's 0.1 ns edge. OUT already moves on the edge's first half, by more
 than 0.5 LSB, so the last sample outside the band fell at the window's
 end.
 
-**Fix.** A window stops 1 ns short of the next kick. The tests build
-tables with two kicks 1.5 us apart and check the recovery of each in
-either order (`tests/test_kickback.py`); the run then gave 21.7 ns at tt.
+**Fix.** A window stops 1 ns short of the next kick; the run then gave
+21.7 ns at tt. `tests/test_kickback.py` does not reproduce the case: its
+tables step OUT at a sample, after the edge's interpolated mid-point, so
+they passed with the old window too.
