@@ -1,8 +1,8 @@
 * ============================================================================
-* seq.inc : supplies, phase clock and sequencer of the conversion benches
+* seq.inc : supplies, reset and sequencer of the conversion benches
 * ============================================================================
-* The including deck supplies the code and start sources (codes_*.inc), the
-* `seq` d_cosim model, the circuit and the analysis.
+* The including deck supplies the clock, code and start sources
+* (codes_*.inc), the `seq` d_cosim model, the circuit and the analysis.
 
 * --- supplies and references ------------------------------------------------
 vdd    vdd     0  {vdd}
@@ -17,12 +17,10 @@ cib1   ib1     0  1p
 iib2   ib2     0  10u
 cib2   ib2     0  1p
 
-* --- clock and reset ------------------------------------------------------------
-* Rising edges at 50 ns + n * 100 ns.  The first start (codes_*.inc) is
-* seen 5.25 us in, once the OTAs have started up from zero, so the first
-* conversion starts at 5.35 us.
-vclk   clk_s   0  pulse(0 {vdd} 50n 1n 1n 49n 100n)
-rclk   clk_s   clk_a 100
+* --- reset ------------------------------------------------------------------------
+* The phase clock comes with the code list (codes_*.inc): rising edges at
+* 50 ns + n * 100 ns. The first start is seen 5.25 us in, once the OTAs
+* have started up from zero, so the first conversion starts at 5.35 us.
 vrstn  rstn_s  0  pwl(0 0 120n 0 121n {vdd})
 rrstn  rstn_s  rstn_a 100
 

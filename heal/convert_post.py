@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 """Reads $SIGNOFF_DIR/convert.txt (or the table named) and prints `name = number` lines.
 
-    python3 -m heal.convert_post [TABLE] [--history]
+    python3 -m heal.convert_post [TABLE] [--history] [--first]
 
 --history also prints history_lsb, for a table that converts a code fresh
-twice.
+twice; --first prints first_err_lsb, the first conversion's largest error
+while valid is high.
 """
 
 import os
@@ -18,14 +19,17 @@ from heal.measure import BITS, LSB, MeasureError, figures, first_finals, read_ta
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vcm = float(os.environ.get("SIGNOFF_VCM", "0.3"))
-    words = [word for word in argv[1:] if word != "--history"]
+    options = {"--history", "--first"}
+    words = [word for word in argv[1:] if word not in options]
     if len(words) > 1 or any(word.startswith("--") for word in words):
-        print(f"convert_post: usage: convert_post [TABLE] [--history], not {argv[1:]}", file=sys.stderr)
+        print(f"convert_post: usage: convert_post [TABLE] [--history] [--first], not {argv[1:]}",
+              file=sys.stderr)
         return 2
     name = words[0] if words else "convert.txt"
     try:
         table = read_table(os.path.join(folder, name))
-        values, runs, _ = figures(table, vcm=vcm, history="--history" in argv[1:])
+        values, runs, _ = figures(table, vcm=vcm, history="--history" in argv[1:],
+                                  first="--first" in argv[1:])
     except MeasureError as error:
         print(f"convert_post: {error}", file=sys.stderr)
         return 1

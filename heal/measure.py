@@ -205,12 +205,13 @@ def supply_power(table, t_from, t_to):
     return mean_over(time, -power, t_from, t_to)
 
 
-def figures(table, count=None, vcm=0.3, history=False):
+def figures(table, count=None, vcm=0.3, history=False, first=False):
     """Figures of the conversion bench, as a dict of name: number.
 
     Every conversion but the last is measured; the last one's swap closes
     the window of the one before it.  Errors are endpoint-corrected against
-    the first fresh conversions of codes 0 and 1023.
+    the first fresh conversions of codes 0 and 1023.  first=True adds
+    first_err_lsb, the first conversion's held error (held_error).
     """
     if count is None:
         count = len(edges(table["time"], table["valid"], rising=True)) - 1
@@ -242,6 +243,8 @@ def figures(table, count=None, vcm=0.3, history=False):
         values["refresh_glitch_area_mvns"] = max(area for _, area in refreshes) * 1e12
     if history:
         values["history_lsb"] = history_lsb(runs, step)
+    if first:
+        values["first_err_lsb"] = abs(held_error(table, runs[0], zero, step))
     return values, runs, errors
 
 
@@ -257,6 +260,20 @@ def first_finals(runs):
 def run_error(run, zero, step):
     """Endpoint-corrected error of one conversion in LSB."""
     return (run.final - zero - step * run.code) / step
+
+
+def held_error(table, run, zero, step):
+    """OUT's largest deviation from the endpoint line while valid is high, in LSB.
+
+    The window runs from valid's rise to the next swap, sample by sample,
+    and the deviation of largest magnitude is returned with its sign.
+    """
+    time, out = table["time"], table["out"]
+    holding = (time >= run.valid) & (time < run.end - EDGE)
+    if np.count_nonzero(holding) < 2:
+        raise MeasureError(f"no held samples after the conversion at {run.start:.3e} s")
+    deviation = (out[holding] - zero - step * run.code) / step
+    return float(deviation[np.argmax(np.abs(deviation))])
 
 
 def history_lsb(runs, step):

@@ -50,6 +50,21 @@ def test_a_short_run_and_a_missing_list_are_caught():
         needed_length("tran 0.5n 30u\n")
 
 
+# idle.sp runs to the time its generated code list names, later by the
+# row's idle parameter.
+def test_idle_deck_runs_to_its_code_list():
+    deck = (BENCHES / "idle.sp").read_text()
+    codes = (BENCHES / "codes_idle.inc").read_text()
+    assert re.search(r"^tran\s+\S+\s+\$&run_to\s", deck, re.M)
+    end = re.search(r"run to idle \+ (\d+)n", codes)
+    assert end, "codes_idle.inc gives no run length"
+    assert f".csparam run_to = {{idle+{end.group(1)}n}}" in codes
+    clock_again = re.search(r"^vclk\s+clk_s\s+clk_r\s+pulse\(0 \{vdd\} \{idle\+(\d+)n\}", codes, re.M)
+    first_start = re.search(r"^vstart start_s 0  pwl\(0 0 \{idle\+(\d+)n\}", codes, re.M)
+    assert clock_again and first_start
+    assert 0 < int(first_start.group(1)) - int(clock_again.group(1)) <= 2000
+
+
 # hold_step.sp writes its four averaging windows as times: each is the
 # 90 ns up to 10 ns before the swap that ends a conversion of
 # make_codes.HOLD_STEP (fresh 1023, its refresh, fresh worst code, its

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from heal.measure import LSB, MeasureError, figures, read_table
+from heal.measure import LSB, MeasureError, figures, held_error, read_table
 from tests.synthetic import SWAP, T0, TAU, conversion_table
 
 CODES = (0, 0, 512, 512, 1023, 1023, 512, 511, 511, 896, 896)
@@ -107,6 +107,47 @@ def test_late_step_in_the_refresh_moves_the_conversion_time():
     values, runs, _ = figures(table)
     assert runs[2].t_conv == pytest.approx(5e-6 + 1.2e-6, abs=2e-9)
     assert values["t_conv_us"] > 5.0
+
+
+# ---------------------------------------------------------------------------
+# First conversion after an idle
+# ---------------------------------------------------------------------------
+IDLE_CODES = (512, 0, 1023, 512)
+
+
+def idle_table(first_error_lsb):
+    """The idle bench's codes on a line of 0.5 V / 1023 a code, the first off by the error."""
+    step = 0.5 / 1023
+    levels = [0.3 + step * code for code in IDLE_CODES]
+    levels[0] += first_error_lsb * step
+    return conversion_table(IDLE_CODES, levels)
+
+
+@pytest.mark.parametrize("error", [0.6, -0.6])
+def test_first_conversion_error_against_the_later_endpoints(error):
+    values, runs, _ = figures(idle_table(error), first=True)
+    assert [run.code for run in runs] == [512, 0, 1023]
+    assert values["first_err_lsb"] == pytest.approx(0.6, abs=0.02)
+    assert values["err_max_lsb"] == pytest.approx(0.6, abs=0.02)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_first_conversion_takes_its_worst_held_sample(sign):
+    table = idle_table(0.4 * sign)
+    table["out"][at(table, 0, 7.0e-6, 7.1e-6)] -= sign * 1.3 * 0.5 / 1023    # 0.9 LSB the other way
+    table["out"][at(table, 1, 7.0e-6, 7.1e-6)] += 2.0 * 0.5 / 1023            # code 0's hold: not the first
+    values, runs, _ = figures(table, first=True)
+    assert values["first_err_lsb"] == pytest.approx(0.9, abs=0.02)
+    assert held_error(table, runs[0], runs[1].final, (runs[2].final - runs[1].final) / 1023) \
+        == pytest.approx(-0.9 * sign, abs=0.02)
+
+
+def test_first_conversion_is_read_only_while_valid_is_high():
+    table = idle_table(0.0)
+    table["out"][at(table, 0, SWAP + 0.05e-6, SWAP + 0.15e-6)] += 0.02     # valid still low
+    values, _, _ = figures(table, first=True)
+    assert values["first_err_lsb"] < 0.05
+    assert "first_err_lsb" not in figures(table)[0]
 
 
 # ---------------------------------------------------------------------------
@@ -226,6 +267,17 @@ def test_convert_post_prints_history_only_when_asked(tmp_path, monkeypatch, caps
     assert "history_lsb = 0.2" in printed
     assert convert_post.main(["convert_post", "held.txt"]) == 0
     assert "history_lsb" not in capsys.readouterr().out
+
+
+def test_convert_post_prints_the_first_error_only_when_asked(tmp_path, monkeypatch, capsys):
+    from heal import convert_post
+    _write_table(tmp_path / "idle.txt", idle_table(0.7))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert_post.main(["convert_post", "idle.txt", "--first"]) == 0
+    assert "first_err_lsb = 0.7" in capsys.readouterr().out
+    assert convert_post.main(["convert_post", "idle.txt"]) == 0
+    assert "first_err_lsb" not in capsys.readouterr().out
+    assert convert_post.main(["convert_post", "missing.txt", "--first"]) == 1
 
 
 def test_convert_post_fails_on_a_missing_table_or_a_wrong_word(tmp_path, monkeypatch):
