@@ -274,7 +274,8 @@ words as in section 1.
 The drawn core, the model and the noise estimate were reviewed at commit
 c18f902: the noise estimate re-derived, ``.noise`` variants run at
 ff_1v32_105, 105 C, and the circuit converted on codes it was never tuned
-on. Findings W1 to W8; state words as in section 1.
+on. Findings W1 to W8; W9 was found later in the whole circuit. State
+words as in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +416,10 @@ on. Findings W1 to W8; state words as in section 1.
        50.8 minutes on 8 cores and 264 CPU-minutes, that of 64531a8 41.3
        minutes and 230 CPU-minutes (per bench in the README, section
        2.5).
+   * - W9
+     - First conversion after reset and a long idle held 63 to 105 LSB low.
+     - high
+     - First start swaps the hold capacitors; Cr samples vcmh two more
+       phases.
+     - ``idle`` bench: rows ``first_after_idle``, ``first_after_short_idle``
+       met, 0.08 to 0.32 LSB.

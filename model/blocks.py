@@ -62,12 +62,13 @@ def transfer_schedule():
     Code 512 puts the MSB's transfer into slot 1; T is C2. Its fourth
     quarter, T on X, is held for LONG_NS, so the charge still on its way
     when the conversion would open T's top can be read off the same run.
+    The conversion is the first after reset, as the sequencer runs it.
     """
-    code, sel = 512, 0
-    steps = [(0.0, sequence.enables(0, 0, code, sel, converting=False))]
+    code, idle_sel = 512, 0
+    steps = [(0.0, sequence.enables(0, 0, code, idle_sel, converting=False))]
     t = IDLE_NS
     for phase, half in ((0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1), (3, 0)):
-        steps.append((t, sequence.enables(phase, half, code, sel)))
+        steps.append((t, sequence.enables(phase, half, code, 1 - idle_sel, first=True)))
         t += LONG_NS if (phase, half) == (2, 1) else HALF_NS
     return steps
 

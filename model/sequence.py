@@ -50,6 +50,7 @@ VALID_PHASE = 49            # OUT holds the new value from here on
 CROSS_FROM = (BASE2 + 4, 1)     # pass-2 slot 3, quarter 2 (share)
 CROSS_UNTIL = (SETTLE, 1)       # back to straight in the idle phase after the swap
 TRACK_FAST = (O1, O2[0], O2[1]) # tracking band limit bypassed; OUT1 filtered in O2's last phase
+FIRST_CR = 2                    # phases of Cr on vcmh at the start of the first conversion
 
 # Idle also closes t1x and t2x, so the middle nodes of their stacks sit at
 # X's level before the first conversion after reset.
@@ -131,10 +132,15 @@ def _core_switches(phase, half, code):
     return set(IDLE_CORE)
 
 
-def _hold(phase, half, sel):
-    """Hold-stage switches, with the tracking band limit's bypass."""
+def _hold(phase, half, sel, first):
+    """Hold-stage switches, with the tracking band limit's bypass.
+
+    In the first conversion after reset Cr keeps sampling vcmh while OTA2
+    takes X2 back from its idle level (FIRST_CR phases).
+    """
     fast = {"wi"} if phase in TRACK_FAST else set()
-    return _hold_switches(phase, half, sel) | fast
+    held = {"hr"} if first and phase < FIRST_CR else set()
+    return _hold_switches(phase, half, sel) | fast | held
 
 
 def _hold_switches(phase, half, sel):
@@ -164,12 +170,16 @@ def _hold_switches(phase, half, sel):
     return {f"h{new}x", f"h{new}o", f"h{old}v"}
 
 
-def enables(phase, half, code, sel, converting=True):
+def enables(phase, half, code, sel, converting=True, first=False):
     """Closed switches in a half-phase.
 
     phase: 0..49 within the conversion; converting = False gives the idle
-    state before the first start.  sel: which hold capacitor holds OUT at
-    the start of this conversion (0 = Cha).
+    state before the first start, in which one hold capacitor holds and
+    the other tracks IN.  sel: which hold capacitor holds OUT at the start
+    of this conversion (0 = Cha).  The first conversion after reset starts
+    with sel flipped against the idle state, so that the tracking
+    capacitor takes over from the idle holder at its reference phase, and
+    with first = True.
     """
     if not 0 <= phase < PHASES or half not in (0, 1):
         raise ValueError(f"no half-phase {phase}.{half}")
@@ -178,8 +188,8 @@ def enables(phase, half, code, sel, converting=True):
     if not converting:
         old = "a" if sel == 0 else "b"
         new = "b" if sel == 0 else "a"
-        return frozenset(IDLE_CORE | {"cs", f"h{old}x", f"h{old}o", f"h{new}v", "hr"})
-    return frozenset(_core(phase, half, code) | _hold(phase, half, sel))
+        return frozenset(IDLE_CORE | {"cs", f"h{old}x", f"h{old}o", f"h{new}v", f"h{new}i", "hr"})
+    return frozenset(_core(phase, half, code) | _hold(phase, half, sel, first))
 
 
 def word(closed):

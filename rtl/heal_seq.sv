@@ -52,6 +52,7 @@ module heal_seq (
   localparam logic [5:0] SETTLE = 6'd48;  // OUT settles, valid still low
   localparam logic [5:0] VALID  = 6'd49;
   localparam logic [5:0] LAST   = 6'd49;
+  localparam logic [5:0] FIRST_CR = 6'd2;  // Cr on vcmh, first conversion
 
   // hold capacitor switch groups, {o, i, x, v}
   localparam logic [3:0] HOLDS  = 4'b1010;
@@ -62,7 +63,7 @@ module heal_seq (
 
   localparam logic [25:0] IDLE_WORD =
       (26'd1 << RST) | (26'd3 << T1V) | (26'd3 << T1X) | (26'd3 << B1V) | (26'd1 << B3O)
-      | (26'(HOLDS) << HA) | (26'(RESETS) << HB) | (26'd1 << HR) | (26'd1 << CS);
+      | (26'(HOLDS) << HA) | (26'(TRACKS) << HB) | (26'd1 << HR) | (26'd1 << CS);
   localparam logic [25:0] CORE_BITS = 26'h0003fff;
 
   // ==========================================================================
@@ -75,7 +76,8 @@ module heal_seq (
       input logic       half,
       input logic [9:0] bits,
       input logic       sel,
-      input logic       converting);
+      input logic       converting,
+      input logic       first);
     logic [25:0] word;
     logic [3:0]  old_hold, new_hold;
     logic [4:0]  step;
@@ -146,7 +148,14 @@ module heal_seq (
     // a phase earlier; at the swap its bottom meets OUT and its top X2,
     // while the old top leaves X2 for Vcm and the old bottom stays on OUT
     // for half a phase, so no top floats while its bottom moves.
-    if (!converting || phase < O1) begin
+    // X2 has no DC path, and through a long idle its leakage takes OTA2's
+    // output to ground and X2 up to 0.6 V. Idle therefore keeps the other
+    // capacitor tracking IN, and the first start flips sel: at its
+    // reference phase that capacitor takes over OTA2's loop and X2 returns
+    // to Cr's level long before the swap.
+    if (!converting) begin
+      old_hold = HOLDS;    new_hold = TRACKS;
+    end else if (phase < O1) begin
       old_hold = HOLDS;    new_hold = RESETS;
     end else if (phase < FREEZE) begin
       old_hold = HOLDS;    new_hold = TRACKS;
@@ -167,8 +176,12 @@ module heal_seq (
     // history at ss frozen 50 ns after the swap; with the chopper OTA
     // 0.3 LSB frozen at 150 ns, 0.2 LSB at 200 ns, 0.07 LSB at 250 ns (hold
     // stage alone). Sampling it before the swap let the old capacitor's
-    // droop through to OUT.
-    word[HR] = !converting || phase == SWAP || phase == SETTLE || (phase == VALID && !half);
+    // droop through to OUT. In the first conversion after reset it also
+    // samples through phases 0 and 1: left floating, it went down with X2
+    // and OTA2's output stayed at ground (hold stage alone, 3 ms idle at
+    // ff_1v32_105).
+    word[HR] = !converting || (first && phase < FIRST_CR) || phase == SWAP || phase == SETTLE
+               || (phase == VALID && !half);
 
     // The tracking capacitor follows OUT1's steps through the bypass and
     // sees it through the band limit alone for O2's last phase.
@@ -180,17 +193,18 @@ module heal_seq (
   // ==========================================================================
   // Conversion state, rising edge
   // ==========================================================================
-  logic       running, pending, sel;
+  logic       running, pending, sel, first;
   logic [5:0] phase;
   logic [9:0] buffered, latched;
 
-  logic       running_next, sel_next;
+  logic       running_next, sel_next, first_next;
   logic [5:0] phase_next;
   logic [9:0] latched_next;
 
   always_comb begin
     running_next = running;
     sel_next     = sel;
+    first_next   = first;
     phase_next   = phase;
     latched_next = latched;
 
@@ -200,13 +214,17 @@ module heal_seq (
         phase_next   = '0;
         latched_next = buffered;
         sel_next     = !sel;
+        first_next   = 1'b0;
       end else begin
         phase_next   = phase + 6'd1;
       end
     end else if (pending) begin
+      // the first start swaps the hold capacitors too (track-and-hold)
       running_next = 1'b1;
       phase_next   = '0;
       latched_next = buffered;
+      sel_next     = !sel;
+      first_next   = 1'b1;
     end
   end
 
@@ -215,6 +233,7 @@ module heal_seq (
       running  <= 1'b0;
       pending  <= 1'b0;
       sel      <= 1'b0;
+      first    <= 1'b0;
       phase    <= '0;
       buffered <= '0;
       latched  <= '0;
@@ -222,6 +241,7 @@ module heal_seq (
       running  <= running_next;
       pending  <= start && !running && !pending;
       sel      <= sel_next;
+      first    <= first_next;
       phase    <= phase_next;
       latched  <= latched_next;
       if (start) buffered <= code;
@@ -249,12 +269,12 @@ module heal_seq (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) en_rise <= IDLE_WORD;
-    else        en_rise <= enables(phase_next, 1'b0, latched_next, sel_next, running_next) ^ en_fall;
+    else        en_rise <= enables(phase_next, 1'b0, latched_next, sel_next, running_next, first_next) ^ en_fall;
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) en_fall <= '0;
-    else        en_fall <= enables(phase, 1'b1, latched, sel, running) ^ en_rise;
+    else        en_fall <= enables(phase, 1'b1, latched, sel, running, first) ^ en_rise;
   end
 
   assign en = en_rise ^ en_fall;

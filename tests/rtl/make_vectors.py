@@ -65,6 +65,7 @@ class Sequencer:
         self.running = False
         self.pending = False
         self.sel = 0
+        self.first = False
         self.phase = 0
         self.buffered = 0
         self.latched = 0
@@ -80,15 +81,18 @@ class Sequencer:
             if self.phase == 0:
                 self.latched = buffered
                 self.sel ^= 1
+                self.first = False
         elif self.pending:
             self.running, self.phase, self.latched = True, 0, buffered
+            self.sel ^= 1
+            self.first = True
         self.pending = bool(start and not self.running and not self.pending)
         if self.running:
             self.busy, self.valid = status(self.phase, True, self.valid)
 
     def outputs(self, half):
         if self.running:
-            closed = enables(self.phase, half, self.latched, self.sel)
+            closed = enables(self.phase, half, self.latched, self.sel, first=self.first)
         else:
             closed = enables(0, 0, 0, sel=0, converting=False)
         return word(closed), self.busy, self.valid

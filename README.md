@@ -37,7 +37,6 @@ Vcm ---+--S--+  C1, C2 (3 pF)  |                 |
 | `heal_seq` | `rtl/heal_seq.sv` | conversion sequencer | RTL in Icarus |
 
 ## 2. Results
-## 2. Results
 
 The limits are the specification's; the project rows are the plan's
 budgets or, for the glitch, the best value reached. Figures come from
@@ -89,6 +88,8 @@ CI of fa08e82 in brackets.
 | kickback_charge (project) | `kickback.kick_fc` (fC), the smaller kick | 11.5 | 12.7 | 10.5 | >= 10 | met |
 | share_residue (project) | `inject.tv_left_fc` (fC) | 0.00002 | 0.004 | 0.006 | <= 0.02 | met |
 | top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.003 | 0.001 | 0.010 | <= 0.03 | met |
+| first_after_idle (project) | `idle.first_err_lsb` after 40 ms (LSB), scratch runs | 0.077 | 0.30 | 0.099 | <= 1.0 | met |
+| first_after_short_idle (project) | the same after 3 ms, ff only | - | - | 0.089 | <= 1.0 | met |
 | holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0036 | 0.0002 | 0.281 (0.314) | <= 0.3 | met, with the 1 um join |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
 
@@ -142,6 +143,21 @@ above; its other figures (CI of 75d4047, extracted OTA) are listed below.
 | error at its codes (LSB) | 0.10 | 0.37 | 0.22 |
 | hold ripple (LSB) | 0.05 | 0.07 | 0.18 |
 | any-swap glitch (mV) | 0.80 | 13.0 | 6.2 |
+
+The `idle` bench converts 512 after reset and a long idle, then 0 and
+1023, on the whole circuit. Through the idle the phase clock stops and
+the run takes a 1 us step limit, which reads the first conversion some
+0.05 LSB high (`doc/notes/first-after-idle.md`). X2 has no DC path while
+the sequencer is idle or in reset, so OTA2's output runs to ground, and
+the first start exchanges the hold capacitors at its reference phase to
+take X2 back to its level. The first 512's largest error while valid
+is high, against the line of the 0 and 1023 after it, is 0.077, 0.30
+and 0.099 LSB after 40 ms and 0.087, 0.32 and 0.089 LSB after 3 ms at
+tt, ss_1v08_m20 and ff_1v32_105 (scratch runs with this sequencer;
+rows `first_after_idle` at 40 ms and `first_after_short_idle` at 3 ms,
+ff only). With the sequencer of 654e676 the same bench read 105.3 and
+62.9 LSB at tt and ss_1v08_m20 after 40 ms and 102.8 LSB at ff after
+3 ms.
 
 The `kickback` bench loads OUT as the droop monitor's comparator would:
 while the hold stage (schematic, with OTA2 extracted) holds 512, a 1 V,

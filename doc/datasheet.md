@@ -60,7 +60,7 @@ in the order of `model/sequence.py`.
 | `start` | input | starts a conversion of `code` at the next reference phase |
 | `code[9:0]` | input | code, MSB first in time |
 | `busy` | output | high from the reference phase to the end of the swap |
-| `valid` | output | OUT holds the result; low in the swap phase and the next |
+| `valid` | output | OUT holds a result; low from reset to the first result and in each swap phase and the next |
 
 ## 3. Operating conditions
 
@@ -82,6 +82,25 @@ OTA alone, `doc/notes/start-up.md`). The first `start` must come at
 least 5 us after the supply and both bias currents are up; the benches
 start their first conversion 5.35 us in. A conversion started earlier
 is not specified, and `valid` does not show it.
+
+From reset to the first `start` the converter is idle, for as long as
+`rst_n` is low too: OTA1 is a follower, one hold capacitor sits in
+OTA2's loop, the other tracks OUT1, and `valid` is low. OUT is not held
+then. OTA2's summing node X2 has no DC path, and its leakage takes
+OTA2's output and OUT to ground within about 0.8 ms at ff_1v32_105,
+6 ms at tt and 20 ms at ss_1v08_m20. The first `start` after reset
+exchanges the hold capacitors at its reference phase, which takes X2
+back to its level within 150 ns, so the first result holds as exactly
+after any idle as after a short one. The table below gives the first
+conversion's largest error while `valid` is high, against the line of
+the 0 and 1023 converted after it (`idle`, whole circuit, extracted core
+and OTAs, no mismatch, 1 us step limit; runs of `signoff sim
+signoff/heal.toml idle` with this sequencer, outside CI).
+
+| idle after reset | tt | ss_1v08_m20 | ff_1v32_105 | limit |
+|---|---|---|---|---|
+| 3 ms (LSB) | 0.087 | 0.32 | 0.089 | 1.0 (project, at ff) |
+| 40 ms (LSB) | 0.077 | 0.30 | 0.099 | 1.0 (project) |
 
 ## 4. Transfer function and range
 

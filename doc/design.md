@@ -97,7 +97,9 @@ place in every conversion.
 
 After the first `start`, conversions repeat every 50 phases (200 kS/s) on
 the last code loaded, so the held output is refreshed every 5 us. `start`
-loads `code` into a buffer; the buffer is latched at each RE.
+loads `code` into a buffer; the buffer is latched at each RE. The first
+conversion after reset also exchanges the hold capacitors at its RE
+(section 6).
 
 `model/sequence.py` gives the closed switches of every half-phase and is
 the reference for `rtl/heal_seq.sv`.
@@ -177,6 +179,23 @@ Cr's top carries the same devices as a hold capacitor's top (a sampling
 switch with its dummy and an always-on 1 um device in place of the X2
 switch), so the gate currents that discharge the hold capacitor at 105 C
 discharge Cr at the same rate and OUT does not droop.
+
+X2 has no DC path. While the sequencer is idle or in reset, one hold
+capacitor sits in OTA2's loop and the other tracks IN with its top on
+Vcm, and Cr samples vcmh. The gate and junction currents into X2 (about
+0.15 nA at tt and 1.1 nA at ff_1v32_105) charge the holder, so OTA2's
+output reaches ground within about 0.8 ms at ff_1v32_105, 6 ms at tt and
+20 ms at ss_1v08_m20, and X2 then leaves Cr's level for up to 0.6 V. A
+fresh capacitor that met X2 there took X2's own charge with it, and the
+first result after a long idle was 76 to 124 LSB low
+(``doc/notes/first-after-idle.md``). The first `start` after reset
+therefore flips the sequencer's `sel`: at RE the tracking capacitor,
+which holds IN's idle level against Vcm, takes over OTA2's loop from the
+idle holder, and OTA2 takes X2 back to Cr's level within some 200 ns.
+Cr samples vcmh through phases 0 and 1 of that conversion, since a
+floating Cr was pulled down with X2 and held OTA2 at ground. From there
+the conversion runs as a refresh does, and its swap at phase 47 finds X2
+where every later swap finds it.
 
 OTA2 drives OUT through 1.4 kohm, with 9 pF from OUT to ground, outside
 its loop. Above the loop's crossover OTA2's output stage sees little
