@@ -57,7 +57,7 @@ in the order of `model/sequence.py`.
 | `vdd`, `vss` | supply | 1.08 to 1.32 V |
 | `clk` | input | phase clock, 10 MHz |
 | `rst_n` | input | asynchronous reset, active low |
-| `start` | input | starts a conversion of `code` at the next reference phase |
+| `start` | input | loads `code`, converted from the next reference phase (section 5) |
 | `code[9:0]` | input | code, MSB first in time |
 | `busy` | output | high from the reference phase to the end of the swap |
 | `valid` | output | OUT holds a result; low from reset to the first result and in each swap phase and the next |
@@ -125,8 +125,26 @@ model does not carry (`signoff/pending`).
 A conversion takes 50 phases of the 10 MHz clock (5 us, 200 kS/s). The
 result is valid 49 phases after the reference phase, and the same code is
 converted again every 5 us, so OUT is refreshed through a swap of the two
-hold capacitors; `valid` is low in the swap phase and the next. The
-figures are from CI 75d4047: `convert` (the acceptance codes 0, 512, 511,
+hold capacitors; `valid` is low in the swap phase and the next.
+
+`start` is taken at a rising clock edge and loads `code` into a buffer.
+From idle, the conversion begins at the next edge and OUT holds its
+result from valid's rise 50 phases after the edge that took `start`.
+While the converter runs, the buffer is latched at the next reference
+phase, the edge that begins a conversion; a `start` taken on that edge
+itself waits for the next one. Until then the converter refreshes the
+previous code, and `valid` stays high on the previous result, low only
+in each swap phase and the next, so the first rise of `valid` after
+`start` can still carry the previous code. OUT holds the new code from
+the second rise of `valid` after the edge that took `start` (from the
+first, if that edge raised `valid` itself), at most 99 phases (9.9 us)
+after it. Neither `busy` nor `valid` shows which code OUT holds. In the
+sequencer's logic bench a `start` taken on the edge that begins a
+reference phase (edge 108 of `tests/rtl/make_vectors.py`) is converted
+from edge 158; `valid` rises on the previous code at edge 157 and on the
+new one at edge 207, 99 phases after the `start`.
+
+The figures are from CI 75d4047: `convert` (the acceptance codes 0, 512, 511,
 1023 and 575 back to back, 575 refreshed) and `held` (0, 512, 1023, 512
 refreshed twice), extracted core and OTAs.
 
