@@ -4,8 +4,8 @@ heal_dac through RE and slot 1 for the model: the share of a transfer still off 
 * ============================================================================
 * Three copies of heal_dac, each with its own reference so that T (C2) holds
 * 0.25, 0.125 and 0.0625 V after the share, run through idle, RE and slot 1
-* of code 512 (the MSB's transfer), the first conversion after reset, by
-* the enables of model/sequence.py. The fourth quarter, T on X, is held
+* of code 512 (the MSB's transfer) by the enables of model/sequence.py,
+* the hold stage kept as in a refresh. The fourth quarter, T on X, is held
 * for 700 ns in place of 50, so that the
 * charge still on its way when a conversion would open T's top (600 ns) can
 * be read off the settled line of the same run. model/blocks.py checks each
@@ -14,10 +14,10 @@ heal_dac through RE and slot 1 for the model: the share of a transfer still off 
 * netlist.
 *
 *   0 ns     idle (rst, t1v, t2v, t1x, t2x, b1v, b2v, b3o, cs; hax, hao, hbv, hbi, hr)
-*   300 ns   RE: C1 bottom to Vr, its top on X; C2 at Vcm; Chb takes OTA2's loop
+*   300 ns   RE: C1 bottom to Vr, its top on X; C2 at Vcm; Chb leaves OUT1
 *   400 ns   slot 1, quarter 1: rst opens, C1 floats
 *   450 ns   quarter 2: the share, C1 top to C2 top (tj)
-*   500 ns   quarter 3: C2 top to X, 550 ns quarter 4 held to 1250 ns; Cr floats
+*   500 ns   quarter 3: C2 top to X, 550 ns quarter 4 held to 1250 ns
 *   1250 ns  T's reset begins (t2v closes); nothing after 1270 ns is read
 
 .include "$ROOT/cells/heal_th.spice"
@@ -45,15 +45,15 @@ vb1o  b1os  0 0
 vb2o  b2os  0 0
 vb3o  b3os  0 {vdd}
 vb3v  b3vs  0 0
-vhav  havs  0 pwl(0 0 300n 0 300.2n {vdd} 1270n {vdd})
-vhax  haxs  0 pwl(0 {vdd} 300n {vdd} 300.2n 0 1270n 0)
+vhav  havs  0 0
+vhax  haxs  0 {vdd}
 vhai  hais  0 0
-vhao  haos  0 pwl(0 {vdd} 300n {vdd} 300.2n 0 1270n 0)
-vhbv  hbvs  0 pwl(0 {vdd} 300n {vdd} 300.2n 0 1270n 0)
-vhbx  hbxs  0 pwl(0 0 300n 0 300.2n {vdd} 1270n {vdd})
+vhao  haos  0 {vdd}
+vhbv  hbvs  0 {vdd}
+vhbx  hbxs  0 0
 vhbi  hbis  0 pwl(0 {vdd} 300n {vdd} 300.2n 0 1270n 0)
-vhbo  hbos  0 pwl(0 0 300n 0 300.2n {vdd} 1270n {vdd})
-vhr   hrs   0 pwl(0 {vdd} 500n {vdd} 500.2n 0 1270n 0)
+vhbo  hbos  0 0
+vhr   hrs   0 pwl(0 {vdd} 300n {vdd} 300.2n 0 1270n 0)
 vcs   css   0 {vdd}
 vcx   cxs   0 0
 vwi   wis   0 0

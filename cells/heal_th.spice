@@ -12,6 +12,11 @@
 * refers OUT1 to, so a slow Vcm error at the freeze cancels. OUT is then
 * referred to vcmh, a Vcm feed of the hold stage alone, which the core's
 * charge dumps never reach.
+*
+* X2 has no DC path. Through idle and reset its leakage runs OTA2's
+* output to ground; the sequencer's first start hands OTA2's loop to the
+* capacitor that tracked IN through the idle, with Cr on vcmh, and X2
+* returns to Cr's level before the swap.
 
 .subckt heal_th in out vcm vcmh ib hav hax hai hao hbv hbx hbi hbo hr wi vdd vss
 

@@ -62,13 +62,17 @@ def transfer_schedule():
     Code 512 puts the MSB's transfer into slot 1; T is C2. Its fourth
     quarter, T on X, is held for LONG_NS, so the charge still on its way
     when the conversion would open T's top can be read off the same run.
-    The conversion is the first after reset, as the sequencer runs it.
+    The hold stage keeps its holder from idle into RE, as in a refresh.
+    Run as the first conversion after reset, with the exchange at RE and
+    OTA2 coming back from ground, the deck gave a residue of the same
+    -0.16 mV at all three levels at ff_1v32_105, which the model took
+    for settling (DNL 1.04 LSB, CI of c871b27).
     """
-    code, idle_sel = 512, 0
-    steps = [(0.0, sequence.enables(0, 0, code, idle_sel, converting=False))]
+    code, sel = 512, 0
+    steps = [(0.0, sequence.enables(0, 0, code, sel, converting=False))]
     t = IDLE_NS
     for phase, half in ((0, 0), (0, 1), (1, 0), (1, 1), (2, 0), (2, 1), (3, 0)):
-        steps.append((t, sequence.enables(phase, half, code, 1 - idle_sel, first=True)))
+        steps.append((t, sequence.enables(phase, half, code, sel)))
         t += LONG_NS if (phase, half) == (2, 1) else HALF_NS
     return steps
 

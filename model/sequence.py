@@ -140,10 +140,10 @@ def _hold(phase, half, sel, first):
     """
     fast = {"wi"} if phase in TRACK_FAST else set()
     held = {"hr"} if first and phase < FIRST_CR else set()
-    return _hold_switches(phase, half, sel) | fast | held
+    return _hold_switches(phase, half, sel, first) | fast | held
 
 
-def _hold_switches(phase, half, sel):
+def _hold_switches(phase, half, sel, first=False):
     """Track-and-hold capacitor switches; sel = 0 while Cha holds OUT.
 
     The tracking capacitor's top freezes a phase before the swap. At the
@@ -155,6 +155,8 @@ def _hold_switches(phase, half, sel):
     """
     old, new = ("a", "b") if sel == 0 else ("b", "a")
     holding = {f"h{old}x", f"h{old}o"}
+    if phase < O1 and first:
+        return holding                                  # the idle holder floats
     if phase < O1:
         return holding | {f"h{new}v"}
     if phase < FREEZE:

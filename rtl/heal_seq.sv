@@ -60,6 +60,7 @@ module heal_seq (
   localparam logic [3:0] TRACKS = 4'b0101;
   localparam logic [3:0] FROZEN = 4'b0100;
   localparam logic [3:0] LEAVING = 4'b1001;
+  localparam logic [3:0] FLOATS = 4'b0000;
 
   localparam logic [25:0] IDLE_WORD =
       (26'd1 << RST) | (26'd3 << T1V) | (26'd3 << T1X) | (26'd3 << B1V) | (26'd1 << B3O)
@@ -152,11 +153,14 @@ module heal_seq (
     // output to ground and X2 up to 0.6 V. Idle therefore keeps the other
     // capacitor tracking IN, and the first start flips sel: at its
     // reference phase that capacitor takes over OTA2's loop and X2 returns
-    // to Cr's level long before the swap.
+    // to Cr's level long before the swap. The idle holder then floats
+    // until it tracks: with its top sent to Vcm its bottom went 0.16 V
+    // below ground at ff_1v32_105 and came back over some 2 us through
+    // the off switches and junctions on it.
     if (!converting) begin
       old_hold = HOLDS;    new_hold = TRACKS;
     end else if (phase < O1) begin
-      old_hold = HOLDS;    new_hold = RESETS;
+      old_hold = HOLDS;    new_hold = first ? FLOATS : RESETS;
     end else if (phase < FREEZE) begin
       old_hold = HOLDS;    new_hold = TRACKS;
     end else if (phase == FREEZE) begin

@@ -191,10 +191,12 @@ first result after a long idle was 76 to 124 LSB low
 (``doc/notes/first-after-idle.md``). The first `start` after reset
 therefore flips the sequencer's `sel`: at RE the tracking capacitor,
 which holds IN's idle level against Vcm, takes over OTA2's loop from the
-idle holder, and OTA2 takes X2 back to Cr's level within some 200 ns.
+idle holder, and OTA2 takes X2 back to Cr's level within some 150 ns.
 Cr samples vcmh through phases 0 and 1 of that conversion, since a
-floating Cr was pulled down with X2 and held OTA2 at ground. From there
-the conversion runs as a refresh does, and its swap at phase 47 finds X2
+floating Cr was pulled down with X2 and held OTA2 at ground. The idle
+holder floats until it starts tracking at O1: sent to Vcm at once, its
+top took its bottom 0.16 V below ground at ff_1v32_105. From there the
+conversion runs as a refresh does, and its swap at phase 47 finds X2
 where every later swap finds it.
 
 OTA2 drives OUT through 1.4 kohm, with 9 pF from OUT to ground, outside

@@ -36,6 +36,24 @@ hold stage alone). Whole circuit, `idle` bench with the fixed
 sequencer: 0.077, 0.30 and 0.099 LSB after 40 ms at tt, ss_1v08_m20 and
 ff_1v32_105, 0.087, 0.32 and 0.089 LSB after 3 ms.
 
+**Again: the idle holder's bottom below ground.** With the fix above the
+idle holder went to RESETS at RE, its top from X2 to Vcm with its bottom
+floating: at ff_1v32_105 that bottom went to -0.16 V and came back over
+some 2 us through the off switches and junctions on it (hold stage
+alone, 3 ms idle). The model's transfer deck, then run as the first
+conversion after reset, read a residue of the same -0.16 mV at all
+three levels at ff_1v32_105 and gave a DNL of 1.04 LSB, INL 0.64 LSB and
+an agreement of 0.69 LSB (CI of c871b27), where the same deck with the
+hold stage kept as in a refresh gives a DNL of 0.42 and an INL of 0.32
+LSB at ff, as before (scratch run).
+The idle holder now floats until it tracks at O1, and the model's deck
+keeps the holder from idle into RE, as every refresh does. Whole circuit,
+`idle` bench: 0.140, 0.301 and 0.234 LSB after 40 ms at tt,
+ss_1v08_m20 and ff_1v32_105, 0.193 LSB after 3 ms at ff, where the
+holder sent to Vcm gave 0.077, 0.301, 0.099 and 0.089; the largest part
+is OUT's settling as valid rises, and the held value 4.7 us later is
+within 0.09 LSB of the line at tt and ff.
+
 **Bench.** A 40 ms idle at 2 ns steps is 20 million time points, so the
 `idle` bench stops the phase clock through the idle and runs with a
 1 us step limit. At tt with a 20 us idle this reads 0.086 LSB where the
