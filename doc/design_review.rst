@@ -417,9 +417,8 @@ words as in section 1.
        minutes and 230 CPU-minutes (per bench in the README, section
        2.5).
    * - W9
-     - First conversion after reset and a long idle held 63 to 105 LSB low.
+     - First result after reset and a long idle held 63 to 105 LSB low.
      - high
-     - First start swaps the hold capacitors; Cr samples vcmh two more
-       phases.
-     - ``idle`` bench: rows ``first_after_idle``, ``first_after_short_idle``
-       met, 0.08 to 0.32 LSB.
+     - First start swaps hold capacitors; Cr samples two more phases; old
+       holder floats.
+     - ``idle`` rows met, 0.14 to 0.30 LSB (CI 1c406e7).

@@ -28,12 +28,13 @@ ground.
 
 **Fix.** Cr also samples vcmh through phases 0 and 1 of the first
 conversion. X2 is back at Cr's level within 150 ns of RE, with OTA2's
-output at 0.25 to 0.27 V (whole circuit, every corner); Cr then floats
+output at 0.25 to 0.27 V (whole circuit, every corner, sequencer of
+5fefdac); Cr then floats
 for the rest of the conversion as it does before every refresh. Holding Cr
 on vcmh up to the swap instead took the droop that Cr shares with X2
 out of the first conversion alone (+0.28 LSB against the refresh at ff,
-hold stage alone). Whole circuit, `idle` bench with the fixed
-sequencer: 0.077, 0.30 and 0.099 LSB after 40 ms at tt, ss_1v08_m20 and
+hold stage alone). Whole circuit, `idle` bench with the sequencer of
+5fefdac: 0.077, 0.30 and 0.099 LSB after 40 ms at tt, ss_1v08_m20 and
 ff_1v32_105, 0.087, 0.32 and 0.089 LSB after 3 ms.
 
 **Again: the idle holder's bottom below ground.** With the fix above the
@@ -49,8 +50,9 @@ LSB at ff, as before (scratch run).
 The idle holder now floats until it tracks at O1, and the model's deck
 keeps the holder from idle into RE, as every refresh does. Whole circuit,
 `idle` bench: 0.140, 0.301 and 0.234 LSB after 40 ms at tt,
-ss_1v08_m20 and ff_1v32_105, 0.193 LSB after 3 ms at ff, where the
-holder sent to Vcm gave 0.077, 0.301, 0.099 and 0.089; the largest part
+ss_1v08_m20 and ff_1v32_105, 0.193 LSB after 3 ms at ff (CI of 1c406e7
+but ff after 40 ms, a run outside CI), where the holder sent to Vcm
+gave 0.077, 0.301, 0.099 and 0.089; the largest part
 is OUT's settling as valid rises, and the held value 4.7 us later is
 within 0.09 LSB of the line at tt and ff.
 
