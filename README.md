@@ -53,7 +53,8 @@ heal_caps, heal_ota and heal_sw. The later commits change only the
 documentation, comments and the reasons in `signoff/pending`. The
 runs before 1c406e7 had no `idle` bench and a sequencer that did not
 exchange the hold capacitors at the first start; that of 75d4047 gave
-the same figures to the table's precision except where a row names it.
+figures within 0.04 LSB of these in every LSB row, and 0.3 ns more
+setup slack.
 The earlier runs (fa08e82, 0f179dd, 402e22d) simulated the OTA's
 schematic; where a figure moved, the table below gives the schematic
 OTA's figure of the CI of fa08e82 in brackets.
