@@ -49,8 +49,12 @@ same corner. Unless a row says otherwise they come from one whole
 cores): it exited 0 in 63.6 minutes (377 CPU-minutes of user time),
 SIGNOFF OPEN on `signoff/heal.toml` (three rows fail, each listed in
 `signoff/pending`), its faults check 3 of 3, and SIGNOFF PASS on
-heal_caps, heal_ota and heal_sw. The later commits change only the
-documentation, comments and the reasons in `signoff/pending`. The
+heal_caps, heal_ota and heal_sw. A second `.ci/run` on a fresh clone of
+347386f (the same circuit and benches, the documentation and the
+reasons in `signoff/pending` moved) exited 0 in 51.0 minutes (298
+CPU-minutes) with every row's figure the same, SIGNOFF OPEN on
+`signoff/heal.toml`, faults 3 of 3, and SIGNOFF PASS on the three drawn
+blocks. The
 runs before 1c406e7 had no `idle` bench and a sequencer that did not
 exchange the hold capacitors at the first start; that of 75d4047 gave
 figures within 0.04 LSB of these in every LSB row, and 0.3 ns more
@@ -298,36 +302,37 @@ ends 1 ns before valid falls, since both come from the same clock edge.
 
 ## 2.5 Run time
 
-Wall time of each run in the CI run of 1c406e7 (8 cores, every run one
+Wall time of each run in the CI run of 347386f (8 cores, every run one
 ngspice thread, eight side by side, so about as many CPU-minutes), read
 off the times of the files in each run's folder (from the deck's writing
 to the last log line):
 
 | bench | runs | minutes each | thread-minutes |
 |---|---|---|---|
-| `convert` (35.35 us, six conversions, reltol 3e-4) | 12 | 11.4 to 14.0 | 153 |
-| `held` (35.35 us, six conversions) | 3 | 12.5 to 13.5 | 40 |
-| `idle` (an idle of 3 or 40 ms, then four conversions) | 3 | 8.0 to 10.9 | 30 |
-| `mismatch` (three copies side by side in one deck) | 1 | 28.7 | 29 |
-| `model` (block benches and the charge model) | 15 | 2.6 to 3.5 | 47 |
-| `agree` (block benches, hold step, whole circuit) | 3 | 9.6 to 10.7 | 31 |
-| `flow` (the sequencer through OpenROAD and the kit's DRC) | 1 | 6.5 | 7 |
-| `stability` (both chopper states) | 3 | 1.1 to 1.5 | 4 |
-| `inject`, `switch`, `kickback`, `leak` | 12 | under 1.1 | 7 |
+| `convert` (35.35 us, six conversions, reltol 3e-4) | 12 | 9.3 to 10.2 | 117 |
+| `held` (35.35 us, six conversions) | 3 | 9.7 to 10.0 | 30 |
+| `idle` (an idle of 3 or 40 ms, then four conversions) | 3 | 6.1 to 8.4 | 23 |
+| `mismatch` (three copies side by side in one deck) | 1 | 22.4 | 22 |
+| `model` (block benches and the charge model) | 15 | 2.1 to 3.1 | 40 |
+| `agree` (block benches, hold step, whole circuit) | 3 | 7.4 to 8.7 | 24 |
+| `flow` (the sequencer through OpenROAD and the kit's DRC) | 1 | 5.3 | 5 |
+| `stability` (both chopper states) | 3 | 0.9 to 1.3 | 3 |
+| `inject`, `switch`, `kickback`, `leak` | 12 | under 1 | 5 |
 
-The whole `.ci/run` of 1c406e7 took 63.6 minutes and 377 CPU-minutes
+The whole `.ci/run` of 347386f took 51.0 minutes and 298 CPU-minutes
 (user time): `make all` and `make test` under a minute, the rows of
-`signoff/heal.toml` 46.1 minutes, its faults check 16.3 minutes (the
+`signoff/heal.toml` 36.1 minutes, its faults check 13.9 minutes (the
 slow-driver fault's `model` runs), the three drawn blocks'
-configurations about a minute. The benches other than `idle` took 11
-to 29 % longer than in the CI of 75d4047 (a `convert` run 11.4 to 14.0
-minutes against 9.6 to 10.8; why was not looked into), and the run of
-c871b27, one `idle` run more, took 62.6 minutes and 380 CPU-minutes. On
-2 cores the run would take some 190 minutes, over CI's 120-minute limit
-(not run on 2 cores), and one `convert` run is over the plan's 6
-CPU-minutes; both are listed in `signoff/pending` (`ci_time`,
-`runtime`). The run of 75d4047 took 50.8 minutes and 264 CPU-minutes,
-that of 64531a8, the same benches, 41.3 minutes and 230 CPU-minutes.
+configurations about a minute. The run of 1c406e7, the same benches,
+took 63.6 minutes and 377 CPU-minutes, every bench some 11 to 29 %
+slower (a `convert` run 11.4 to 14.0 minutes; why was not looked into),
+and that of c871b27, one `idle` run more, 62.6 minutes and 380
+CPU-minutes. On 2 cores the run would take some 150 minutes (190 by the
+run of 1c406e7), over CI's 120-minute limit (not run on 2 cores), and
+one `convert` run is over the plan's 6 CPU-minutes; both are listed in
+`signoff/pending` (`ci_time`, `runtime`). The run of 75d4047, without
+`idle`, took 50.8 minutes and 264 CPU-minutes, that of 64531a8 41.3
+minutes and 230 CPU-minutes.
 With the extracted OTA a `convert` run took 9.6 to 10.8 minutes in the
 CI of 75d4047 against 13.6 to 14.6 with the schematic OTA in the CI of
 fa08e82 (why was not looked into). The earlier runs: fa08e82 84.9
