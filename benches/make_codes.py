@@ -54,7 +54,7 @@ KICK = (512, 512)
 IDLE = (512, 0, 1023, 512)
 IDLE_AFTER = "idle"
 # In the idle bench the clock runs through the reset's release, stops, and
-# runs again 1.15 us before the first start: the sequencer holds its idle
+# runs again 1.1 us before the first start: the sequencer holds its idle
 # word without a clock edge, and the quiet circuit takes long time steps.
 CLOCK_FIRST = 10            # periods from 50 ns
 CLOCK_AGAIN = 4.05e-6       # plus idle

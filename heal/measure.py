@@ -120,6 +120,14 @@ def swap_times(table):
     return pairs
 
 
+def held_samples(time, start, valid, end):
+    """Mask of the samples from valid's rise to the next swap of the conversion at `start`."""
+    holding = (time >= valid) & (time < end - EDGE)
+    if np.count_nonzero(holding) < 2:
+        raise MeasureError(f"no held samples after the conversion at {start:.3e} s")
+    return holding
+
+
 def conversions(table, count):
     """The first `count` conversions that the run holds until the next swap."""
     time, out = table["time"], table["out"]
@@ -152,9 +160,7 @@ def conversions(table, count):
         else:
             t_settle = end                              # still outside at the window's end
 
-        holding = (time >= valid) & (time < end - EDGE)
-        if np.count_nonzero(holding) < 2:
-            raise MeasureError(f"no held samples after the conversion at {start:.3e} s")
+        holding = held_samples(time, start, valid, end)
         ripple = float(np.max(np.abs(out[holding] - final)))
 
         code = decode_code(table, start + 20e-9)
@@ -269,9 +275,7 @@ def held_error(table, run, zero, step):
     and the deviation of largest magnitude is returned with its sign.
     """
     time, out = table["time"], table["out"]
-    holding = (time >= run.valid) & (time < run.end - EDGE)
-    if np.count_nonzero(holding) < 2:
-        raise MeasureError(f"no held samples after the conversion at {run.start:.3e} s")
+    holding = held_samples(time, run.start, run.valid, run.end)
     deviation = (out[holding] - zero - step * run.code) / step
     return float(deviation[np.argmax(np.abs(deviation))])
 
