@@ -17,6 +17,10 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 ROOT = Path(__file__).resolve().parent.parent
+# ngspice lowercases a .model line, the co-simulation's file name too, so a
+# root with capitals would load no sequencer; the deck names a link instead.
+COSIM = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
+COSIM_LINK = "cosim.vvp"
 
 
 class SpiceError(RuntimeError):
@@ -64,6 +68,12 @@ def run_deck(name, body, workdir, header, netlist, expect=(), timeout=900):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
+    cosim = COSIM.search(body)
+    if cosim:
+        link = workdir / COSIM_LINK
+        link.unlink(missing_ok=True)
+        link.symlink_to(ROOT / cosim.group(1))
+        body = COSIM.sub(f'sim_args=["./{COSIM_LINK}"]', body)
     deck.write_text(
         f"model block bench {name}\n"
         f".include {header}\n"
@@ -86,8 +96,9 @@ def run_deck(name, body, workdir, header, netlist, expect=(), timeout=900):
         raise SpiceError(f"{name}: ngspice exited {done.returncode}, see {log}")
     # "failed!" ends ngspice's line for a measurement that found nothing;
     # a figure after it could be a stale value of an earlier pass.
+    # A co-simulation that did not load leaves the analog part running alone.
     for marker in ("Error:", "error on line", "Simulation interrupted", "timestep too small",
-                   "failed!"):
+                   "failed!", "Unable to open input file", "mismatched XSPICE/co-simulator"):
         if marker in output:
             raise SpiceError(f"{name}: '{marker}' in {log}")
     figures = {}

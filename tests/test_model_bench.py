@@ -169,6 +169,39 @@ def test_a_failed_measurement_fails_the_deck(tmp_path, monkeypatch):
                           expect=["ota_gain_db_6"]) == {"ota_gain_db_6": 80.5}
 
 
+def test_the_sequencer_is_named_by_a_lowercase_link(tmp_path, monkeypatch):
+    # ngspice lowercases the co-simulation's file name: a root with capitals
+    # must still load the sequencer, through a link in the run folder
+    from model import spice
+
+    class Done:
+        returncode, stdout, stderr = 0, "fig hold_up_v = 1e-5\n", ""
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: Done())
+    monkeypatch.setattr(spice, "ROOT", tmp_path / "Root")
+    run = tmp_path / "Run"
+    body = '.model seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/Seq.vvp"])\n'
+    spice.run_deck("hold_step", body, run, "h", "n", expect=["hold_up_v"])
+    deck = (run / "hold_step.sp").read_text()
+    assert 'sim_args=["./cosim.vvp"]' in deck and "Root" not in deck
+    assert (run / "cosim.vvp").readlink() == tmp_path / "Root" / "build" / "rtl" / "Seq.vvp"
+
+
+@pytest.mark.parametrize("line", [
+    "/tmp/c/build/rtl/heal_seq_cosim.vvp: Unable to open input file.",
+    "Instance: aseq   Message: Warning: mismatched XSPICE/co-simulator input counts: 13/0.",
+])
+def test_a_sequencer_that_did_not_load_fails_the_deck(tmp_path, monkeypatch, line):
+    # without the co-simulation the transient still runs and prints figures
+    from model import spice
+
+    class Done:
+        returncode, stderr = 0, ""
+        stdout = f"{line}\nfig hold_up_v = 8.7e-5\n"
+    monkeypatch.setattr(spice.subprocess, "run", lambda *a, **k: Done())
+    with pytest.raises(SpiceError):
+        spice.run_deck("hold_step", "", tmp_path, "h", "n", expect=["hold_up_v"])
+
+
 def test_sfdr_of_a_known_spur():
     n, cycles = 4096, 67
     t = np.arange(n)
