@@ -119,7 +119,7 @@ worst-code-runs: deps rtl layout extracted-ota
 	@cat $(BUILD)/worst_code.txt
 
 # Each block's short benches at the crossings of the ranges, outside CI.
-CROSSINGS        := benches/crossings.toml
+CROSSINGS        := signoff/crossings.toml
 CROSSING_CORNERS := ff_1v08_105 ss_1v08_m20_bcs ff_1v32_105_wcs ss_1v32_m20
 CROSSING_BENCHES := switch inject leak hold stability ota
 crossings: deps rtl layout extracted-ota
