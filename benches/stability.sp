@@ -194,7 +194,7 @@ xchb   tb bb  cap_cmim w=44.72u l=44.72u
 vgon   on    0    {vdd}
 vgoff  off   0    0
 * Cha in feedback
-xnax  ta on  x  vss  sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnax  ta on  x  vss  sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnao  ba on  oh  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpao  ba off oh  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 * Chb from OUT to Vcm (swp = 1), or its top on Vcm and bottom floating;
@@ -202,6 +202,7 @@ xpao  ba off oh  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u p
 vgp   gp    0    {swp*vdd}
 vgpb  gpb   0    {(1-swp)*vdd}
 xnbv  tb on  vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnbx  tb off x   vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnbo  bb gp  oh  vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 xpbo  bb gpb oh  vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u
 rbb   bb    vcm  1G

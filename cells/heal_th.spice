@@ -31,7 +31,7 @@ xota   xr x2 oh ib vdd vss vss vdd vdd vss  heal_ota        ; chopper straight
 xcr    xr vss  cap_cmim w=44.72u l=44.72u
 xnrv   xr grv vcmh vss      sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdrv   xr grvb xr vss       sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnrx   xr vdd xr vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnrx   xr vdd xr vss        sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as the on X2 switch
 
 * --- hold capacitors, 3 pF each -----------------------------------------------
 * The value drops out of a flip-around stage; 3 pF keeps kT/C within budget.
@@ -50,13 +50,16 @@ xnwi   vf  gwi vcm vss   sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 xdwi   vf  gwib vf vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * --- Cha switches -------------------------------------------------------------
-* Top switches sit at Vcm (0.3 V): small NMOS.  X2's are minimum width:
-* the old one's opening charge stays on X2 at every swap.  The Vcm switch
-* freezes the sample, so it carries a half-size dummy switched in
-* antiphase.
+* Top switches sit at Vcm (0.3 V): small NMOS.  The on X2 switch sits in
+* OTA2's loop, and with X2's capacitance (OTA2's input pair the most of it)
+* makes a pole there: at 1 um, slow devices at 1.08 V and -20 C, with bcs
+* passives, left the loop 56 deg in hold and 54 in the swap's first half;
+* 4 um keeps 66 and 64. X2 sits at Cr's level at every swap, so the old
+* one's opening charge is the same each time. The Vcm switch freezes the
+* sample, so it carries a half-size dummy switched in antiphase.
 xnav  ta gav vf  vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdav  ta gavb ta vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnax  ta gax x2 vss         sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnax  ta gax x2 vss         sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * Bottom gates see 0.3..0.8 V: transmission gates, wide for mid-rail at ss.
 * IN: about 5.4 kohm at 0.54 V, ss, -20 C; 3 pF tracks in 16 ns, and at ff
 * the 1.4 kohm keeps the 3 pF off OTA1's output near its crossover.  It opens
@@ -78,7 +81,7 @@ xpao  ba gaob oh  vdd      sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=1
 * --- Chb switches -------------------------------------------------------------
 xnbv  tb gbv vf  vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdbv  tb gbvb tb vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnbx  tb gbx x2 vss         sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnbx  tb gbx x2 vss         sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xnbi  bb gbi in vss         sg13_lv_nmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xpbi  bb gbib in vdd        sg13_lv_pmos w=20u l=0.13u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 xdnbi bb gbib bb vss        sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u

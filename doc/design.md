@@ -176,16 +176,26 @@ Cr froze 150 ns after the swap, 0.2 LSB at 200 ns and 0.07 LSB at 250 ns
 which would pass the old capacitor's droop to OUT. Its freeze, 50 ns
 after valid rises, moves OUT by the same few uV at every conversion.
 Cr's top carries the same devices as a hold capacitor's top (a sampling
-switch with its dummy and an always-on 1 um device in place of the X2
+switch with its dummy and an always-on 4 um device in place of the X2
 switch), so the gate currents that discharge the hold capacitor at 105 C
 discharge Cr at the same rate and OUT does not droop.
 
+The capacitor in OTA2's feedback reaches X2 through its X2 switch, and
+X2 carries OTA2's input pair, so the switch's resistance makes a pole
+inside OTA2's loop. With slow transistors at 1.08 V and -20 C it is at
+its highest while bcs passives put the crossover at its highest; at
+1 um the loop kept 54 deg in the swap's first half there. The X2
+switches are 4 um: 63.7 deg there, 63.2 deg at ff_1v08_105 with bcs
+passives (``signoff/crossings.toml``, ``doc/notes/hold-loop-x2-switch.md``).
+X2 sits at Cr's level at every swap, so the switches' channel charge
+moves OUT by the same amount at every swap, part of the raw offset.
+
 X2 has no DC path. While the sequencer is idle or in reset, one hold
 capacitor sits in OTA2's loop and the other tracks IN with its top on
-Vcm, and Cr samples vcmh. The gate and junction currents into X2 (about
-0.15 nA at tt and 1.1 nA at ff_1v32_105) charge the holder, so OTA2's
-output reaches ground within about 0.8 ms at ff_1v32_105, 6 ms at tt and
-20 ms at ss_1v08_m20, and X2 then leaves Cr's level for up to 0.6 V. A
+Vcm, and Cr samples vcmh. The gate and junction currents into X2 charge
+the holder, so OTA2's output reaches ground within milliseconds (about
+0.8 ms at ff_1v32_105, 6 ms at tt and 20 ms at ss_1v08_m20 with the
+earlier 1 um X2 switches), and X2 then leaves Cr's level for up to 0.6 V. A
 fresh capacitor that met X2 there took X2's own charge with it, and the
 first result after a long idle was 76 to 124 LSB low
 (``doc/notes/first-after-idle.md``). The first `start` after reset
