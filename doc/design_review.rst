@@ -422,3 +422,9 @@ words as in section 1.
      - First start swaps hold capacitors; Cr samples two more phases; old
        holder floats.
      - ``idle`` rows met, 0.14 to 0.30 LSB (CI 1c406e7).
+   * - W10
+     - Hold loop 54 deg, slow transistors with bcs passives.
+     - high
+     - X2 switches 1 to 4 um: their resistance was a pole in OTA2's loop.
+     - ``crossings`` row ``pm_hold_ota_crossings`` met, 63.2 deg least
+       (``signoff run signoff/crossings.toml`` on 042f29f).

@@ -280,25 +280,29 @@ garbled netlist.
 
 ## 2.4 Crossings
 
-The short benches ran once at the crossings that the ranges allow
-(`make crossings`, `benches/crossings.toml`, outside CI; commit 6474e81's
-circuit with the switch layout of that time, before its dummy gate pad
-moved in d92d679). Nothing stopped working. Two figures miss a budget
-there and are listed in `signoff/pending`.
+The short benches ran at the crossings that the ranges allow (`make
+crossings`, `signoff/crossings.toml`, outside CI, on 042f29f; heal_ota,
+heal_sw and heal_caps extracted, the hold stage alone in `hold`). CI
+runs that configuration's one row, the hold OTA's margin at every
+crossing (`pm_hold_ota_crossings`, at least 60 deg). Nothing stopped
+working. The history, the swap glitch and the OTA's DC gain miss at
+some crossings and are listed in `signoff/pending`.
 
 | bench, figure | ff, 1.08 V, 105 C | ss, -20 C, bcs passives | ff, 105 C, wcs passives | ss, 1.32 V, -20 C |
 |---|---|---|---|---|
-| stability, pm_dac / pm_hold (deg) | 71.4 / 73.5 | 75.0 / 72.7 | 76.9 / 83.7 | 68.8 / 80.8 |
-| ota, least DC gain (dB), budget 70 | 70.5 | 80.4 | 69.98 | 81.4 |
+| stability, pm_dac / pm_hold (deg) | 63.3 / 63.2 | 65.3 / 63.7 | 76.3 / 75.8 | 79.1 / 78.5 |
+| ota, least DC gain (dB), budget 70 | 69.57 | 80.3 | 70.4 | 80.9 |
 | switch, bbm gap (ns), 1 to 5 | 2.48 | 2.00 | 2.23 | 1.62 |
-| inject, share residue / top event (fC) | 0.004 / 0.008 | 0.002 / 0.001 | 0.009 / 0.013 | 0.001 / 0.005 |
-| leak, holder (fC) | 0.29 | 0.0002 | 0.31 | 0.0008 |
-| hold, ripple / history (LSB) | 0.16 / 0.026 | 0.10 / 0.003 | 0.20 / 0.015 | 0.15 / 0.005 |
-| hold, refresh / any swap glitch (mV) | 9.2 / 9.2 | 9.2 / 43.2 | 12.7 / 12.7 | 11.6 / 11.6 |
+| inject, share residue / top event (fC) | 0.002 / 0.006 | 0.004 / 0.001 | 0.006 / 0.011 | 0.001 / 0.002 |
+| leak, holder (fC) | 0.26 | 0.0002 | 0.28 | 0.0008 |
+| hold, ripple / history (LSB) | 0.07 / 0.116 | 0.26 / 0.198 | 0.16 / 0.021 | 0.05 / 0.139 |
+| hold, refresh / any swap glitch (mV) | 0.37 / 6.8 | 1.19 / 24.0 | 0.38 / 0.74 | 0.18 / 0.18 |
 
-The hold ripple at ff, 1.08 V first read 2.6 LSB: the swap's first edge
-fell 0.07 ns before valid's measured fall. The held-output window now
-ends 1 ns before valid falls, since both come from the same clock edge.
+With 1 um X2 switches (135ed12's hold stage, the same benches, outside CI) the hold
+OTA kept 53.7 deg at ss, -20 C with bcs passives and 58.5 deg at ff,
+1.08 V; the hold stage alone read a history of 0.138, 0.274, 0.078 and
+0.177 LSB and a ripple of up to 1.18 LSB
+(`doc/notes/hold-loop-x2-switch.md`).
 
 ## 2.5 Run time
 

@@ -89,8 +89,9 @@ From reset to the first `start` the converter is idle, for as long as
 `rst_n` is low too: OTA1 is a follower, one hold capacitor sits in
 OTA2's loop, the other tracks OUT1, and `valid` is low. OUT is not held
 then. OTA2's summing node X2 has no DC path, and its leakage takes
-OTA2's output and OUT to ground within about 0.8 ms at ff_1v32_105,
-6 ms at tt and 20 ms at ss_1v08_m20. The first `start` after reset
+OTA2's output and OUT to ground (below 30 mV) within about 0.4 ms at
+ff_1v32_105, 3 ms at tt and 13 ms at ss_1v08_m20 (`idle` runs on
+042f29f outside CI). The first `start` after reset
 exchanges the hold capacitors at its reference phase, which takes X2
 back to its level within 150 ns, and the first result is held as the
 table below gives it after any idle. The table gives the first
@@ -294,5 +295,7 @@ its attempts, are listed in `signoff/pending`: held-output noise at
 ff_1v32_105, the raw offset, the model's agreement at tt and ff (a
 regression), the held value after a full-scale step up, the run time
 of one whole-circuit transient and of CI, the swap glitch's 1 mV aim,
-the transistors' DNL and code bow at ss and ff, and two figures at the
-crossings of the ranges.
+the transistors' DNL and code bow at ss and ff, and at the crossings of
+the ranges the OTA's DC gain, the swap glitch and the hold stage's
+history. The hold OTA keeps at least 63.2 deg at every crossing
+(`signoff/crossings.toml`).

@@ -193,9 +193,9 @@ moves OUT by the same amount at every swap, part of the raw offset.
 X2 has no DC path. While the sequencer is idle or in reset, one hold
 capacitor sits in OTA2's loop and the other tracks IN with its top on
 Vcm, and Cr samples vcmh. The gate and junction currents into X2 charge
-the holder, so OTA2's output reaches ground within milliseconds (about
-0.8 ms at ff_1v32_105, 6 ms at tt and 20 ms at ss_1v08_m20 with the
-earlier 1 um X2 switches), and X2 then leaves Cr's level for up to 0.6 V. A
+the holder, so OTA2's output reaches ground within about 0.4 ms at
+ff_1v32_105, 3 ms at tt and 13 ms at ss_1v08_m20 (OUT below 30 mV;
+``idle`` runs on 042f29f outside CI), and X2 then leaves Cr's level. A
 fresh capacitor that met X2 there took X2's own charge with it, and the
 first result after a long idle was 76 to 124 LSB low
 (``doc/notes/first-after-idle.md``). The first `start` after reset
