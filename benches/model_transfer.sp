@@ -117,7 +117,11 @@ cl_f2 out_f2 0 150f
 * The run starts from its operating point: from zero, the OTAs' filtered
 * bias lines (100 kohm, 2 pF) were still settling at RE. reltol 1e-4 moved
 * the residues by under 1 % against 1e-5 at ss_1v08_m20, in two thirds of
-* the time.
+* the time. With the default solver every homotopy failed at ss_1v08_m20,
+* mismatch sample 3; KLU, 1 Tohm from every node to ground, or both find
+* it, with that run's figures within 0.5 % of one another. 1 Tohm is far
+* below every conductance that the run reads.
+.option klu rshunt=1e12
 .option method=gear reltol=1e-4 vntol=1e-7 abstol=1e-13
 .save v(xf0.out1) v(xf0.c2t) v(xf0.c2b)
 + v(xf1.out1) v(xf1.c2t) v(xf1.c2b)
