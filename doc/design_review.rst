@@ -274,8 +274,8 @@ words as in section 1.
 The drawn core, the model and the noise estimate were reviewed at commit
 c18f902: the noise estimate re-derived, ``.noise`` variants run at
 ff_1v32_105, 105 C, and the circuit converted on codes it was never tuned
-on. Findings W1 to W8; W9 was found later in the whole circuit. State
-words as in section 1.
+on. Findings W1 to W8; W9 was found later in the whole circuit and W10
+at the crossings of the ranges. State words as in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -421,10 +421,10 @@ words as in section 1.
      - high
      - First start swaps hold capacitors; Cr samples two more phases; old
        holder floats.
-     - ``idle`` rows met, 0.14 to 0.30 LSB (CI 1c406e7).
+     - ``idle`` rows met, 0.13 to 0.29 LSB (CI a9d4fa1).
    * - W10
      - Hold loop 54 deg, slow transistors with bcs passives.
      - high
      - X2 switches 1 to 4 um: their resistance was a pole in OTA2's loop.
      - ``crossings`` row ``pm_hold_ota_crossings`` met, 63.2 deg least
-       (``signoff run signoff/crossings.toml`` on 042f29f).
+       (CI a9d4fa1).

@@ -45,72 +45,68 @@ drawn blocks (OTA, switches, capacitors) extracted, capacitance only,
 and the drivers and hold stage's own parts as schematics. Model figures
 come from the `model` bench, whose block parameters are simulated at the
 same corner. Unless a row says otherwise they come from one whole
-`.ci/run` on a fresh clone of commit 1c406e7 with an empty HOME (8
-cores): it exited 0 in 63.6 minutes (377 CPU-minutes of user time),
-SIGNOFF OPEN on `signoff/heal.toml` (three rows fail, each listed in
-`signoff/pending`), its faults check 3 of 3, and SIGNOFF PASS on
-heal_caps, heal_ota and heal_sw. A second `.ci/run` on a fresh clone of
-347386f (the same circuit and benches, the documentation and the
-reasons in `signoff/pending` moved) exited 0 in 51.0 minutes (298
-CPU-minutes) with every row's figure the same, SIGNOFF OPEN on
-`signoff/heal.toml`, faults 3 of 3, and SIGNOFF PASS on the three drawn
-blocks. The
-runs before 1c406e7 had no `idle` bench and a sequencer that did not
-exchange the hold capacitors at the first start; that of 75d4047 gave
-figures within 0.04 LSB of these in every LSB row, and 0.3 ns more
-setup slack.
-The earlier runs (fa08e82, 0f179dd, 402e22d) simulated the OTA's
-schematic; where a figure moved, the table below gives the schematic
-OTA's figure of the CI of fa08e82 in brackets.
+`.ci/run` on a fresh clone of commit a9d4fa1 with an empty HOME (8
+cores): it exited 0 in 45.5 minutes (252 CPU-minutes of user time),
+SIGNOFF PASS on `signoff/crossings.toml`, SIGNOFF OPEN on
+`signoff/heal.toml` (three rows fail, each listed in `signoff/pending`),
+its faults check 3 of 3, and SIGNOFF PASS on heal_caps, heal_ota and
+heal_sw. The runs before 042f29f had 1 um X2 switches in the hold stage
+(section 2.4); `doc/notes/hold-loop-x2-switch.md` sets the figures that
+moved against those of the last of them, the CI of 1c406e7.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.26 (0.31) | 0.39 (0.39) | 0.47 (0.53) | <= 1.0 | met |
-| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.22-0.28 | 0.40-0.41 | 0.42-0.51 | <= 1.0 | met; 0.26-0.27, 0.38-0.39, 0.45-0.49 in the CI of 75d4047 |
-| conversion_time | `convert.t_conv_us` (us), through a refresh | 4.81 | 4.87 | 4.81 | <= 5.0 | met |
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.27 | 0.40 | 0.51 | <= 1.0 | met |
+| error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.25-0.31 | 0.40-0.41 | 0.46-0.58 | <= 1.0 | met |
+| conversion_time | `convert.t_conv_us` (us), through a refresh | 4.81 | 4.85 | 4.81 | <= 5.0 | met |
 | power | `convert.power_mw` (mW), 200 kS/s | 1.04 | 0.89 | 1.21 | <= 1.2 at tt | met |
 | power_budget (project) | the same | 1.04 | - | - | <= 1.1 at tt | met |
-| raw_offset | `convert.raw_offset_lsb` (LSB) | -39.4 | -17.5 | -75.9 | reported | |
-| raw_offset_bound (project) | the same | -39.4 | -17.5 | -75.9 | -10 to 10 | missed (pending) |
-| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.76 | -2.32 | -1.80 | reported | |
-| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0035 | - | - | <= 0.25 | met |
-| pm_dac_ota | `stability.pm_dac_deg` (deg), both chopper states | 72.6 (74.1) | 77.6 (79.8) | 63.9 (65.3) | >= 60 | met |
-| pm_hold_ota | `stability.pm_hold_deg` (deg) | 66.9 (67.7) | 65.5 (68.4) | 62.1 (63.1) | >= 60 | met |
+| raw_offset | `convert.raw_offset_lsb` (LSB) | -41.2 | -18.8 | -78.3 | reported | |
+| raw_offset_bound (project) | the same | -41.2 | -18.8 | -78.3 | -10 to 10 | missed (pending) |
+| raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.74 | -2.33 | -1.79 | reported | |
+| cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0036 | - | - | <= 0.25 | met |
+| pm_dac_ota | `stability.pm_dac_deg` (deg), both chopper states | 72.6 | 77.6 | 63.9 | >= 60 | met |
+| pm_hold_ota | `stability.pm_hold_deg` (deg) | 71.5 | 75.8 | 65.2 | >= 60 | met |
 | inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.10-0.14 | 0.13-0.14 | 0.17-0.32 | <= 1.0 | met, model |
 | dnl | `model.dnl_lsb`, the same (LSB) | 0.17-0.24 | 0.18-0.21 | 0.22-0.42 | <= 0.5 | met, model |
-| noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 239.6 (237.5) | 220.6 (219.0) | 258.1 (255.7) | <= 240 | missed at ff (pending) |
+| noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 238.6 | 218.8 | 257.3 | <= 240 | missed at ff (pending) |
 | sfdr | `model.sfdr_db` (dB), nominal capacitors | 82.1 | 82.1 | 82.0 | >= 70, stretch | met, model |
-| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.45 (0.42) | 0.25 (0.18) | 0.42 (0.36) | <= 0.3 | missed at tt and ff: a regression (pending) |
+| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.47 | 0.21 | 0.41 | <= 0.3 | missed at tt and ff: a regression (pending) |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
 | flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 27.4, 0.09 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
-| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.05 | 0.18 | 0.18 | <= 0.5 | met; 0.05-0.07, 0.09-0.21, 0.20-0.27 with mismatch |
-| history (project) | `held.history_lsb` (LSB) | 0.053 (0.011) | 0.044 (0.016) | 0.001 (0.070) | <= 0.1 | met |
-| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 0.80 | 13.5 | 6.2 | <= 20 | met |
-| refresh_glitch (project) | `held.refresh_glitch_mv` (mV) | 0.11 | 0.37 | 0.31 | <= 2 | met; below the 1 mV aim |
+| hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.05 | 0.03 | 0.19 | <= 0.5 | met; 0.05-0.07, 0.04-0.05, 0.26-0.33 with mismatch |
+| history (project) | `held.history_lsb` (LSB) | 0.031 | 0.048 | 0.051 | <= 0.1 | met |
+| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 0.65 | 7.0 | 5.0 | <= 20 | met |
+| refresh_glitch (project) | `held.refresh_glitch_mv` (mV) | 0.25 | 0.79 | 0.48 | <= 2 | met; below the 1 mV aim |
 | kickback_recovery (project) | `kickback.kick_recovery_ns` (ns), OUT back within 0.5 LSB | 21.7 | 25.7 | 18.9 | <= 100 | met |
 | kickback_charge (project) | `kickback.kick_fc` (fC), the smaller kick | 11.5 | 12.7 | 10.5 | >= 10 | met |
 | share_residue (project) | `inject.tv_left_fc` (fC) | 0.00002 | 0.004 | 0.006 | <= 0.02 | met |
 | top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.003 | 0.001 | 0.010 | <= 0.03 | met |
-| first_after_idle (project) | `idle.first_err_lsb` after a 40 ms idle (LSB) | 0.14 | 0.30 | - | <= 1.0 | met |
-| first_after_short_idle (project) | the same after 3 ms | - | - | 0.19 | <= 1.0 | met |
-| holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0036 | 0.0002 | 0.281 (0.314) | <= 0.3 | met, with the 1 um join |
+| first_after_idle (project) | `idle.first_err_lsb` after a 40 ms idle (LSB) | 0.13 | 0.29 | - | <= 1.0 | met |
+| first_after_short_idle (project) | the same after 3 ms | - | - | 0.29 | <= 1.0 | met |
+| holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0036 | 0.0002 | 0.281 | <= 0.3 | met, with the 1 um join |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
 
-The noise row is met at tt (by 0.4 uVrms) and ss_1v08_m20 and missed
-at ff_1v32_105 by 18 uVrms; its steps from 574 uVrms and what is left to
+CI also runs `signoff/crossings.toml`, whose one row,
+`pm_hold_ota_crossings`, keeps the hold OTA at 63.2 deg or more at the
+four crossings of the ranges (least at ff, 1.08 V, 105 C; section 2.4).
+
+The noise row is met at tt (by 1.4 uVrms) and ss_1v08_m20 and missed
+at ff_1v32_105 by 17 uVrms; its steps from 574 uVrms and what is left to
 try are in `doc/notes/ota-noise.md`. The agreement row, met at every
 corner with the earlier OTA (0.28, 0.18, 0.29 in the CI of 8d3e3f3),
-misses at tt and ff: at code 575 the transistors read +0.28 and +0.65
-LSB while the model gives -0.17 and +0.23 (`agree`, CI of 1c406e7;
+misses at tt and ff: at code 575 the transistors read +0.31 and +0.79
+LSB while the model gives -0.16 and +0.37 (`agree`;
 `signoff/pending`, review finding W3, `doc/notes/per-bit-charge.md`).
-With the extracted OTA the hold stage's step memory grew (the `agree`
-bench's hold step up is +77 uV at tt, and the hold stage alone reads
-512 86 uV lower after 1023 than after 0, against 31 uV with the
-schematic OTA; `doc/notes/hold-memory-extracted-ota.md`), which moves
-the model by about -0.1 LSB at tt; the whole-circuit `held` bench still
-meets its history row.
+With the extracted OTA the hold stage's step memory grew (the hold stage
+alone read 512 86 uV lower after 1023 than after 0, against 31 uV with
+the schematic OTA; `doc/notes/hold-memory-extracted-ota.md`); the
+`agree` bench's hold step up, +64 uV at tt, moves the model by about
+-0.1 LSB there, and the whole-circuit `held` bench meets its history
+row.
 The raw offset is held by a code-independent charge into X of a few fC
-a slot, not by OTA1's offset (`signoff/pending`).
+a slot, not by OTA1's offset (`signoff/pending`); the X2 switches'
+channel charge adds some 2 LSB of it.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives these figures
 with the noise parts, the model's per-corner results and the layouts.
@@ -139,13 +135,13 @@ OUT holds each result from valid's rise to the next swap. The `held`
 bench converts 0, 512, 1023, 512, 512, 512 on the whole circuit without
 mismatch samples: 512 after a half-scale step up and after one down,
 then refreshed. Its history and refresh-glitch rows are in the table
-above; its other figures (CI of 1c406e7, extracted OTA) are listed below.
+above; its other figures (CI of a9d4fa1, extracted OTA) are listed below.
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 |
 |---|---|---|---|
-| error at its codes (LSB) | 0.09 | 0.38 | 0.22 |
-| hold ripple (LSB) | 0.05 | 0.07 | 0.18 |
-| any-swap glitch (mV) | 0.80 | 13.0 | 6.2 |
+| error at its codes (LSB) | 0.08 | 0.39 | 0.23 |
+| hold ripple (LSB) | 0.05 | 0.03 | 0.19 |
+| any-swap glitch (mV) | 0.65 | 3.1 | 5.0 |
 
 The `idle` bench converts 512 after reset and a long idle, then 0 and
 1023, on the whole circuit. Through the idle the phase clock stops and
@@ -154,13 +150,12 @@ the run takes a 1 us step limit, which reads the first conversion some
 the sequencer is idle or in reset, so OTA2's output runs to ground, and
 the first start exchanges the hold capacitors at its reference phase to
 take X2 back to its level. The first 512's largest error while valid
-is high, against the line of the 0 and 1023 after it, is 0.14 and 0.30
-LSB after 40 ms at tt and ss_1v08_m20 and 0.19 LSB after 3 ms at
-ff_1v32_105 (CI of 1c406e7, rows `first_after_idle` and
-`first_after_short_idle`); runs of the same commit's circuit outside CI
-give 0.23 LSB after 40 ms at ff and 0.087 and 0.32 LSB after 3 ms at tt
-and ss. Most of it is OUT's settling as valid rises: the held value
-before the next swap is within 0.09 LSB of the line at tt and ff. With
+is high, against the line of the 0 and 1023 after it, is 0.13 and 0.29
+LSB after 40 ms at tt and ss_1v08_m20 and 0.29 LSB after 3 ms at
+ff_1v32_105 (CI of a9d4fa1, rows `first_after_idle` and
+`first_after_short_idle`). Most of it is OUT's settling as valid rises:
+the held value before the next swap is 0.08, 0.26 and 0.13 LSB off the
+line at tt, ss_1v08_m20 and ff_1v32_105. With
 the sequencer of 654e676 the same bench read 105.3 and 62.9 LSB at tt
 and ss_1v08_m20 after 40 ms and 102.8 LSB at ff after 3 ms.
 
@@ -173,7 +168,7 @@ before, and the recovery as the last time OUT is outside 0.5 LSB; it
 fails when OUT is not back before the next kick or valid falls. A kick
 of 11.5, 12.7 and 10.5 fC steps OUT by 1.27 mV and OUT is back within
 0.5 LSB after 21.7, 25.7 and 18.9 ns at tt, ss_1v08_m20 and ff_1v32_105
-(CI of 1c406e7). OUT's band limit stays outside OTA2's loop; the
+(CI of a9d4fa1). OUT's band limit stays outside OTA2's loop; the
 datasheet states the load: up to 10 fC a kick, read at least 100 ns
 after it.
 
@@ -185,10 +180,12 @@ signoff/heal.toml hold`, schematic OTA, fa08e82's sequencer) holds with a
 history of 0.065, 0.082 and 0.013 LSB at tt, ss_1v08_m20 and
 ff_1v32_105; with the extracted OTA it reads 0.177 LSB at tt (scratch
 run; `doc/notes/hold-memory-extracted-ota.md`). A full-scale step up
-leaves the held 1023 +77, +78 and -121 uV off its refresh at tt,
-ss_1v08_m20 and ff_1v32_105 (`hold_step` in `agree`, CI of 1c406e7;
--164 uV at ff with the schematic OTA): at ff X2 and the fresh top dip
-below ground and the off top switches conduct. It is
+leaves the held 1023 +64, +80 and -223 uV off its refresh at tt,
+ss_1v08_m20 and ff_1v32_105 (`hold_step` in `agree`, CI of a9d4fa1):
+at ff X2 and the fresh top dip below ground and the off top switches
+conduct, the off X2 switch in proportion to its width (-121, -163, -194
+and -223 uV at ff with X2 switches of 1, 2, 3 and 4 um, scratch runs of
+that deck). It is
 listed in `signoff/pending` (`full_step_history`); the held-output
 bench has no full-scale step yet.
 
@@ -207,7 +204,7 @@ below; the choice stays 575.
 | ss_1v08_m20 | 510 | +0.12 |
 | ff_1v32_105 | 575 | +0.15 |
 
-With the extracted OTA the `model` bench of CI 1c406e7 gives 513
+With the extracted OTA the `model` bench of CI a9d4fa1 gives 513
 (-0.03 LSB), 504 (+0.11) and 575 (+0.14); `make worst-code` was not run
 again, and 575 stays the worst over the corners.
 
@@ -323,6 +320,11 @@ to the last log line):
 | `stability` (both chopper states) | 3 | 0.9 to 1.3 | 3 |
 | `inject`, `switch`, `kickback`, `leak` | 12 | under 1 | 5 |
 
+The whole `.ci/run` of a9d4fa1 took 45.5 minutes and 252 CPU-minutes:
+`signoff/crossings.toml` 1.3 minutes (four `stability` runs), the rows
+of `signoff/heal.toml` 32.8 minutes, its faults check 10.6 minutes; on
+2 cores that would be some 130 minutes (not run on 2 cores). The per-bench
+times above were not read again for it.
 The whole `.ci/run` of 347386f took 51.0 minutes and 298 CPU-minutes
 (user time): `make all` and `make test` under a minute, the rows of
 `signoff/heal.toml` 36.1 minutes, its faults check 13.9 minutes (the
@@ -354,13 +356,14 @@ passed (none of the four locked files missing or changed); 26 of the 29
 rows passed with the same figures as CI 75d4047, and noise,
 model_agreement and raw_offset_bound failed, which a release does not
 excuse by `signoff/pending`; the faults check caught 3 of 3. It cannot
-pass while `signoff/pending` holds rows: eleven stand there now. It was
+pass while `signoff/pending` holds rows: twelve stand there now. It was
 not run again on the later circuits.
 
 ## 2.7 Design review
 
 The findings of the plan's reviews, of the first circuit's review (V1 to
-V10) and of the drawn core's review (W1 to W8), their fixes and the runs
+V10) and of the drawn core's review (W1 to W8, with W9 and W10 found
+later), their fixes and the runs
 that show them are in
 [doc/design_review.rst](doc/design_review.rst). Design failures met on the
 way are in [doc/notes/](doc/notes/).

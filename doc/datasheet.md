@@ -10,13 +10,13 @@ the converter needs no trim. It uses sg13_lv devices only.
 
 Every figure below names the run that made it and its state: model
 (`model/`, block parameters from that corner's benches), schematic, or
-extracted (capacitance only). Runs named "CI 1c406e7" come from one whole
-`.ci/run` on a fresh clone of commit 1c406e7 with an empty HOME; runs
+extracted (capacitance only). Runs named "CI a9d4fa1" come from one whole
+`.ci/run` on a fresh clone of commit a9d4fa1 with an empty HOME; runs
 named "CI 75d4047" from an earlier one, before the sequencer exchanged
-the hold capacitors at the first start, and "CI fa08e82" from one before
-the OTA's extracted view was used. In the whole-circuit runs of CI
-1c406e7 the capacitor trio,
-the core switches and both OTAs are extracted from their drawn layouts,
+the hold capacitors at the first start and before the hold stage's X2
+switches grew from 1 to 4 um. In the whole-circuit runs of CI a9d4fa1
+the capacitor trio, the core switches and both OTAs are extracted from
+their drawn layouts,
 and the drivers and the hold stage's own switches and capacitors are
 schematics with estimated wire loads.
 
@@ -97,32 +97,33 @@ back to its level within 150 ns, and the first result is held as the
 table below gives it after any idle. The table gives the first
 conversion's largest error while `valid` is high, against the line of
 the 0 and 1023 converted after it (`idle`, whole circuit, extracted core
-and OTAs, no mismatch, 1 us step limit; CI 1c406e7, and where marked a
-run of the same circuit outside CI). Most of it is OUT's settling as
-`valid` rises.
+and OTAs, no mismatch, 1 us step limit; CI a9d4fa1). Most of it is
+OUT's settling as `valid` rises. A 3 ms idle was not run at tt and
+ss_1v08_m20, nor a 40 ms idle at ff_1v32_105, on this circuit.
 
 | idle after reset | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
-| 3 ms (LSB) | 0.087 (outside CI) | 0.32 (outside CI) | 0.19 | 1.0 (project) |
-| 40 ms (LSB) | 0.14 | 0.30 | 0.23 (outside CI) | 1.0 (project) |
+| 3 ms (LSB) | - | - | 0.29 | 1.0 (project) |
+| 40 ms (LSB) | 0.13 | 0.29 | - | 1.0 (project) |
 
 ## 4. Transfer function and range
 
 OUT = Vcm + (Vr - Vcm) x sum(b_i 2^-i), with i = 1 for the MSB, so 1 LSB is
 0.488 mV and OUT spans 0.3 V to 0.7995 V. Errors are taken against the line
 through codes 0 and 1023 (endpoint correction). The raw offset and gain
-error before that correction are listed in the table below (CI 1c406e7,
+error before that correction are listed in the table below (CI a9d4fa1,
 `convert`, extracted core and OTAs, no mismatch).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 |
 |---|---|---|---|
-| raw offset at code 0 (LSB) | -39.4 | -17.5 | -75.9 |
-| raw gain error, 0 to 1023 (LSB) | -0.76 | -2.32 | -1.80 |
+| raw offset at code 0 (LSB) | -41.2 | -18.8 | -78.3 |
+| raw gain error, 0 to 1023 (LSB) | -0.74 | -2.33 | -1.79 |
 
 The raw offset misses the project's +-10 LSB: OTA1's chopper cancels its
 own offset to about a tenth, but a code-independent charge of a few fC a
 slot reaches X (at code 0 OUT1 falls 0.4 to 1.5 mV a slot), which the
-model does not carry (`signoff/pending`).
+model does not carry (`signoff/pending`). The hold stage's X2 switches
+add some 2 LSB: their channel charge at each swap, the same every time.
 
 ## 5. Timing
 
@@ -148,17 +149,17 @@ reference phase (edge 108 of `tests/rtl/make_vectors.py`) is converted
 from edge 158; `valid` rises on the previous code at edge 157 and on the
 new one at edge 207, 99 phases after the `start`.
 
-The figures are from CI 1c406e7: `convert` (the acceptance codes 0, 512, 511,
+The figures are from CI a9d4fa1: `convert` (the acceptance codes 0, 512, 511,
 1023 and 575 back to back, 575 refreshed) and `held` (0, 512, 1023, 512
 refreshed twice), extracted core and OTAs.
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
-| conversion time to OUT within 0.5 LSB for good (us) | 4.81 | 4.87 | 4.81 | 5.0 |
-| hold ripple while valid is high, `convert` (LSB) | 0.05 | 0.18 | 0.18 | 0.5 (project) |
-| history, 512 after 0 and after 1023, `held` (LSB) | 0.053 | 0.044 | 0.001 | 0.1 (project) |
-| swap glitch, any swap, `convert` (mV) | 0.80 | 13.5 | 6.2 | 20 (project) |
-| refresh glitch, same code, `held` (mV) | 0.11 | 0.37 | 0.31 | 2 (project) |
+| conversion time to OUT within 0.5 LSB for good (us) | 4.81 | 4.85 | 4.81 | 5.0 |
+| hold ripple while valid is high, `convert` (LSB) | 0.05 | 0.03 | 0.19 | 0.5 (project) |
+| history, 512 after 0 and after 1023, `held` (LSB) | 0.031 | 0.048 | 0.051 | 0.1 (project) |
+| swap glitch, any swap, `convert` (mV) | 0.65 | 7.0 | 5.0 | 20 (project) |
+| refresh glitch, same code, `held` (mV) | 0.25 | 0.79 | 0.48 | 2 (project) |
 | kickback recovery to 0.5 LSB, `kickback` (ns) | 21.7 | 25.7 | 18.9 | 100 (project) |
 
 OUT's 1.4 kohm and 9 pF band limit sits outside OTA2's loop, so a load
@@ -166,13 +167,13 @@ that kicks charge back into OUT (a comparator's latch and reset) moves it
 directly. OUT may be loaded with up to 10 fC a kick: a kick of 10.5 to
 12.7 fC, up and then down, steps OUT by 1.27 mV, and OUT is back within
 0.5 LSB of its held value after 21.7, 25.7 and 18.9 ns at tt,
-ss_1v08_m20 and ff_1v32_105 (CI 1c406e7, `kickback`, hold stage
+ss_1v08_m20 and ff_1v32_105 (CI a9d4fa1, `kickback`, hold stage
 schematic with OTA2 extracted; limit 100 ns, project row). A kick must come at least 100 ns before the
 point at which OUT is read.
 
-A full-scale step up leaves the held 1023 +77, +78 and -121 uV (up to
-0.25 LSB) off its refresh at tt, ss_1v08_m20 and ff_1v32_105 (the hold
-stage alone, `hold_step` in `agree`, CI 1c406e7); no bench yet carries a
+A full-scale step up leaves the held 1023 +64, +80 and -223 uV (up to
+0.46 LSB) off its refresh at tt, ss_1v08_m20 and ff_1v32_105 (the hold
+stage alone, `hold_step` in `agree`, CI a9d4fa1); no bench yet carries a
 full-scale step with the held-output rows.
 
 ![OUT and OUT1 over the acceptance codes at typical](figures/convert_tt.png)
@@ -180,27 +181,27 @@ full-scale step with the held-output rows.
 ## 6. Linearity
 
 The transistor figures convert the codes 0, 512, 511, 1023 and the model's
-worst code (575) back to back (CI 1c406e7, `convert`, extracted core and
+worst code (575) back to back (CI a9d4fa1, `convert`, extracted core and
 OTAs), without mismatch and with three fixed mismatch seeds. The model
 sweeps all 1024 codes with its block parameters from that corner's
 benches, each mismatch sample over 20 draws of the capacitor units (CI
-1c406e7, `model`).
+a9d4fa1, `model`).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
-| error at the listed codes, transistors (LSB) | 0.26 | 0.39 | 0.47 | 1.0 |
-| the same, three mismatch seeds (LSB) | 0.22-0.28 | 0.40-0.41 | 0.42-0.51 | 1.0 |
+| error at the listed codes, transistors (LSB) | 0.27 | 0.40 | 0.51 | 1.0 |
+| the same, three mismatch seeds (LSB) | 0.25-0.31 | 0.40-0.41 | 0.46-0.58 | 1.0 |
 | INL, model, three seeds (LSB) | 0.10-0.14 | 0.13-0.14 | 0.17-0.32 | 1.0 |
 | DNL, model, three seeds (LSB) | 0.17-0.24 | 0.18-0.21 | 0.22-0.42 | 0.5 |
-| model against transistors at code 575 (LSB) | 0.45 | 0.25 | 0.42 | 0.3 |
+| model against transistors at code 575 (LSB) | 0.47 | 0.21 | 0.41 | 0.3 |
 | SFDR, model, slow sine code ramp, nominal capacitors (dB) | 82.1 | 82.1 | 82.0 | 70 (stretch) |
 
 With C2 0.5 % below C1 the worst-code error moves by 0.0035 LSB at tt
 (`mismatch`, schematic capacitor ratio forced in the bench; limit 0.25).
 
-At code 575 the transistors read +0.28, +0.06 and +0.65 LSB in `agree`
-and the model -0.17, -0.19 and +0.23 at tt, ss_1v08_m20 and ff_1v32_105
-(CI 1c406e7): the agreement row misses at tt and ff. The core's own OUT1 carries the
+At code 575 the transistors read +0.31, +0.02 and +0.79 LSB in `agree`
+and the model -0.16, -0.19 and +0.37 at tt, ss_1v08_m20 and ff_1v32_105
+(CI a9d4fa1): the agreement row misses at tt and ff. The core's own OUT1 carries the
 difference: the transistors' bits 0 to 5 weigh about 0.4 LSB more than
 the model's at tt, a per-bit charge that no block bench of the model
 measures yet. The superposed one-bit transistor runs (`make
@@ -224,45 +225,52 @@ periodic noise analysis: the .noise of OTA1 in its transfer and O2
 states and of OTA2 in hold, integrated and sampled at each transfer,
 plus the kT/C of every sampling event carried through the charge
 equations, and OTA1's slow noise through the sampling comb of its
-freezes with the chopper's signs (`model/noise.py`). CI 1c406e7, `model`
+freezes with the chopper's signs (`model/noise.py`). CI a9d4fa1, `model`
 at 105 C, the OTA's .noise taken on its extracted view.
 
 | part (uVrms) | tt, 105 C | ss_1v08_m20, 105 C | ff_1v32_105, 105 C |
 |---|---|---|---|
-| total | 239.6 | 220.6 | 258.1 |
+| total | 238.6 | 218.8 | 257.3 |
 | core kT/C | 138.3 | 131.9 | 145.8 |
 | OTA1, 20 transfers and O2 | 161.6 | 138.4 | 178.5 |
-| hold stage | 93.0 | 92.0 | 100.4 |
+| hold stage | 90.5 | 87.5 | 98.5 |
 | flicker, chopped | 59.1 | 60.6 | 58.1 |
 | flicker without the chopper (not in the total) | 151.0 | 155.0 | 147.4 |
 
-The limit is 240 uVrms, met at tt (by 0.4 uVrms) and ss_1v08_m20 and
+The limit is 240 uVrms, met at tt (by 1.4 uVrms) and ss_1v08_m20 and
 missed at ff_1v32_105 (`signoff/pending`; the steps from 574 uVrms are in
 `doc/notes/ota-noise.md`).
 
 ## 8. Power
 
 Supply power over the conversions at 200 kS/s, VDD, Vr, Vcm and vcmh
-together, is 1.04 mW at tt, 1.2 V (CI 1c406e7, `convert`; limit 1.2 mW,
+together, is 1.04 mW at tt, 1.2 V (CI a9d4fa1, `convert`; limit 1.2 mW,
 project row 1.1 mW), 0.89 mW at ss_1v08_m20 and 1.21 mW at ff_1v32_105.
 
 ## 9. Stability
 
 Each OTA's least phase margin over its configurations, with the switches
 and capacitors of the core themselves as loads and OTA1 in both chopper
-states, is listed below (CI 1c406e7, `stability`, extracted OTA,
+states, is listed below (CI a9d4fa1, `stability`, extracted OTA,
 switches and capacitors).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
 | OTA1, every configuration (deg) | 72.6 | 77.6 | 63.9 | 60 |
-| OTA2, track and hold (deg) | 66.9 | 65.5 | 62.1 | 60 |
+| OTA2, track and hold (deg) | 71.5 | 75.8 | 65.2 | 60 |
+
+At the crossings of the ranges the hold OTA keeps 63.2 deg at ff,
+1.08 V, 105 C, 63.7 deg at ss, -20 C with bcs passives, 75.8 deg at ff,
+105 C with wcs passives and 78.5 deg at ss, 1.32 V, -20 C, and OTA1
+63.3, 65.3, 76.3 and 79.1 deg (CI a9d4fa1 for OTA2, `make crossings` on
+042f29f for OTA1). The X2 switches set the hold loop's margin there:
+at 1 um it fell to 53.7 deg with slow devices and bcs passives.
 
 ## 10. Sequencer
 
 The sequencer passes its self-checking bench against `model/sequence.py`
 and the reset test in Icarus, and the kit's stock OpenROAD flow places
-and routes it with the figures below (CI 1c406e7, `flow`; slack with a 5 %
+and routes it with the figures below (CI a9d4fa1, `flow`; slack with a 5 %
 derate, slow Liberty for setup and fast for hold).
 
 | figure | value | limit |
@@ -275,7 +283,7 @@ derate, slow Liberty for setup and fast for hold).
 
 The OTA, the core switches and the capacitor trio are drawn by one
 klayout.db script each (`layout/`) and pass the kit's DRC deck, LVS and
-extraction in their own configurations (CI 1c406e7). The hold stage and
+extraction in their own configurations (CI a9d4fa1). The hold stage and
 the drivers are not drawn.
 
 | block | area (um^2) |
@@ -297,5 +305,4 @@ regression), the held value after a full-scale step up, the run time
 of one whole-circuit transient and of CI, the swap glitch's 1 mV aim,
 the transistors' DNL and code bow at ss and ff, and at the crossings of
 the ranges the OTA's DC gain, the swap glitch and the hold stage's
-history. The hold OTA keeps at least 63.2 deg at every crossing
-(`signoff/crossings.toml`).
+history.

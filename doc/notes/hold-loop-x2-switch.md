@@ -33,3 +33,28 @@ LSB against -2.8 (3 um: -4.4), and the whole circuit -41.2 LSB at tt
 against -39.4 (scratch runs). The swap glitch and the history fell with
 the faster loop (hold stage alone at ff: 5.2 against 6.4 mV, 0.066
 against 0.120 LSB); the refresh glitch rose from 0.21 to 0.47 mV there.
+
+**What moved.** The rows that moved between the CI of 1c406e7 (1 um X2
+switches) and that of a9d4fa1 (4 um), at tt, ss_1v08_m20 and
+ff_1v32_105:
+
+| figure | 1 um (CI 1c406e7) | 4 um (CI a9d4fa1) |
+|---|---|---|
+| pm_hold_ota (deg) | 66.9, 65.5, 62.1 | 71.5, 75.8, 65.2 |
+| function (LSB) | 0.26, 0.39, 0.47 | 0.27, 0.40, 0.51 |
+| error_mismatch, worst of three seeds (LSB) | 0.28, 0.41, 0.51 | 0.31, 0.41, 0.58 |
+| raw offset (LSB) | -39.4, -17.5, -75.9 | -41.2, -18.8, -78.3 |
+| hold ripple (LSB) | 0.05, 0.18, 0.18 | 0.05, 0.03, 0.19 |
+| history (LSB) | 0.053, 0.044, 0.001 | 0.031, 0.048, 0.051 |
+| swap glitch (mV) | 0.80, 13.5, 6.2 | 0.65, 7.0, 5.0 |
+| refresh glitch (mV) | 0.11, 0.37, 0.31 | 0.25, 0.79, 0.48 |
+| first after idle (LSB; 40, 40, 3 ms) | 0.14, 0.30, 0.19 | 0.13, 0.29, 0.29 |
+| noise, model (uVrms) | 239.6, 220.6, 258.1 | 238.6, 218.8, 257.3 |
+| model agreement (LSB) | 0.45, 0.25, 0.42 | 0.47, 0.21, 0.41 |
+| full-scale step up, held 1023 off its refresh (uV) | +77, +78, -121 | +64, +80, -223 |
+
+The full-scale step's memory at ff grows with the X2 switch's width: X2
+dips below ground as the fresh capacitor enters, and the off X2 switch
+conducts. The `hold_step` deck of that run with X2 switches of 1, 2, 3
+and 4 um read -121, -163, -194 and -223 uV (scratch runs). It stays in
+`signoff/pending` (`full_step_history`).
