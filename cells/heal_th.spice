@@ -55,7 +55,9 @@ xdwi   vf  gwib vf vss   sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * makes a pole there: at 1 um, slow devices at 1.08 V and -20 C, with bcs
 * passives, left the loop 56 deg in hold and 54 in the swap's first half;
 * 4 um keeps 66 and 64. X2 sits at Cr's level at every swap, so the old
-* one's opening charge is the same each time. The Vcm switch freezes the
+* one's opening charge is the same each time. Wider, the off one conducts
+* more while X2 dips below ground after a full-scale step at ff
+* (doc/notes/hold-loop-x2-switch.md). The Vcm switch freezes the
 * sample, so it carries a half-size dummy switched in antiphase.
 xnav  ta gav vf  vss        sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdav  ta gavb ta vss        sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
