@@ -8,7 +8,7 @@ CORNER  ?= tt
 BUILD   := build
 RTL     := rtl/heal_seq.sv
 
-.PHONY: all rtl logic flow test convert worst-code worst-code-runs crossings signoff runtime clean deps
+.PHONY: all rtl logic flow test convert worst-code worst-code-runs crossings step-corners signoff runtime clean deps
 
 all: rtl layout extracted-ota
 
@@ -130,6 +130,18 @@ crossings: deps rtl layout extracted-ota
 	        > $(BUILD)/crossings/$$0_$$1.log 2>&1 || echo "failed: $$0 $$1"'
 	@grep -h " = \|: " $(BUILD)/crossings/*.log | grep -v "^Not a sign-off" > $(BUILD)/crossings.txt
 	@cat $(BUILD)/crossings.txt
+
+# The first result after a full-scale step (bench step) at every corner
+# and crossing, outside CI; CI runs it at ff_1v32_105 and ff_1v08_105.
+STEP_RUNS := $(foreach c,tt ss_1v08_m20 ff_1v32_105,$(CONFIG):$(c)) \
+             $(foreach c,$(CROSSING_CORNERS),$(CROSSINGS):$(c))
+step-corners: deps rtl layout extracted-ota
+	@mkdir -p $(BUILD)/step
+	@for r in $(STEP_RUNS); do echo "$$r" | tr ':' ' '; done | xargs -P 4 -L 1 sh -c \
+	    'signoff sim $$0 step --corner $$1 --samples 0 --out $(BUILD)/step/$$1 \
+	        > $(BUILD)/step/$$1.log 2>&1 || echo "failed: $$1"'
+	@for r in $(STEP_RUNS); do c=$${r#*:}; echo "== $$c"; \
+	    grep -h "after\|step_err_lsb\|error" $(BUILD)/step/$$c.log; done | tee $(BUILD)/step.txt
 
 # --- sign-off ------------------------------------------------------------------
 signoff: deps rtl layout extracted-ota

@@ -45,6 +45,10 @@ AGREE = (0, 1023, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
 # the worst code after 1023, each against its refresh; the last
 # conversion only closes the window of the one before it.
 HOLD_STEP = (0, 0, 1023, 1023, ACCEPTANCE_WORST, ACCEPTANCE_WORST, ACCEPTANCE_WORST)
+# The first result after a full-scale step up: 0, then 1023 and its
+# refresh for the line, then 992 after 0; the last 992 closes the window
+# of the first.
+STEP = (0, 1023, 1023, 0, 992, 992)
 # OUT's recovery from a comparator-like kick: mid-scale, held from 10.25 us
 # until the refresh's swap at 15.05 us.
 KICK = (512, 512)
@@ -143,6 +147,7 @@ def main():
     write("codes_superpose.inc", SUPERPOSE)
     write("codes_agree.inc", AGREE)
     write("codes_hold_step.inc", HOLD_STEP)
+    write("codes_step.inc", STEP)
     write("codes_kick.inc", KICK)
     write("codes_idle.inc", IDLE, IDLE_AFTER)
     for name, codes, source in (("hold_input.inc", HELD, "codes_held.inc"),

@@ -22,6 +22,7 @@ SETTLE_BAND = 0.5                           # LSB, for the conversion time
 FINAL_WINDOW = (100e-9, 10e-9)              # before the next swap
 GLITCH_AFTER = 50e-9                        # past valid, for the swap glitch
 EDGE = 1e-9                                 # valid and the swap share a clock edge
+STEP_MIN = 512                              # codes: a step of half scale or more
 
 REQUIRED = ("time", "out", "busy", "valid", "vdd_v", "vdd_i", "vr_v", "vr_i",
             "vcm_v", "vcm_i") + tuple(f"code{bit}" for bit in range(BITS))
@@ -211,13 +212,14 @@ def supply_power(table, t_from, t_to):
     return mean_over(time, -power, t_from, t_to)
 
 
-def figures(table, count=None, vcm=0.3, history=False, first=False):
+def figures(table, count=None, vcm=0.3, history=False, first=False, after_step=False):
     """Figures of the conversion bench, as a dict of name: number.
 
     Every conversion but the last is measured; the last one's swap closes
     the window of the one before it.  Errors are endpoint-corrected against
     the first fresh conversions of codes 0 and 1023.  first=True adds
-    first_err_lsb, the first conversion's held error (held_error).
+    first_err_lsb, the first conversion's held error (held_error);
+    after_step=True adds step_err_lsb (step_errors).
     """
     if count is None:
         count = len(edges(table["time"], table["valid"], rising=True)) - 1
@@ -251,6 +253,8 @@ def figures(table, count=None, vcm=0.3, history=False, first=False):
         values["history_lsb"] = history_lsb(runs, step)
     if first:
         values["first_err_lsb"] = abs(held_error(table, runs[0], zero, step))
+    if after_step:
+        values["step_err_lsb"] = max(abs(error) for error in step_errors(table, runs).values())
     return values, runs, errors
 
 
@@ -290,3 +294,33 @@ def history_lsb(runs, step):
     if not spreads:
         raise MeasureError("no code converted fresh twice, so no history")
     return max(spreads) / step
+
+
+def step_line(runs):
+    """(zero, step) of the line through the last conversion of code 0 and
+    the last refresh of 1023, so that neither end carries a step's memory
+    up."""
+    zeros = [run.final for run in runs if run.code == 0]
+    fulls = [run.final for run in runs if run.code == 2 ** BITS - 1 and not run.fresh]
+    if not zeros or not fulls:
+        raise MeasureError("a conversion of 0 and a refresh of 1023 are both needed")
+    step = (fulls[-1] - zeros[-1]) / (2 ** BITS - 1)
+    if step <= 0:
+        raise MeasureError("output does not rise from code 0 to 1023")
+    return zeros[-1], step
+
+
+def step_errors(table, runs):
+    """{conversion index: held error in LSB} of each conversion that follows
+    a code step of STEP_MIN or more, against step_line.
+
+    The held error is OUT's largest deviation from the line while valid is
+    high (held_error), with its sign.
+    """
+    zero, step = step_line(runs)
+    result = {index: held_error(table, run, zero, step)
+              for index, (before, run) in enumerate(zip(runs, runs[1:]), 1)
+              if abs(run.code - before.code) >= STEP_MIN}
+    if not result:
+        raise MeasureError(f"no step of {STEP_MIN} codes or more between two measured conversions")
+    return result

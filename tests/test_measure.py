@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from heal.measure import LSB, MeasureError, figures, held_error, read_table
+from heal.measure import (LSB, MeasureError, figures, held_error, read_table, step_errors,
+                          step_line)
 from tests.synthetic import SWAP, T0, TAU, conversion_table
 
 CODES = (0, 0, 512, 512, 1023, 1023, 512, 511, 511, 896, 896)
@@ -218,6 +219,64 @@ def test_history_needs_a_repeated_code():
 
 
 # ---------------------------------------------------------------------------
+# First result after a full-scale step
+# ---------------------------------------------------------------------------
+STEP_CODES = (0, 1023, 1023, 0, 992, 992)
+
+
+def step_table(first_full=0.0, first_992=0.0, zero_shift=0.0):
+    """STEP_CODES on a line with 10 LSB offset; errors in LSB on the first
+    1023 and the first 992, and a shift of the first 0 (after reset)."""
+    unit = 0.5 / 1024
+    levels = [0.3 + 10 * unit + unit * code for code in STEP_CODES]
+    levels[0] += zero_shift * unit
+    levels[1] += first_full * unit
+    levels[4] += first_992 * unit
+    return conversion_table(STEP_CODES, levels)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_step_error_of_992_after_0(sign):
+    values, runs, _ = figures(step_table(first_992=1.2 * sign), after_step=True)
+    assert [run.code for run in runs] == list(STEP_CODES[:-1])
+    assert values["step_err_lsb"] == pytest.approx(1.2, abs=0.02)
+    errors = step_errors(step_table(first_992=1.2 * sign), runs)
+    assert sorted(errors) == [1, 3, 4]                    # 1023 after 0, 0 after 1023, 992 after 0
+    assert errors[4] == pytest.approx(1.2 * sign, abs=0.02)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_error_takes_the_worst_step_in_either_order(order):
+    big, small = (0.9, -0.6) if order > 0 else (-0.6, 0.9)
+    values, _, _ = figures(step_table(first_full=big, first_992=small), after_step=True)
+    assert values["step_err_lsb"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_step_line_is_the_refreshed_1023_and_the_last_0():
+    # A first 1023 0.5 LSB low and a first 0 2 LSB high must not move the
+    # line: 992 sits on it.
+    table = step_table(first_full=-0.5, zero_shift=2.0)
+    zero, step = step_line(figures(table)[1])
+    assert zero == pytest.approx(0.3 + 10 * 0.5 / 1024, abs=1e-6)
+    assert step == pytest.approx(0.5 / 1024, rel=1e-3)
+    assert abs(step_errors(table, figures(table)[1])[4]) < 0.02
+
+
+def test_step_error_takes_the_worst_held_sample():
+    table = step_table(first_992=0.3)
+    table["out"][at(table, 4, 6.0e-6, 6.1e-6)] -= 1.1 * 0.5 / 1024     # 0.8 LSB below the line
+    values, _, _ = figures(table, after_step=True)
+    assert values["step_err_lsb"] == pytest.approx(0.8, abs=0.02)
+
+
+def test_step_error_needs_a_refreshed_1023_and_a_step():
+    with pytest.raises(MeasureError):
+        figures(synthetic({}, codes=(0, 512, 511, 1023, 896, 896)), after_step=True)
+    with pytest.raises(MeasureError):
+        figures(synthetic({}, codes=(0, 500, 1000, 1023, 1023, 1023)), after_step=True)
+
+
+# ---------------------------------------------------------------------------
 # Files
 # ---------------------------------------------------------------------------
 def test_missing_or_garbled_file_fails(tmp_path):
@@ -278,6 +337,20 @@ def test_convert_post_prints_the_first_error_only_when_asked(tmp_path, monkeypat
     assert convert_post.main(["convert_post", "idle.txt"]) == 0
     assert "first_err_lsb" not in capsys.readouterr().out
     assert convert_post.main(["convert_post", "missing.txt", "--first"]) == 1
+
+
+def test_convert_post_prints_the_step_error_only_when_asked(tmp_path, monkeypatch, capsys):
+    from heal import convert_post
+    _write_table(tmp_path / "step.txt", step_table(first_992=-1.05))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert_post.main(["convert_post", "step.txt", "--step"]) == 0
+    printed = capsys.readouterr().out
+    assert "step_err_lsb = 1.05" in printed
+    assert "conversion 5 (992 after 0)" in printed
+    assert convert_post.main(["convert_post", "step.txt"]) == 0
+    assert "step_err_lsb" not in capsys.readouterr().out
+    _write_table(tmp_path / "convert.txt", synthetic({}, codes=(0, 512, 511, 1023, 896, 896)))
+    assert convert_post.main(["convert_post", "convert.txt", "--step"]) == 1      # no refreshed 1023
 
 
 def test_convert_post_fails_on_a_missing_table_or_a_wrong_word(tmp_path, monkeypatch):
