@@ -20,14 +20,14 @@ vgcs   gcs   0  {vdd}
 vgcsb  gcsb  0  0
 vgcx   gcx   0  0
 vgcxb  gcxb  0  {vdd}
-xota1  inp1  inn1 out1 ib1 gcs gcsb gcx gcxb vdd 0 heal_ota
+xota1  inp1  inn1 inp1 inn1 out1 ib1 gcs gcsb gcx gcxb vdd 0 heal_ota
 cl1    out1  0  0.5p
 rp2    cms   inp2 100
 vd2    ins2  cms  0
 rn2    ins2  inn2 100
 ib2    ib2   0  10u
 cib2   ib2   0  1p
-xota2  inp2  inn2 out2 ib2 vdd 0 0 vdd vdd 0 heal_ota
+xota2  inp2  inn2 inn2 inp2 out2 ib2 vdd 0 0 vdd vdd 0 heal_ota
 cl2    out2  0  0.5p
 .save v(out1) v(inp1) v(inn1) v(out2) v(inp2) v(inn2)
 

@@ -24,7 +24,7 @@ ib2    ib2   0     10u
 cib2   ib2   0     1p
 
 * --- core and hold stage, as in heal_dac ------------------------------------
-xota1  vcm   x     out1  ib1  vdd vss vss vdd  vdd vss  heal_ota
+xota1  vcm   x     vcm  x     out1  ib1  vdd vss vss vdd  vdd vss  heal_ota
 xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
 xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      e_rst e_t1v e_t2v e_t1x e_t2x e_tj e_b1r e_b2r e_b1v e_b2v e_b1o e_b2o

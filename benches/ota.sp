@@ -56,7 +56,7 @@ vd     innds vcmds  0
 rnd    innds innd   100
 ibd    ibd   0      10u
 cibd   ibd   0      1p
-xdc    vcmd  innd   outd ibd  cs csb cx cxb  vdd vss  heal_ota
+xdc    vcmd  innd   vcmd  innd   outd ibd  cs csb cx cxb  vdd vss  heal_ota
 cld    outd  0      0.5p
 
 * --- xac: O2 loop, probe at inn ---------------------------------------------------
@@ -64,7 +64,7 @@ vcma   vcmas 0      {vcm}
 rcma   vcmas vcma   100
 iba    iba   0      10u
 ciba   iba   0      1p
-xac    vcma  pa     oa   iba  cs csb cx cxb  vdda vss  heal_ota
+xac    vcma  pa     vcma  pa     oa   iba  cs csb cx cxb  vdda vss  heal_ota
 vprba  pa    xa     dc 0 ac 0
 iprba  0     pa     dc 0 ac 0
 rdca   xa    oa     100Meg                                       ; DC point only
@@ -88,7 +88,7 @@ vsto   stos  0      pulse({vcm+0.25} {vcm} 20n 1n 1n 300n 2)
 rsto   stos  sto    100
 ibo    ibo   0      10u
 cibo   ibo   0      1p
-xo2    vcmo  xo     oo   ibo  cs csb cx cxb  vdd vss  heal_ota
+xo2    vcmo  xo     vcmo  xo     oo   ibo  cs csb cx cxb  vdd vss  heal_ota
 xrsto  xo    oo     rstg vss            ota_sn w=3.2u ng=2       ; rst, 1 kohm
 xc1o   xo    c1bo   cap_cmim w=44.72u l=44.72u
 xb1oo  c1bo  oo     vdd  vss  vdd vss   ota_tg w=150u ng=30
@@ -107,7 +107,7 @@ vstt   stts  0      pulse({vcm+0.25} {vcm} 20n 1n 1n 300n 2)
 rstt   stts  stt    100
 ibt    ibt   0      10u
 cibt   ibt   0      1p
-xtr    vcmt  xt     ot   ibt  cs csb cx cxb  vdd vss  heal_ota
+xtr    vcmt  xt     vcmt  xt     ot   ibt  cs csb cx cxb  vdd vss  heal_ota
 xrstt  xt    ot     rstg vss            ota_sn w=3.2u ng=2       ; rst, 1 kohm
 xc3t   xt    c3bt   cap_cmim w=63.25u l=63.25u                   ; C3 6 pF
 xb3ot  c3bt  ot     vdd  vss  vdd vss   ota_tg w=240u ng=48      ; b3o, 500 ohm

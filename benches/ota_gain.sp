@@ -14,7 +14,7 @@ vd     ins   cms   0
 rn     ins   inn   100
 ibias  ib    0     10u
 cib    ib    0     1p
-xota   inp   inn   out  ib  vdd vss vss vdd  vdd  vss  heal_ota   ; chopper straight
+xota   inp   inn   inp   inn   out  ib  vdd vss vss vdd  vdd  vss  heal_ota   ; chopper straight, crossed pair as in OTA1
 cl     out   0     0.5p
 
 .save v(out) v(inp) v(inn)

@@ -63,7 +63,7 @@ vcs    cs    0    {(1-chx)*vdd}
 vcsb   csb   0    {chx*vdd}
 vcx    cx    0    {chx*vdd}
 vcxb   cxb   0    {(1-chx)*vdd}
-xota1  vcm   p    out1 ib1 cs csb cx cxb vdd vss  heal_ota
+xota1  vcm   p    vcm   p    out1 ib1 cs csb cx cxb vdd vss  heal_ota
 xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
 xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj
@@ -183,7 +183,7 @@ vcmhs  vcmhs 0    {vcm}
 rcmh   vcmhs vcmh 100
 ib     ib    0    10u
 cib    ib    0    1p
-xota   xr    p    oh  ib vdd vss vss vdd  vdd vss  heal_ota    ; chopper straight, as in heal_th
+xota   xr    p    p     xr   oh  ib vdd vss vss vdd  vdd vss  heal_ota    ; chopper straight, as in heal_th
 xcr    xr    vss  cap_cmim w=44.72u l=44.72u
 rxr    vcmh  xr   1k                                           ; Cr, AC-grounded
 rdc    x     lv   100Meg

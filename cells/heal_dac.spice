@@ -11,7 +11,7 @@
 
 * --- DAC core -----------------------------------------------------------------
 * OTA1's chopper follows cs and cx of the sequencer.
-xota1  vcm x out1 ib1 g_cs gb_cs g_cx gb_cx vdd vss  heal_ota
+xota1  vcm x vcm x out1 ib1 g_cs gb_cs g_cx gb_cx vdd vss  heal_ota
 xcaps  c1t c1b c2t c2b x c3b vss  heal_caps
 xsw    c1t c1b c2t c2b c3b x out1 vr vcm
 +      g_rst g_t1v gb_t1v g_t2v gb_t2v g_t1x g_t2x g_tj

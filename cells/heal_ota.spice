@@ -8,8 +8,8 @@
 * that the two never conduct together. The crossed state swaps the pair's
 * gates and exchanges the diode and output sides of everything below the
 * pair (mirror, cascodes, sinks), so that every first-stage offset changes
-* sign while the signal keeps its polarity. OTA2 and, for now, OTA1 are
-* tied straight (cs = cxb = vdd, csb = cx = vss).
+* sign while the signal keeps its polarity. OTA2 is tied straight
+* (cs = cxb = vdd, csb = cx = vss).
 * Bias: the bench pulls 10 uA out of ib (about 435 uA from vdd at tt, 1.2 V).
 * The first stage runs 100 uA in its tail with a 5.2 pF Miller capacitor:
 * the loop keeps the bandwidth a 90 ns transfer needs, at a third of the
@@ -18,7 +18,7 @@
 * the width range of the kit's MOS models, so that the extracted view has
 * few devices. as, ad, ps and pd are the kit's values for that ng.
 
-.subckt heal_ota inp inn out ib cs csb cx cxb vdd vss
+.subckt heal_ota inp inn inpx innx out ib cs csb cx cxb vdd vss
 
 * --- bias ---------------------------------------------------------------------
 * Each bias diode drives its gate line through 100 kohm, with 2 pF on the
@@ -54,10 +54,16 @@ xcg   pg  vdd          cap_cmim     w=36.5u  l=36.5u                            
 * a device at ff). Their channel charge lands on X at every change of
 * state, the same in every conversion. The inp/inn side is the drain, the
 * smaller junction: X and OTA2's X2 and Cr are held nodes.
-xsi1  inp cs  g1  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; straight
-xsi2  inn cs  g2  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; straight
-xxi1  inn cx  g1  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; crossed
-xxi2  inp cx  g2  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; crossed
+* The crossed pair takes its inputs on inpx and innx. A chopped OTA ties
+* them to inp and inn. An OTA tied straight ties inpx to inn and innx to
+* inp, so that each off device lies across its own input's on switch:
+* across the inputs, the two 10 um devices conducted from Cr into X2 while
+* X2 sat below its level in OTA2's slew after a step up, and took the held
+* 1023 after 0 169 uV lower at ff_1v32_105 (hold stage alone).
+xsi1  inp  cs  g1  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; straight
+xsi2  inn  cs  g2  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; straight
+xxi1  innx cx  g1  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; crossed
+xxi2  inpx cx  g2  vss  sg13_lv_nmos w=10u  l=0.13u ng=2 as=3.4p   ad=1.9p   ps=21.36u  pd=10.76u   ; crossed
 
 * --- input pair ---------------------------------------------------------------
 * Each half sits in its own n-well tied to ts: no body effect, and the tail

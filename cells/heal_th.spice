@@ -27,7 +27,11 @@
 * through the swap phase and floating while OUT is held,
 * with the same switch, dummy and always-on X2-side device as a hold
 * capacitor's top: both inputs droop alike and OUT stays.
-xota   xr x2 oh ib vdd vss vss vdd vdd vss  heal_ota        ; chopper straight
+* The crossed input pair lies across its own on switches (inpx on X2,
+* innx on Cr): across the inputs, it conducted from Cr into X2 while X2
+* sat below its level after a full-scale step up
+* (doc/notes/step-memory-crossed-switches.md).
+xota   xr x2 x2 xr oh ib vdd vss vss vdd vdd vss  heal_ota  ; chopper straight
 xcr    xr vss  cap_cmim w=44.72u l=44.72u
 xnrv   xr grv vcmh vss      sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdrv   xr grvb xr vss       sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -257,9 +257,12 @@ for sgn, (n, q, d) in ((-1, ("nl", "ql", "dl")), (1, ("nr", "qr", "dr"))):
 # --- W2: input switch pairs and the cascode-gate switch pair ----------------------
 YW2 = CH["gW"]["cx"][0] + 0.83 + 0.385
 w2 = Row("nmos", YW2, True, "cw2", "gW", "vss", 0.0)
-channel("cw2", YW2 + 5.55, TP, ("g1", "pb", "g2"), "inn", "inp", ("ql", "qr"))
-w2.twin(10, 0.13, 2, -6.12, ("g1", "inp"), "cs")            # xsi1 | xxi2
-w2.twin(10, 0.13, 2, -4.2, ("g1", "inn"), "cx")             # xxi1 | xsi2
+channel("cw2", YW2 + 5.55, TP, ("g1", "pb", "g2"), ("innx", "inn"), ("inp", "inpx"), ("ql", "qr"))
+# the crossed pair's inputs are pins of their own (inpx, innx)
+w2.dev(10, 0.13, 2, -6.12, ("g1", "inp"), "cs")             # xsi1
+w2.dev(10, 0.13, 2, 6.12 - wid(0.13, 2), ("g2", "inpx"), "cx")  # xxi2
+w2.dev(10, 0.13, 2, -4.2, ("g1", "innx"), "cx")             # xxi1
+w2.dev(10, 0.13, 2, 4.2 - wid(0.13, 2), ("g2", "inn"), "cs")    # xsi2
 w2.twin(2, 0.5, 1, -1.48, ("ql", "pb"), "cs")               # xsqn | xxqn
 YT = CH["cw2"]["ql"][0] + 0.5           # ptap row on top of the NMOS region
 tap("p", XW, YT, XE, YT + 0.78)
@@ -436,7 +439,8 @@ for layer, wires in (("m2", M2), ("m3", WIRES["m3"]), ("m4", WIRES["m4"])):
             if n1 != n2 and b1.enlarged(db.DVector(0.105, 0.105)).overlaps(b2.enlarged(db.DVector(0.105, 0.105))):
                 sys.exit(f"heal_ota.py: {layer} {n1} at {b1} meets {n2} at {b2}")
 
-for net, ch, lev in [("inp", "cw2", None), ("inn", "cw2", None), ("cs", "gW", None), ("cx", "gW", None),
+for net, ch, lev in [("inp", "cw2", None), ("inn", "cw2", None), ("inpx", "cw2", None), ("innx", "cw2", None),
+                     ("cs", "gW", None), ("cx", "gW", None),
                      ("csb", "g12", None), ("cxb", "g12", None), ("out", "c1", None), ("ib", "c1", None)]:
     top.shapes(LY["m2_text"]).insert(db.DText(net, min(CH[ch][net][1]), CH[ch][net][0]))
 

@@ -190,6 +190,19 @@ passives (``signoff/crossings.toml``, ``doc/notes/hold-loop-x2-switch.md``).
 X2 sits at Cr's level at every swap, so the switches' channel charge
 moves OUT by the same amount at every swap, part of the raw offset.
 
+After a step up, X2 drops by most of the step as the fresh capacitor
+enters and comes back only as fast as OTA2 slews: after a full-scale
+step at ff_1v32_105 it sits below 0.2 V for some 45 ns. The off NMOS
+devices on X2 and on the fresh top then conduct from nodes near Vcm
+into the held charge, most at 105 C with fast devices. OTA2 is tied
+straight, and its crossed input pair takes its inputs on pins of its
+own, tied across its own on switches (`inpx` to X2, `innx` to Cr), so
+that no off device lies between X2 and Cr. Across the inputs, that pair
+carried some three quarters of the charge, and the first 992 after 0
+read 1.09 LSB off the line through 0 and the refreshed 1023 at
+ff_1v32_105 (``doc/notes/step-memory-crossed-switches.md``). The X2 and
+Vcm switches carry the rest.
+
 X2 has no DC path. While the sequencer is idle or in reset, one hold
 capacitor sits in OTA2's loop and the other tracks IN with its top on
 Vcm, and Cr samples vcmh. The gate and junction currents into X2 charge
