@@ -274,8 +274,8 @@ words as in section 1.
 The drawn core, the model and the noise estimate were reviewed at commit
 c18f902: the noise estimate re-derived, ``.noise`` variants run at
 ff_1v32_105, 105 C, and the circuit converted on codes it was never tuned
-on. Findings W1 to W8; W9 was found later in the whole circuit and W10
-at the crossings of the ranges. State words as in section 1.
+on. Findings W1 to W8; W9 was found later in the whole circuit, W10
+at the crossings of the ranges and W11 after a full-scale step. State words as in section 1.
 
 .. list-table::
    :header-rows: 1
@@ -428,3 +428,8 @@ at the crossings of the ranges. State words as in section 1.
      - X2 switches 1 to 4 um: their resistance was a pole in OTA2's loop.
      - ``crossings`` row ``pm_hold_ota_crossings`` met, 63.2 deg least
        (CI a9d4fa1).
+   * - W11
+     - First 992 after 0 held 1.09 LSB off at ff.
+     - high
+     - OTA2's crossed input pair tied across its own on switches.
+     - ``step`` rows met, 0.82 and 0.83 LSB at ff (CI 3941b6b).

@@ -45,18 +45,19 @@ drawn blocks (OTA, switches, capacitors) extracted, capacitance only,
 and the drivers and hold stage's own parts as schematics. Model figures
 come from the `model` bench, whose block parameters are simulated at the
 same corner. Unless a row says otherwise they come from one whole
-`.ci/run` on a fresh clone of commit a9d4fa1 with an empty HOME (8
-cores): it exited 0 in 45.5 minutes (252 CPU-minutes of user time),
-SIGNOFF PASS on `signoff/crossings.toml`, SIGNOFF OPEN on
-`signoff/heal.toml` (three rows fail, each listed in `signoff/pending`),
-its faults check 3 of 3, and SIGNOFF PASS on heal_caps, heal_ota and
-heal_sw. The runs before 042f29f had 1 um X2 switches in the hold stage
+`.ci/run` on a fresh clone of commit 3941b6b with an empty HOME (8
+cores): it exited 0, with SIGNOFF PASS on `signoff/crossings.toml`,
+SIGNOFF OPEN on `signoff/heal.toml` (three rows fail, each listed in
+`signoff/pending`), its faults check 3 of 3, and SIGNOFF PASS on
+heal_caps, heal_ota and heal_sw. It took 85.5 minutes (413 CPU-minutes),
+with other simulations on the same cores for some 40 minutes of it, so
+its run time is not a reading of CI's (section 2.5). The runs before 042f29f had 1 um X2 switches in the hold stage
 (section 2.4); `doc/notes/hold-loop-x2-switch.md` sets the figures that
 moved against those of the last of them, the CI of 1c406e7.
 
 | row | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit | status |
 |---|---|---|---|---|---|---|
-| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.27 | 0.40 | 0.51 | <= 1.0 | met |
+| function_tt, function_corners | `convert.err_max_lsb` (LSB) | 0.27 | 0.39 | 0.50 | <= 1.0 | met |
 | error_mismatch | `convert.err_max_lsb`, 3 fixed seeds (LSB) | 0.25-0.31 | 0.40-0.41 | 0.46-0.58 | <= 1.0 | met |
 | conversion_time | `convert.t_conv_us` (us), through a refresh | 4.81 | 4.85 | 4.81 | <= 5.0 | met |
 | power | `convert.power_mw` (mW), 200 kS/s | 1.04 | 0.89 | 1.21 | <= 1.2 at tt | met |
@@ -66,37 +67,40 @@ moved against those of the last of them, the CI of 1c406e7.
 | raw_gain_error | `convert.raw_gain_lsb` (LSB) | -0.74 | -2.33 | -1.79 | reported | |
 | cap_mismatch_insensitivity | `mismatch.delta_worst_lsb` (LSB) | 0.0036 | - | - | <= 0.25 | met |
 | pm_dac_ota | `stability.pm_dac_deg` (deg), both chopper states | 72.6 | 77.6 | 63.9 | >= 60 | met |
-| pm_hold_ota | `stability.pm_hold_deg` (deg) | 71.5 | 75.8 | 65.2 | >= 60 | met |
+| pm_hold_ota | `stability.pm_hold_deg` (deg) | 71.6 | 75.9 | 65.2 | >= 60 | met |
 | inl | `model.inl_lsb`, 3 seeds x 20 capacitor draws (LSB) | 0.10-0.14 | 0.13-0.14 | 0.17-0.32 | <= 1.0 | met, model |
 | dnl | `model.dnl_lsb`, the same (LSB) | 0.17-0.24 | 0.18-0.21 | 0.22-0.42 | <= 0.5 | met, model |
 | noise | `model.noise_uvrms` at 105 C (uVrms), an estimate | 238.6 | 218.8 | 257.3 | <= 240 | missed at ff (pending) |
 | sfdr | `model.sfdr_db` (dB), nominal capacitors | 82.1 | 82.1 | 82.0 | >= 70, stretch | met, model |
-| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.47 | 0.21 | 0.41 | <= 0.3 | missed at tt and ff: a regression (pending) |
+| model_agreement | `agree.delta_lsb` at code 575 (LSB) | 0.46 | 0.21 | 0.40 | <= 0.3 | missed at tt and ff: a regression (pending) |
 | logic_bench, logic_reset | `logic.failures`, `logic.unknown_outputs` | 0, 0 | - | - | 0 | met, Icarus |
 | flow_violations, setup_slack, hold_slack | `flow.violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, 27.4, 0.09 | - | - | 0, >= 0, >= 0 | met, OpenROAD, 5 % derate |
 | hold_ripple (project) | `convert.hold_ripple_lsb` (LSB) | 0.05 | 0.03 | 0.19 | <= 0.5 | met; 0.05-0.07, 0.04-0.05, 0.26-0.33 with mismatch |
-| history (project) | `held.history_lsb` (LSB) | 0.031 | 0.048 | 0.051 | <= 0.1 | met |
-| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 0.65 | 7.0 | 5.0 | <= 20 | met |
+| history (project) | `held.history_lsb` (LSB) | 0.032 | 0.049 | 0.046 | <= 0.1 | met |
+| swap_glitch (project) | `convert.swap_glitch_mv` (mV), any swap | 0.64 | 6.9 | 5.0 | <= 20 | met |
 | refresh_glitch (project) | `held.refresh_glitch_mv` (mV) | 0.25 | 0.79 | 0.48 | <= 2 | met; below the 1 mV aim |
 | kickback_recovery (project) | `kickback.kick_recovery_ns` (ns), OUT back within 0.5 LSB | 21.7 | 25.7 | 18.9 | <= 100 | met |
 | kickback_charge (project) | `kickback.kick_fc` (fC), the smaller kick | 11.5 | 12.7 | 10.5 | >= 10 | met |
 | share_residue (project) | `inject.tv_left_fc` (fC) | 0.00002 | 0.004 | 0.006 | <= 0.02 | met |
 | top_event_difference (project) | `inject.top_event_diff_fc` (fC) | 0.003 | 0.001 | 0.010 | <= 0.03 | met |
 | first_after_idle (project) | `idle.first_err_lsb` after a 40 ms idle (LSB) | 0.13 | 0.29 | - | <= 1.0 | met |
-| first_after_short_idle (project) | the same after 3 ms | - | - | 0.29 | <= 1.0 | met |
+| first_after_short_idle (project) | the same after 3 ms | - | - | 0.12 | <= 1.0 | met |
+| first_after_step (project) | `step.step_err_lsb`, 992 after 0 (LSB) | - | - | 0.82 | <= 1.0 | met |
 | holder_leak (project) | `leak.holder_leak_fc` (fC) | 0.0036 | 0.0002 | 0.281 | <= 0.3 | met, with the 1 um join |
 | bbm_gap (project) | `switch.bbm_gap_ns` (ns) | 1.86 | 2.13 | 2.10 | 1 to 5 | met |
 
-CI also runs `signoff/crossings.toml`, whose one row,
-`pm_hold_ota_crossings`, keeps the hold OTA at 63.2 deg or more at the
-four crossings of the ranges (least at ff, 1.08 V, 105 C; section 2.4).
+CI also runs `signoff/crossings.toml`. Its row `pm_hold_ota_crossings`
+keeps the hold OTA at 63.25 deg or more at the four crossings of the
+ranges (least at ff, 1.08 V, 105 C), and its row
+`first_after_step_crossing` holds the first 992 after 0 within 0.83 LSB
+of the line at ff, 1.08 V, 105 C (section 2.4).
 
 The noise row is met at tt (by 1.4 uVrms) and ss_1v08_m20 and missed
 at ff_1v32_105 by 17 uVrms; its steps from 574 uVrms and what is left to
 try are in `doc/notes/ota-noise.md`. The agreement row, met at every
 corner with the earlier OTA (0.28, 0.18, 0.29 in the CI of 8d3e3f3),
-misses at tt and ff: at code 575 the transistors read +0.31 and +0.79
-LSB while the model gives -0.16 and +0.37 (`agree`;
+misses at tt and ff: at code 575 the transistors read +0.31 and +0.58
+LSB while the model gives -0.16 and +0.18 (`agree`;
 `signoff/pending`, review finding W3, `doc/notes/per-bit-charge.md`).
 With the extracted OTA the hold stage's step memory grew (the hold stage
 alone read 512 86 uV lower after 1023 than after 0, against 31 uV with
@@ -135,13 +139,13 @@ OUT holds each result from valid's rise to the next swap. The `held`
 bench converts 0, 512, 1023, 512, 512, 512 on the whole circuit without
 mismatch samples: 512 after a half-scale step up and after one down,
 then refreshed. Its history and refresh-glitch rows are in the table
-above; its other figures (CI of a9d4fa1, extracted OTA) are listed below.
+above; its other figures (CI of 3941b6b, extracted OTA) are listed below.
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 |
 |---|---|---|---|
-| error at its codes (LSB) | 0.08 | 0.39 | 0.23 |
+| error at its codes (LSB) | 0.08 | 0.39 | 0.22 |
 | hold ripple (LSB) | 0.05 | 0.03 | 0.19 |
-| any-swap glitch (mV) | 0.65 | 3.1 | 5.0 |
+| any-swap glitch (mV) | 0.64 | 2.9 | 5.0 |
 
 The `idle` bench converts 512 after reset and a long idle, then 0 and
 1023, on the whole circuit. Through the idle the phase clock stops and
@@ -151,10 +155,10 @@ the sequencer is idle or in reset, so OTA2's output runs to ground, and
 the first start exchanges the hold capacitors at its reference phase to
 take X2 back to its level. The first 512's largest error while valid
 is high, against the line of the 0 and 1023 after it, is 0.13 and 0.29
-LSB after 40 ms at tt and ss_1v08_m20 and 0.29 LSB after 3 ms at
-ff_1v32_105 (CI of a9d4fa1, rows `first_after_idle` and
+LSB after 40 ms at tt and ss_1v08_m20 and 0.12 LSB after 3 ms at
+ff_1v32_105 (CI of 3941b6b, rows `first_after_idle` and
 `first_after_short_idle`). Most of it is OUT's settling as valid rises:
-the held value before the next swap is 0.08, 0.26 and 0.13 LSB off the
+the held value before the next swap is 0.07, 0.26 and 0.04 LSB off the
 line at tt, ss_1v08_m20 and ff_1v32_105. With
 the sequencer of 654e676 the same bench read 105.3 and 62.9 LSB at tt
 and ss_1v08_m20 after 40 ms and 102.8 LSB at ff after 3 ms.
@@ -179,15 +183,32 @@ LSB of a half-scale step up at ss_1v08_m20 with the chopper OTA
 signoff/heal.toml hold`, schematic OTA, fa08e82's sequencer) holds with a
 history of 0.065, 0.082 and 0.013 LSB at tt, ss_1v08_m20 and
 ff_1v32_105; with the extracted OTA it reads 0.177 LSB at tt (scratch
-run; `doc/notes/hold-memory-extracted-ota.md`). A full-scale step up
-leaves the held 1023 +64, +80 and -223 uV off its refresh at tt,
-ss_1v08_m20 and ff_1v32_105 (`hold_step` in `agree`, CI of a9d4fa1):
-at ff X2 and the fresh top dip below ground and the off top switches
-conduct, the off X2 switch in proportion to its width (-121, -163, -194
-and -223 uV at ff with X2 switches of 1, 2, 3 and 4 um, scratch runs of
-that deck). It is
-listed in `signoff/pending` (`full_step_history`); the held-output
-bench has no full-scale step yet.
+run; `doc/notes/hold-memory-extracted-ota.md`).
+
+The `step` bench converts 0, 1023, 1023, 0, 992, 992 on the whole
+circuit: 992 after a full-scale step up, against the line through the
+0 before it and the refreshed 1023. The first 992's largest error while
+valid is high is 0.82 LSB at ff_1v32_105 (CI of 3941b6b, row
+`first_after_step`) and 0.83 LSB at ff, 1.08 V, 105 C (the same run,
+row `first_after_step_crossing` of `signoff/crossings.toml`). The same
+bench on the same circuit, run outside CI (`signoff sim`, one run a
+corner, as `make step-corners` runs it), read 0.29 at tt, 0.27 at
+ss_1v08_m20, 0.28 at ss, -20 C with bcs passives, 0.47 at ff, 105 C
+with wcs passives and 0.25 at ss, 1.32 V, -20 C. At ff_1v32_105 the
+first 992 holds 0.81 LSB below the line before the next swap. The hold
+stage's memory of the step is some 0.06 LSB of it (-31 uV, the hold
+stage alone with IN stepped to the ideal levels, scratch run); the rest
+comes with the core's result. On 3b7b8bb the
+bench read 1.09 LSB at ff_1v32_105 and 1.08 at ff, 1.08 V: as the
+fresh capacitor enters, X2 drops by most of the step and returns only
+as fast as OTA2 slews, and OTA2's crossed input switches, lying across
+its inputs, conducted from Cr into X2. They are now tied across their
+own on switches (`doc/notes/step-memory-crossed-switches.md`). The hold
+stage alone now holds 1023 after 0 +65, +79 and -54 uV off its refresh
+at tt, ss_1v08_m20 and ff_1v32_105 (`hold_step` in `agree`, CI of
+3941b6b; -223 uV at ff on a9d4fa1). At ff the off X2 and Vcm switches
+carry the rest; at tt and ss the memory is of the other sign and did
+not move. It is listed in `signoff/pending` (`full_step_history`).
 
 ## 2.2 Worst code and the model
 
@@ -278,23 +299,31 @@ garbled netlist.
 ## 2.4 Crossings
 
 The short benches ran at the crossings that the ranges allow (`make
-crossings`, `signoff/crossings.toml`, outside CI, on 042f29f; heal_ota,
-heal_sw and heal_caps extracted, the hold stage alone in `hold`). CI
-runs that configuration's one row, the hold OTA's margin at every
-crossing (`pm_hold_ota_crossings`, at least 60 deg). Nothing stopped
-working. The history, the swap glitch and the OTA's DC gain miss at
-some crossings and are listed in `signoff/pending`.
+crossings`, `signoff/crossings.toml`, outside CI, on 3941b6b's circuit;
+heal_ota, heal_sw and heal_caps extracted, the hold stage alone in
+`hold`). The whole-circuit `step` bench ran there too (CI of 3941b6b at
+ff, 1.08 V, 105 C, `signoff sim` runs outside CI at the others). CI runs
+that configuration's two rows: the hold OTA's margin at every crossing
+(`pm_hold_ota_crossings`, at least 60 deg) and the first result after a
+full-scale step at ff, 1.08 V, 105 C (`first_after_step_crossing`, at
+most 1 LSB). Nothing stopped working. The history, the swap glitch and
+the OTA's DC gain miss at some crossings and are listed in
+`signoff/pending`.
 
 | bench, figure | ff, 1.08 V, 105 C | ss, -20 C, bcs passives | ff, 105 C, wcs passives | ss, 1.32 V, -20 C |
 |---|---|---|---|---|
-| stability, pm_dac / pm_hold (deg) | 63.3 / 63.2 | 65.3 / 63.7 | 76.3 / 75.8 | 79.1 / 78.5 |
+| stability, pm_dac / pm_hold (deg) | 63.4 / 63.3 | 65.3 / 63.8 | 76.4 / 75.8 | 79.1 / 78.6 |
 | ota, least DC gain (dB), budget 70 | 69.57 | 80.3 | 70.4 | 80.9 |
 | switch, bbm gap (ns), 1 to 5 | 2.48 | 2.00 | 2.23 | 1.62 |
 | inject, share residue / top event (fC) | 0.002 / 0.006 | 0.004 / 0.001 | 0.006 / 0.011 | 0.001 / 0.002 |
 | leak, holder (fC) | 0.26 | 0.0002 | 0.28 | 0.0008 |
-| hold, ripple / history (LSB) | 0.07 / 0.116 | 0.26 / 0.198 | 0.16 / 0.021 | 0.05 / 0.139 |
-| hold, refresh / any swap glitch (mV) | 0.37 / 6.8 | 1.19 / 24.0 | 0.38 / 0.74 | 0.18 / 0.18 |
+| hold, ripple / history (LSB) | 0.06 / 0.120 | 0.24 / 0.196 | 0.16 / 0.025 | 0.05 / 0.149 |
+| hold, refresh / any swap glitch (mV) | 0.37 / 6.8 | 1.20 / 23.9 | 0.38 / 0.73 | 0.19 / 0.19 |
+| step, first 992 after 0, whole circuit (LSB) | 0.83 | 0.28 | 0.47 | 0.25 |
 
+On 042f29f, before OTA2's crossed input switches were tied across their
+own switches, the hold stage alone read a history of 0.116, 0.198,
+0.021 and 0.139 LSB at these crossings.
 With 1 um X2 switches (135ed12's hold stage, the same benches, outside CI) the hold
 OTA kept 53.7 deg at ss, -20 C with bcs passives and 58.5 deg at ff,
 1.08 V; the hold stage alone read a history of 0.138, 0.274, 0.078 and
@@ -362,7 +391,7 @@ not run again on the later circuits.
 ## 2.7 Design review
 
 The findings of the plan's reviews, of the first circuit's review (V1 to
-V10) and of the drawn core's review (W1 to W8, with W9 and W10 found
+V10) and of the drawn core's review (W1 to W8, with W9 to W11 found
 later), their fixes and the runs
 that show them are in
 [doc/design_review.rst](doc/design_review.rst). Design failures met on the
@@ -390,6 +419,9 @@ check):
 
 `make signoff` runs the whole sign-off, `make worst-code` the model at
 the three corners and the fifth code from it, `make worst-code-runs` the
-superposed transistor runs, `make flow` the sequencer's OpenROAD flow; `.ci/run` installs what it needs, builds the
-layouts, runs `make test` and `signoff run` on every configuration in
-`signoff/`.
+superposed transistor runs, `make crossings` the short benches at the
+crossings of the ranges, `make step-corners` the whole-circuit `step`
+bench at every corner and crossing, `make flow` the sequencer's OpenROAD
+flow; `.ci/run` installs what it needs, builds the layouts, runs `make
+test` and `signoff run` on every configuration in `signoff/`, side by
+side.

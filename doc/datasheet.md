@@ -10,11 +10,11 @@ the converter needs no trim. It uses sg13_lv devices only.
 
 Every figure below names the run that made it and its state: model
 (`model/`, block parameters from that corner's benches), schematic, or
-extracted (capacitance only). Runs named "CI a9d4fa1" come from one whole
-`.ci/run` on a fresh clone of commit a9d4fa1 with an empty HOME; runs
+extracted (capacitance only). Runs named "CI 3941b6b" come from one whole
+`.ci/run` on a fresh clone of commit 3941b6b with an empty HOME; runs
 named "CI 75d4047" from an earlier one, before the sequencer exchanged
 the hold capacitors at the first start and before the hold stage's X2
-switches grew from 1 to 4 um. In the whole-circuit runs of CI a9d4fa1
+switches grew from 1 to 4 um. In the whole-circuit runs of CI 3941b6b
 the capacitor trio, the core switches and both OTAs are extracted from
 their drawn layouts,
 and the drivers and the hold stage's own switches and capacitors are
@@ -97,13 +97,13 @@ back to its level within 150 ns, and the first result is held as the
 table below gives it after any idle. The table gives the first
 conversion's largest error while `valid` is high, against the line of
 the 0 and 1023 converted after it (`idle`, whole circuit, extracted core
-and OTAs, no mismatch, 1 us step limit; CI a9d4fa1). Most of it is
+and OTAs, no mismatch, 1 us step limit; CI 3941b6b). Most of it is
 OUT's settling as `valid` rises. A 3 ms idle was not run at tt and
 ss_1v08_m20, nor a 40 ms idle at ff_1v32_105, on this circuit.
 
 | idle after reset | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
-| 3 ms (LSB) | - | - | 0.29 | 1.0 (project) |
+| 3 ms (LSB) | - | - | 0.12 | 1.0 (project) |
 | 40 ms (LSB) | 0.13 | 0.29 | - | 1.0 (project) |
 
 ## 4. Transfer function and range
@@ -111,7 +111,7 @@ ss_1v08_m20, nor a 40 ms idle at ff_1v32_105, on this circuit.
 OUT = Vcm + (Vr - Vcm) x sum(b_i 2^-i), with i = 1 for the MSB, so 1 LSB is
 0.488 mV and OUT spans 0.3 V to 0.7995 V. Errors are taken against the line
 through codes 0 and 1023 (endpoint correction). The raw offset and gain
-error before that correction are listed in the table below (CI a9d4fa1,
+error before that correction are listed in the table below (CI 3941b6b,
 `convert`, extracted core and OTAs, no mismatch).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 |
@@ -149,7 +149,7 @@ reference phase (edge 108 of `tests/rtl/make_vectors.py`) is converted
 from edge 158; `valid` rises on the previous code at edge 157 and on the
 new one at edge 207, 99 phases after the `start`.
 
-The figures are from CI a9d4fa1: `convert` (the acceptance codes 0, 512, 511,
+The figures are from CI 3941b6b: `convert` (the acceptance codes 0, 512, 511,
 1023 and 575 back to back, 575 refreshed) and `held` (0, 512, 1023, 512
 refreshed twice), extracted core and OTAs.
 
@@ -157,8 +157,8 @@ refreshed twice), extracted core and OTAs.
 |---|---|---|---|---|
 | conversion time to OUT within 0.5 LSB for good (us) | 4.81 | 4.85 | 4.81 | 5.0 |
 | hold ripple while valid is high, `convert` (LSB) | 0.05 | 0.03 | 0.19 | 0.5 (project) |
-| history, 512 after 0 and after 1023, `held` (LSB) | 0.031 | 0.048 | 0.051 | 0.1 (project) |
-| swap glitch, any swap, `convert` (mV) | 0.65 | 7.0 | 5.0 | 20 (project) |
+| history, 512 after 0 and after 1023, `held` (LSB) | 0.032 | 0.049 | 0.046 | 0.1 (project) |
+| swap glitch, any swap, `convert` (mV) | 0.64 | 6.9 | 5.0 | 20 (project) |
 | refresh glitch, same code, `held` (mV) | 0.25 | 0.79 | 0.48 | 2 (project) |
 | kickback recovery to 0.5 LSB, `kickback` (ns) | 21.7 | 25.7 | 18.9 | 100 (project) |
 
@@ -167,21 +167,44 @@ that kicks charge back into OUT (a comparator's latch and reset) moves it
 directly. OUT may be loaded with up to 10 fC a kick: a kick of 10.5 to
 12.7 fC, up and then down, steps OUT by 1.27 mV, and OUT is back within
 0.5 LSB of its held value after 21.7, 25.7 and 18.9 ns at tt,
-ss_1v08_m20 and ff_1v32_105 (CI a9d4fa1, `kickback`, hold stage
+ss_1v08_m20 and ff_1v32_105 (CI 3941b6b, `kickback`, hold stage
 schematic with OTA2 extracted; limit 100 ns, project row). A kick must come at least 100 ns before the
 point at which OUT is read.
 
-A full-scale step up leaves the held 1023 +64, +80 and -223 uV (up to
-0.46 LSB) off its refresh at tt, ss_1v08_m20 and ff_1v32_105 (the hold
-stage alone, `hold_step` in `agree`, CI a9d4fa1); no bench yet carries a
-full-scale step with the held-output rows.
+The first result after a full-scale step up is held as well. The `step`
+bench converts 0, 1023, 1023, 0, 992, 992 on the whole circuit, and the
+table below gives the first 992's largest error while `valid` is high,
+against the line through the 0 before it and the refreshed 1023
+(extracted core and OTAs, no mismatch; limit 1 LSB, project row). The
+ff_1v32_105 and ff, 1.08 V, 105 C figures are CI 3941b6b's (rows
+`first_after_step` and `first_after_step_crossing`); the others are the
+same bench on the same circuit outside CI (`signoff sim`, one run a
+corner, as `make step-corners` runs it).
+
+| corner | first 992 after 0 (LSB) |
+|---|---|
+| tt | 0.29 |
+| ss_1v08_m20 | 0.27 |
+| ff_1v32_105 | 0.82 |
+| ff, 1.08 V, 105 C, bcs passives | 0.83 |
+| ss, 1.08 V, -20 C, bcs passives | 0.28 |
+| ff, 1.32 V, 105 C, wcs passives | 0.47 |
+| ss, 1.32 V, -20 C | 0.25 |
+
+At ff_1v32_105 the first 992 holds 0.81 LSB below the line before the
+next swap. The hold stage's own memory of the step is some 0.06 LSB of
+it; the rest comes with the core's result near full scale. The hold
+stage alone (IN stepped to the ideal levels, `hold_step` in `agree`, CI
+3941b6b) holds 1023 after 0 +65, +79 and -54 uV (up to 0.16 LSB) off
+its refresh at tt, ss_1v08_m20 and ff_1v32_105, above the project's
+0.1 LSB aim (`signoff/pending`).
 
 ![OUT and OUT1 over the acceptance codes at typical](figures/convert_tt.png)
 
 ## 6. Linearity
 
 The transistor figures convert the codes 0, 512, 511, 1023 and the model's
-worst code (575) back to back (CI a9d4fa1, `convert`, extracted core and
+worst code (575) back to back (CI 3941b6b, `convert`, extracted core and
 OTAs), without mismatch and with three fixed mismatch seeds. The model
 sweeps all 1024 codes with its block parameters from that corner's
 benches, each mismatch sample over 20 draws of the capacitor units (CI
@@ -189,19 +212,19 @@ a9d4fa1, `model`).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
-| error at the listed codes, transistors (LSB) | 0.27 | 0.40 | 0.51 | 1.0 |
+| error at the listed codes, transistors (LSB) | 0.27 | 0.39 | 0.50 | 1.0 |
 | the same, three mismatch seeds (LSB) | 0.25-0.31 | 0.40-0.41 | 0.46-0.58 | 1.0 |
 | INL, model, three seeds (LSB) | 0.10-0.14 | 0.13-0.14 | 0.17-0.32 | 1.0 |
 | DNL, model, three seeds (LSB) | 0.17-0.24 | 0.18-0.21 | 0.22-0.42 | 0.5 |
-| model against transistors at code 575 (LSB) | 0.47 | 0.21 | 0.41 | 0.3 |
+| model against transistors at code 575 (LSB) | 0.46 | 0.21 | 0.40 | 0.3 |
 | SFDR, model, slow sine code ramp, nominal capacitors (dB) | 82.1 | 82.1 | 82.0 | 70 (stretch) |
 
 With C2 0.5 % below C1 the worst-code error moves by 0.0035 LSB at tt
 (`mismatch`, schematic capacitor ratio forced in the bench; limit 0.25).
 
-At code 575 the transistors read +0.31, +0.02 and +0.79 LSB in `agree`
-and the model -0.16, -0.19 and +0.37 at tt, ss_1v08_m20 and ff_1v32_105
-(CI a9d4fa1): the agreement row misses at tt and ff. The core's own OUT1 carries the
+At code 575 the transistors read +0.31, +0.03 and +0.58 LSB in `agree`
+and the model -0.16, -0.19 and +0.18 at tt, ss_1v08_m20 and ff_1v32_105
+(CI 3941b6b): the agreement row misses at tt and ff. The core's own OUT1 carries the
 difference: the transistors' bits 0 to 5 weigh about 0.4 LSB more than
 the model's at tt, a per-bit charge that no block bench of the model
 measures yet. The superposed one-bit transistor runs (`make
@@ -225,7 +248,7 @@ periodic noise analysis: the .noise of OTA1 in its transfer and O2
 states and of OTA2 in hold, integrated and sampled at each transfer,
 plus the kT/C of every sampling event carried through the charge
 equations, and OTA1's slow noise through the sampling comb of its
-freezes with the chopper's signs (`model/noise.py`). CI a9d4fa1, `model`
+freezes with the chopper's signs (`model/noise.py`). CI 3941b6b, `model`
 at 105 C, the OTA's .noise taken on its extracted view.
 
 | part (uVrms) | tt, 105 C | ss_1v08_m20, 105 C | ff_1v32_105, 105 C |
@@ -244,33 +267,33 @@ missed at ff_1v32_105 (`signoff/pending`; the steps from 574 uVrms are in
 ## 8. Power
 
 Supply power over the conversions at 200 kS/s, VDD, Vr, Vcm and vcmh
-together, is 1.04 mW at tt, 1.2 V (CI a9d4fa1, `convert`; limit 1.2 mW,
+together, is 1.04 mW at tt, 1.2 V (CI 3941b6b, `convert`; limit 1.2 mW,
 project row 1.1 mW), 0.89 mW at ss_1v08_m20 and 1.21 mW at ff_1v32_105.
 
 ## 9. Stability
 
 Each OTA's least phase margin over its configurations, with the switches
 and capacitors of the core themselves as loads and OTA1 in both chopper
-states, is listed below (CI a9d4fa1, `stability`, extracted OTA,
+states, is listed below (CI 3941b6b, `stability`, extracted OTA,
 switches and capacitors).
 
 | figure | tt | ss_1v08_m20 | ff_1v32_105 | limit |
 |---|---|---|---|---|
 | OTA1, every configuration (deg) | 72.6 | 77.6 | 63.9 | 60 |
-| OTA2, track and hold (deg) | 71.5 | 75.8 | 65.2 | 60 |
+| OTA2, track and hold (deg) | 71.6 | 75.9 | 65.2 | 60 |
 
-At the crossings of the ranges the hold OTA keeps 63.2 deg at ff,
-1.08 V, 105 C, 63.7 deg at ss, -20 C with bcs passives, 75.8 deg at ff,
-105 C with wcs passives and 78.5 deg at ss, 1.32 V, -20 C, and OTA1
-63.3, 65.3, 76.3 and 79.1 deg (CI a9d4fa1 for OTA2, `make crossings` on
-042f29f for OTA1). The X2 switches set the hold loop's margin there:
+At the crossings of the ranges the hold OTA keeps 63.3 deg at ff,
+1.08 V, 105 C, 63.8 deg at ss, -20 C with bcs passives, 75.8 deg at ff,
+105 C with wcs passives and 78.6 deg at ss, 1.32 V, -20 C, and OTA1
+63.4, 65.3, 76.4 and 79.1 deg (CI 3941b6b for OTA2, `make crossings` on
+3941b6b's circuit for OTA1). The X2 switches set the hold loop's margin there:
 at 1 um it fell to 53.7 deg with slow devices and bcs passives.
 
 ## 10. Sequencer
 
 The sequencer passes its self-checking bench against `model/sequence.py`
 and the reset test in Icarus, and the kit's stock OpenROAD flow places
-and routes it with the figures below (CI a9d4fa1, `flow`; slack with a 5 %
+and routes it with the figures below (CI 3941b6b, `flow`; slack with a 5 %
 derate, slow Liberty for setup and fast for hold).
 
 | figure | value | limit |
@@ -283,7 +306,7 @@ derate, slow Liberty for setup and fast for hold).
 
 The OTA, the core switches and the capacitor trio are drawn by one
 klayout.db script each (`layout/`) and pass the kit's DRC deck, LVS and
-extraction in their own configurations (CI a9d4fa1). The hold stage and
+extraction in their own configurations (CI 3941b6b). The hold stage and
 the drivers are not drawn.
 
 | block | area (um^2) |

@@ -264,6 +264,6 @@ the model's at that corner. The fifth code is the model's worst over the
 three corners, written by `make worst-code` into `model/acceptance.py`.
 The transistors show about 0.2 LSB a 1-bit at tt that none of the block
 terms above gives (`doc/notes/model-bit-event.md`); the model misses it.
-At ff_1v32_105 the step into 1023 from 0 leaves the held 1023 208 uV below
-its refresh (`doc/notes/history-regression.md`), which tilts the endpoint
-line of both the transistors and, since the hold-step term, the model.
+At ff_1v32_105 the step into 1023 from 0 leaves the held 1023 54 uV below
+its refresh (`hold_step`, CI of 3941b6b), which tilts the endpoint line
+of both the transistors and, since the hold-step term, the model.
