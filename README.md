@@ -50,8 +50,10 @@ cores): it exited 0, with SIGNOFF PASS on `signoff/crossings.toml`,
 SIGNOFF OPEN on `signoff/heal.toml` (three rows fail, each listed in
 `signoff/pending`), its faults check 3 of 3, and SIGNOFF PASS on
 heal_caps, heal_ota and heal_sw. It took 85.5 minutes (413 CPU-minutes),
-with other simulations on the same cores for some 40 minutes of it, so
-its run time is not a reading of CI's (section 2.5). The runs before 042f29f had 1 um X2 switches in the hold stage
+with other simulations on the same cores for some 40 minutes of it. The
+CI of 90d99f7 (this circuit, with nothing else on the cores) gave the
+same figures to the last digit and exited 0 in 66.0 minutes (section
+2.5). The runs before 042f29f had 1 um X2 switches in the hold stage
 (section 2.4); `doc/notes/hold-loop-x2-switch.md` sets the figures that
 moved against those of the last of them, the CI of 1c406e7.
 
@@ -349,6 +351,19 @@ to the last log line):
 | `stability` (both chopper states) | 3 | 0.9 to 1.3 | 3 |
 | `inject`, `switch`, `kickback`, `leak` | 12 | under 1 | 5 |
 
+The whole `.ci/run` of 90d99f7 took 66.0 minutes and 403 CPU-minutes
+(8 cores, nothing else running). Its configurations ran side by side:
+the rows of `signoff/heal.toml` 49.3 minutes and its faults check 16.4
+minutes, `signoff/crossings.toml` 14.9 minutes beside them (four
+`stability` runs and one `step` run). The `step` bench adds a
+whole-circuit run to each of the two. A `convert` run took 10 to 15
+minutes there. A `held` run at tt took 14.7 minutes on the circuit of
+3b7b8bb and on that of 3941b6b, side by side on the same machine the
+same day (scratch runs), so the change of 3941b6b did not slow the runs;
+the machine ran them slower than in the CI of 347386f (9.7 to 10.0
+minutes), for reasons not looked into. On 2 cores the run would take some 200
+minutes (not run on 2 cores), over CI's 120-minute limit (`ci_time` in
+`signoff/pending`).
 The whole `.ci/run` of a9d4fa1 took 45.5 minutes and 252 CPU-minutes:
 `signoff/crossings.toml` 1.3 minutes (four `stability` runs), the rows
 of `signoff/heal.toml` 32.8 minutes, its faults check 10.6 minutes; on
